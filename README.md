@@ -1,0 +1,73 @@
+# insh
+
+insh is a library of sequential standard cells for SkyWater SKY130. The cells are drawn for sky130_fd_sc_hd rows and are placed beside the kit's own cells, which they abut in every flip. They add what the kit's library does not have: true single-phase clock (TSPC) flip-flops, pulsed latches written by a local pulse generator, and Razor flip-flops that flag data arriving late. They are meant for dense datapaths, such as multiply-heavy loop accelerators with Razor registers on their critical paths, where a register has to be small, fast and easy to route.
+
+Every view is built from the sources in this repository. The layout is generated in Python with klayout.db and the library's own PCells, and Magic writes the LEF from it. The netlists used for characterisation are extracted from the layout by `signoff extract` and simulated in ngspice with the kit's models. Sign-off is the machine's `signoff` command, configured in signoff/insh.toml.
+
+## Cells
+
+| Cell | Function | Ports | Nearest kit cell |
+|---|---|---|---|
+| insh_tspc_dff_1 | positive-edge TSPC D flip-flop with a conditional keeper | D, CLK, Q, VPWR, VGND, VPB, VNB | sky130_fd_sc_hd__dfxtp_1 |
+
+insh_tspc_dff_1 is the only cell built so far. insh_plat_1, insh_pgen_1 and insh_razor_tspc_1 complete the first release, and insh_tspc_dff_2, insh_tspc_dffrn_1, insh_plat_2, insh_razor_plat_1 and insh_cdly_1 follow. Pin directions and uses are taken from each cell's definition.json.
+
+## Building and testing
+
+On a fresh machine the library is built and tested with two commands:
+
+```
+make
+make test
+```
+
+`make` creates the Python environment in build/venv and builds every view. `make test` runs the unit tests, then `signoff run signoff/insh.toml`, and prints signoff/pending. A run is signed off only when the last line of `signoff run signoff/insh.toml` is `SIGNOFF PASS`. SIGNOFF OPEN means that every failure is listed in signoff/pending, which still leaves work to do.
+
+| Target | Does |
+|---|---|
+| make | the environment, then every view below |
+| make gds | runs cells/CELL/layout.py for every cell and writes build/gds/CELL.gds |
+| make lef | writes build/lef/CELL.lef from the GDS with Magic and scripts/lef_write.tcl |
+| make extract | runs `signoff extract signoff/insh.toml`, which writes build/extracted/CELL.spice |
+| make update | copies build/lef/*.lef over the committed lef/ after a change |
+| make test | pytest, then `signoff run signoff/insh.toml`, then prints signoff/pending |
+
+Every target writes only under build/, except `make update`. The committed LEF must equal the built one, because signoff's rebuilt check compares them. After a change to a layout or to the LEF writer, `make update` must be run and lef/ committed.
+
+## Tools
+
+The build needs the tools below on PATH and PDK_ROOT set to the folder that holds sky130A.
+
+| Tool | Used for |
+|---|---|
+| Magic, with tcllib's json package | LEF writing, and extraction inside signoff |
+| ngspice | simulation inside signoff and the benches |
+| netgen | LVS inside signoff |
+| KLayout's Python module | layout generation (klayout==0.30.12, installed into build/venv) |
+| signoff | extraction and sign-off |
+| Python 3.11 or later | build/venv |
+
+The `signoff` command belongs to the machine and is not part of this repository. The project needs it for `make extract` and `make test`. CI runs .ci/run, which installs what the machine lacks and then runs `make` and `make test`.
+
+## Repository
+
+| Path | Contains |
+|---|---|
+| insh/ | the Python package: rules and row template, PCells, cell layout helpers |
+| cells/CELL/ | definition.json, the schematic CELL.spice, layout.py and the Verilog model CELL.v |
+| lef/ | the committed LEF of every cell, copied from build/lef |
+| scripts/ | the Magic LEF writer |
+| signoff/ | insh.toml, the locked insh.limits.toml and the pending list |
+| tests/ | pytest tests, with project-written inputs in tests/cases and outside files in tests/fixtures |
+| build/ | everything built, never committed |
+
+## Packages not served here
+
+Characterisation, which comes in a later issue, names two Python packages. Their availability from the package registry reached by this machine was checked with `pip download --no-deps`.
+
+| Package | Purpose | Served |
+|---|---|---|
+| lctime 0.0.26 (LibreCell) | characterisation of the flip-flops | no, pip finds no distribution of it |
+| liberty-parser 0.0.29 | reading Liberty files | yes, as a source distribution |
+
+Neither is in requirements.txt yet.
