@@ -57,6 +57,8 @@ def parse_contact(spec):
 def diff_contact_shapes(height, rows=0, align="c", li1_axis="y"):
     """Licon stack and li1 strip of a contact column centred on x = 0,
     over diffusion spanning y = 0 to height."""
+    if align not in ("c", "t", "b") or li1_axis not in ("x", "y"):
+        raise ValueError(f"alignment {align!r} or li1 axis {li1_axis!r} is not c, t, b or x, y")
     fit = licon_rows(height)
     rows = rows or fit
     if rows < 1 or rows > fit:
@@ -305,6 +307,11 @@ def place(layout, parent, pcell, x, y, rotation=0, mirror=False, **params):
     variant = layout.create_cell(pcell, LIBRARY_NAME, params)
     if variant is None:
         raise ValueError(f"no PCell {pcell} in library {LIBRARY_NAME}")
+
+    # klayout catches an exception in produce_impl and leaves its message on the error layer
+    errors = [shape.text_string for shape in variant.shapes(layout.error_layer()).each() if shape.is_text()]
+    if errors:
+        raise ValueError(errors[0].splitlines()[0])
     trans = db.Trans(rotation, mirror, dbu(x), dbu(y))
     parent.insert(db.CellInstArray(variant.cell_index(), trans))
     return variant

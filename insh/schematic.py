@@ -27,7 +27,10 @@ def _size(token):
     value = float(match.group(2))
     if match.group(3):
         value *= 1e-6
-    return match.group(1).lower(), round(value, 6)
+    value = round(value, 6)
+    if value <= 0:
+        raise ValueError(f"size {token!r} is not a positive length in um")
+    return match.group(1).lower(), value
 
 
 def read_subckt(path, name=None):
@@ -56,6 +59,7 @@ def read_subckt(path, name=None):
             continue
         if keyword == ".ends":
             if inside:
+                inside = False
                 break
             continue
         if not inside:
@@ -69,6 +73,6 @@ def read_subckt(path, name=None):
                                    sizes["w"], sizes["l"])
     if ports is None:
         raise ValueError(f"{path}: no subcircuit {name or ''}".strip())
-    if not inside:
+    if inside:
         raise ValueError(f"{path}: subcircuit has no .ends")
     return ports, devices

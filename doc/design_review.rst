@@ -1,0 +1,121 @@
+Design review findings
+======================
+
+The library plan was reviewed once before design work began, and eleven
+findings were raised. Each finding is kept here with its failing case, its
+severity, the fix that the design carries, and the test or run that covers it.
+A finding whose test belongs to a later part of the library names that part,
+and signoff/pending holds a row for it until the test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The sky130hd flow maps every inferred latch to
+       sky130_fd_sc_hd__dlxtp_1 before dfflibmap runs, so operand latches
+       left to synthesis never become insh_plat_1 and the routed check fails.
+     - serious
+     - Latches, Razor cells and pulse generators are instantiated by name in
+       the block, only edge-triggered registers are left to dfflibmap, and the
+       flow stops before placement when a row cell is missing.
+     - The block flow's row-cell check, built with the block
+       (pending: plan:check:block_comparison, insh:routed).
+   * - R2
+     - A retention bench that holds D at the stored level misses the leak of
+       node X through the first-stage pull-up once D has changed, and states a
+       lowest frequency 10 to 250 times too low.
+     - serious
+     - The first stage (XP1, XP2) is pfet_01v8_hvt. The retention bench
+       switches D just after the hold time for both stored levels.
+     - Device kinds of XP1 and XP2, held by signoff's lvs on the schematic;
+       tests/test_capture.py at ss_100C_1v60 on the extracted netlist. The
+       retention bench comes with the dynamic-node margins
+       (pending: insh:spec:tspc_retention_failures).
+   * - R3
+     - A keeper fed from Q fights the third stage until Q has slewed, so a
+       heavily loaded flip-flop restores the old value after a short high
+       phase, while a light-load characterisation passes.
+     - serious
+     - The keeper on QN is fed from its own inverter (XP6, XN6 drive QNB) and
+       is off while the third stage evaluates: its pull-up is in series with
+       XP8 on CLK and its pull-down with XN7 on Y.
+     - Schematic cells/insh_tspc_dff_1/insh_tspc_dff_1.spice, held to the
+       layout by signoff's lvs; tests/test_capture.py captures both levels at
+       ss_100C_1v60 with 0.162 pF on Q and a 0.5 ns high phase on the
+       extracted netlist.
+   * - R4
+     - Static timing places ERR at clock-to-Q plus the XOR, while a caught
+       error raises ERR up to the window plus the shadow and XOR delays
+       later, so a small slack on the error tree drops caught errors.
+     - moderate
+     - The block's SDC bounds each ERR pin to the error latch with
+       set_max_delay, and one late arrival is simulated through the tree.
+     - The block with Razor cells (pending: plan:cell:insh_razor_tspc_1).
+   * - R5
+     - One window boundary for both data edges makes inside_missed or
+       late_detected at least 1, because the shadow's NMOS and PMOS write
+       paths close the window at different times.
+     - serious
+     - razor_window finds each edge's closing point; the stated window is the
+       earlier one, each edge's hold covers its own, and the spread is a
+       stated figure.
+     - razor_window (pending: insh:spec:razor_hold_margin,
+       plan:spec:razor_spread_ps).
+   * - R6
+     - Under the shadow-clock fault the bench probed an inner net that a
+       patched layout does not label, and window_ps had no value, so the run
+       was void instead of failing.
+     - serious
+     - The shadow is read as Q XOR ERR, window_ps always has a signed value,
+       and the fault targets inside_missed.
+     - razor_window and the shadow_clock_tied fault
+       (pending: insh:spec:razor_inside_missed, plan:fault:shadow_clock_tied).
+   * - R7
+     - The 17 site offsets differ by 0.02 um, so a pin moved in x keeps its
+       least access count, and a large pin moved 0.17 um in y still scored 2.
+     - moderate
+     - Every signal pin is an li1 area of 0.52 by 0.51 um spanning two usable
+       met1 rows. The fault moves a pin that spans exactly two rows 0.17 um in
+       y, or trims it below the width that keeps an x track at every offset.
+     - The pins of cells/insh_tspc_dff_1/layout.py are drawn so; the count
+       script and the pin_off_tracks fault come with the block
+       (pending: plan:check:pin_access, plan:fault:pin_off_tracks).
+   * - R8
+     - With an inverting delay chain, one stage fewer turns the pulse into a
+       wide one that still writes every latch, so the fault is not caught.
+     - moderate
+     - The pulse generator uses non-inverting stages and one final inverter,
+       with the fewest stages that meet the stated minimum at ss.
+     - pgen_pulse and the pgen_one_stage_less fault
+       (pending: plan:cell:insh_pgen_1, plan:fault:pgen_one_stage_less).
+   * - R9
+     - The planned steps added up to 51 minutes on 8 cores and would pass 120
+       minutes on 2 cores.
+     - serious
+     - The whole CI run is held to 30 minutes on 8 cores. Characterisation
+       uses a 10 ps step, seeded searches and many points per ngspice process.
+     - doc/budget.md, with the time of every CI step measured on this
+       machine; the two-core run comes with characterisation
+       (pending: plan:budget:two_core_run).
+   * - R10
+     - A ratioed NMOS keeper that captures at tt and ss loses D = 0 at
+       ff_n40C_1v95, because the current ratio reverses with the corner.
+     - serious for the full core
+     - The keeper is conditional (see R3), so no current ratio decides a
+       capture at any corner.
+     - The schematic as drawn, and tests/test_capture.py with 0.162 pF on Q
+       and a 0.5 ns high phase at ss_100C_1v60 and at ff_n40C_1v95 on the
+       extracted netlist. The fast corner is signed off after the full core
+       (pending: plan:corner:ff_n40C_1v95).
+   * - R11
+     - A 1 ms retention transient at a 10 ps step takes about four hours,
+       past the time-out of a bench.
+     - moderate
+     - The held-low phase is a transient of its own with a 1 us maximum step.
+     - tspc_retention (pending: insh:spec:tspc_retention_failures).

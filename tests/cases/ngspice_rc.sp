@@ -1,0 +1,8 @@
+* rc step for the ngspice runner
+v1 a 0 pwl(0 0 1n 1)
+r1 a b 1k
+c1 b 0 1p
+.tran 10p 5n
+.meas tran vb find v(b) at=3n
+.meas tran tdelay trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1
+.end
