@@ -10,7 +10,7 @@ Every view is built from the sources in this repository. The layout is generated
 |---|---|---|---|
 | insh_tspc_dff_1 | positive-edge TSPC D flip-flop with a conditional keeper | D, CLK, Q, VPWR, VGND, VPB, VNB | sky130_fd_sc_hd__dfxtp_1 |
 
-insh_tspc_dff_1 is the only cell built so far. insh_plat_1, insh_pgen_1 and insh_razor_tspc_1 complete the first release, and insh_tspc_dff_2, insh_tspc_dffrn_1, insh_plat_2, insh_razor_plat_1 and insh_cdly_1 follow. Pin directions and uses are taken from each cell's definition.json.
+insh_tspc_dff_1 is 14 sites wide (17.517 um2, against 20.019 um2 for dfxtp_1, as `signoff run signoff/insh.toml` measured it on commit a881e3b). It is wired on poly and li1 only, and each signal pin is an li1 area of 0.52 by 0.51 um that spans two met1 rows clear of the rails. insh_tspc_dff_1 is the only cell built so far. insh_plat_1, insh_pgen_1 and insh_razor_tspc_1 complete the first release, and insh_tspc_dff_2, insh_tspc_dffrn_1, insh_plat_2, insh_razor_plat_1 and insh_cdly_1 follow. Pin directions and uses are taken from each cell's definition.json.
 
 ## Building and testing
 
@@ -58,6 +58,7 @@ The `signoff` command belongs to the machine and is not part of this repository.
 | lef/ | the committed LEF of every cell, copied from build/lef |
 | scripts/ | the Magic LEF writer |
 | signoff/ | insh.toml, the locked insh.limits.toml and the pending list |
+| doc/ | the design review table (design_review.rst) and the CI time budget (budget.md) |
 | tests/ | pytest tests, with project-written inputs in tests/cases and outside files in tests/fixtures |
 | build/ | everything built, never committed |
 
