@@ -74,7 +74,6 @@ def chain(cell, kind, devices, names, start, gates, contacts, extend):
     """One diffusion strip whose gates sit at the given left edges."""
     w, l = sizes(devices, names)
     edges = [start] + [edge for gate in gates for edge in (gate, gate + l)]
-    end = None
     regions = []
     for index in range(len(gates) + 1):
         left = edges[2 * index]
@@ -82,17 +81,15 @@ def chain(cell, kind, devices, names, start, gates, contacts, extend):
         regions.append(round(right - left, 4) if right is not None else 0.0)
     y = N_BOTTOM if kind == "nfet" else P_TOP - w
     key = "extend_top" if kind == "nfet" else "extend_bottom"
-    spans, placed = cell.fet(kind, start, y, w=w, l=l, fingers=len(gates), contacts=contacts,
-                             regions=[str(value) for value in regions], **{key: [str(e) for e in extend]})
+    _, placed = cell.fet(kind, start, y, w=w, l=l, fingers=len(gates), contacts=contacts,
+                         regions=[str(value) for value in regions], **{key: [str(e) for e in extend]})
     for (left, _), gate in zip(placed, gates):
         if abs(left - gate) > 1e-6:
             raise ValueError(f"{CELL}: gate placed at {left}, wanted {gate}")
-    end = spans[-1][1]
-    return w, l, end
 
 
 def build():
-    ports, devices = read_subckt(HERE / f"{CELL}.spice", CELL)
+    _, devices = read_subckt(HERE / f"{CELL}.spice", CELL)
     cell = CellLayout(CELL, SITES)
     l = devices["XN1"].l
     if abs(l - L) > 1e-9:
