@@ -91,10 +91,11 @@ class CellLayout:
         pcells.place(self.layout, self.cell, kind, x, y, **params)
         fingers = params.get("fingers", 1)
         contacts = params.get("contacts", ["1"] * (fingers + 1))
-        regions, gates = pcells.fet_geometry(params["w"], params["l"], fingers, contacts,
-                                             params.get("regions"))
+        regions, gates, columns = pcells.fet_geometry(params["w"], params["l"], fingers, contacts,
+                                                      params.get("regions"))
         return ([(snap(x + a), snap(x + b)) for a, b in regions],
-                [(snap(x + a), snap(x + b)) for a, b in gates])
+                [(snap(x + a), snap(x + b)) for a, b in gates],
+                [None if column is None else snap(x + column) for column in columns])
 
     def poly_contact(self, x, y, poly_long="x", li1_long="y"):
         pcells.place(self.layout, self.cell, "poly_contact", x, y,

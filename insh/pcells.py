@@ -81,7 +81,8 @@ def diff_contact_shapes(height, rows=0, align="c", li1_axis="y"):
 
 
 def fet_geometry(w, l, fingers, contacts, regions=None):
-    """x positions of a fingered transistor's diffusion regions and gates.
+    """x positions of a fingered transistor's diffusion regions, gates and
+    contact columns (None for an uncontacted region).
 
     Region i lies left of gate i; the last region lies right of the last
     gate. A contacted region holds a licon column.
@@ -100,11 +101,11 @@ def fet_geometry(w, l, fingers, contacts, regions=None):
             minimum.append(contacted_end if end else contacted_inner)
         else:
             minimum.append(rules["diff_past_gate"] if end else rules["poly_space"])
-    widths = _list(regions, fingers + 1, 0.0)
-    widths = [snap(max(given, least)) for given, least in zip(widths, minimum)]
+    widths = []
     for given, least in zip(_list(regions, fingers + 1, 0.0), minimum):
         if given and given < least - 1e-9:
             raise ValueError(f"region of {given} um is narrower than {least} um")
+        widths.append(snap(max(given, least)))
     x = 0.0
     region_spans, gate_spans = [], []
     for index in range(fingers + 1):
@@ -113,7 +114,9 @@ def fet_geometry(w, l, fingers, contacts, regions=None):
         if index < fingers:
             gate_spans.append((snap(x), snap(x + l)))
             x += l
-    return region_spans, gate_spans
+    columns = [contact_x(index, span, fingers, contact["side"]) if contact else None
+               for index, (span, contact) in enumerate(zip(region_spans, contacts))]
+    return region_spans, gate_spans, columns
 
 
 def contact_x(index, region, fingers, side=""):
@@ -165,7 +168,7 @@ def draw_fet(layout, cell, kind, w, l, fingers, contacts, regions=None,
     device = DEVICES[kind]
     if w < device["min_w"] - 1e-9 or l < device["min_l"] - 1e-9:
         raise ValueError(f"{kind} w={w} l={l} is below the least size")
-    region_spans, gate_spans = fet_geometry(w, l, fingers, contacts, regions)
+    region_spans, gate_spans, columns = fet_geometry(w, l, fingers, contacts, regions)
     top = _list(extend_top, fingers, RULES["poly_endcap"])
     bottom = _list(extend_bottom, fingers, RULES["poly_endcap"])
     for value in top + bottom:
@@ -177,10 +180,9 @@ def draw_fet(layout, cell, kind, w, l, fingers, contacts, regions=None,
     cell.shapes(diff).insert(box(0, 0, region_spans[-1][1], w))
     for index, (left, right) in enumerate(gate_spans):
         cell.shapes(poly).insert(box(left, -bottom[index], right, w + top[index]))
-    for index, spec in enumerate(contacts):
+    for spec, x in zip(contacts, columns):
         contact = parse_contact(spec)
         if contact:
-            x = contact_x(index, region_spans[index], fingers, contact["side"])
             draw_diff_contact(layout, cell, x, 0.0, w, contact["rows"], contact["align"], contact["li1"])
 
 

@@ -71,7 +71,8 @@ def sizes(devices, names):
 
 
 def chain(cell, kind, devices, names, start, gates, contacts, extend):
-    """One diffusion strip whose gates sit at the given left edges."""
+    """One diffusion strip whose gates sit at the given left edges; returns
+    the centre of each contact column, None where a region has none."""
     w, l = sizes(devices, names)
     edges = [start] + [edge for gate in gates for edge in (gate, gate + l)]
     regions = []
@@ -81,11 +82,20 @@ def chain(cell, kind, devices, names, start, gates, contacts, extend):
         regions.append(round(right - left, 4) if right is not None else 0.0)
     y = N_BOTTOM if kind == "nfet" else P_TOP - w
     key = "extend_top" if kind == "nfet" else "extend_bottom"
-    _, placed = cell.fet(kind, start, y, w=w, l=l, fingers=len(gates), contacts=contacts,
-                         regions=[str(value) for value in regions], **{key: [str(e) for e in extend]})
+    _, placed, columns = cell.fet(kind, start, y, w=w, l=l, fingers=len(gates), contacts=contacts,
+                                  regions=[str(value) for value in regions],
+                                  **{key: [str(e) for e in extend]})
     for (left, _), gate in zip(placed, gates):
         if abs(left - gate) > 1e-6:
             raise ValueError(f"{CELL}: gate placed at {left}, wanted {gate}")
+    return columns
+
+
+def wire_at(columns, index, x):
+    """A wire laid at x must land on the contact column the PCell drew."""
+    if columns[index] is None or abs(columns[index] - x) > 1e-6:
+        raise ValueError(f"{CELL}: wire at {x} misses the contact column at {columns[index]}")
+    return x
 
 
 def build():
@@ -101,25 +111,27 @@ def build():
     channel = p_bottom - n_top
 
     # stage 1
-    chain(cell, "nfet", devices, ["XN1"], 0.135, [T], ["1by", "1cx"], [channel])
-    chain(cell, "pfet", devices, ["XP1", "XP2"], 0.135, [T, U], ["1ty", "0", "1tx"],
-          [channel, p_bottom - BUS_HIGH[0]])
+    n1 = chain(cell, "nfet", devices, ["XN1"], 0.135, [T], ["1by", "1cx"], [channel])
+    p1 = chain(cell, "pfet", devices, ["XP1", "XP2"], 0.135, [T, U], ["1ty", "0", "1tx"],
+               [channel, p_bottom - BUS_HIGH[0]])
 
     # stages 2 and 3 with the keeper stacks
-    chain(cell, "nfet", devices, ["XN2", "XN3", "XN4", "XN5", "XN7", "XN8"], V - 0.265,
-          [V, W, Z, A, B, C], ["1", "0", "1by", "0", "1cyr", "0", "1by"],
-          [BRIDGE[1] - n_top, BUS_HIGH[1] - n_top, channel, BRIDGE[1] - n_top,
-           BRIDGE[1] - n_top, channel])
-    chain(cell, "pfet", devices, ["XP3", "XP4", "XP8", "XP7"], Z - 0.265,
-          [Z, A, B, C], ["1", "1ty", "1cyr", "0", "1ty"],
-          [channel, p_bottom - (UPPER - 0.135), p_bottom - BUS_HIGH[0], channel])
+    n2 = chain(cell, "nfet", devices, ["XN2", "XN3", "XN4", "XN5", "XN7", "XN8"], V - 0.265,
+               [V, W, Z, A, B, C], ["1", "0", "1by", "0", "1cyr", "0", "1by"],
+               [BRIDGE[1] - n_top, BUS_HIGH[1] - n_top, channel, BRIDGE[1] - n_top,
+                BRIDGE[1] - n_top, channel])
+    p2 = chain(cell, "pfet", devices, ["XP3", "XP4", "XP8", "XP7"], Z - 0.265,
+               [Z, A, B, C], ["1", "1ty", "1cyr", "0", "1ty"],
+               [channel, p_bottom - (UPPER - 0.135), p_bottom - BUS_HIGH[0], channel])
 
     # keeper inverter and output inverter share the supply contact
     n_out_top = N_BOTTOM + devices["XN9"].w
-    chain(cell, "nfet", devices, ["XN6"], D1 - 0.265, [D1], ["1", "0"], [p_bottom - n_top])
-    chain(cell, "nfet", devices, ["XN9"], D2 - 0.265, [D2], ["1", "2cx"], [p_out_bottom - n_out_top])
-    chain(cell, "pfet", devices, ["XP6"], D1 - 0.265, [D1], ["1", "0"], [p_bottom - n_top])
-    chain(cell, "pfet", devices, ["XP9"], D2 - 0.265, [D2], ["2ty", "3cx"], [p_out_bottom - n_out_top])
+    n3 = chain(cell, "nfet", devices, ["XN6"], D1 - 0.265, [D1], ["1", "0"], [p_bottom - n_top])
+    n4 = chain(cell, "nfet", devices, ["XN9"], D2 - 0.265, [D2], ["1", "2cx"],
+               [p_out_bottom - n_out_top])
+    p3 = chain(cell, "pfet", devices, ["XP6"], D1 - 0.265, [D1], ["1", "0"], [p_bottom - n_top])
+    p4 = chain(cell, "pfet", devices, ["XP9"], D2 - 0.265, [D2], ["2ty", "3cx"],
+               [p_out_bottom - n_out_top])
 
     # poly wiring: clock bus, X and Y bridges, QN bridge
     cell.poly(U, BUS_HIGH[0], DROP[1], BUS_HIGH[1])
@@ -142,31 +154,31 @@ def build():
     def strip(x, y0, y1):
         cell.li1(x - half, y0, x + half, y1)
 
-    for x in (T - CONTACT, (W + l + Z) / 2, C + l + CONTACT, D2 - CONTACT):
+    for x in (n1[0], n2[2], n2[6], n4[0]):
         strip(x, 0.0, N_BOTTOM + 0.3)
-    for x in (T - CONTACT, (Z + l + A) / 2, C + l + CONTACT, D2 - CONTACT):
+    for x in (p1[0], p2[1], p2[4], p4[0]):
         strip(x, P_TOP - 0.3, 2.72)
 
     # X
-    cell.li1(T + l + CONTACT - 0.165, 0.36, X_TAP + half, 0.53)
+    cell.li1(n1[1] - 0.165, 0.36, X_TAP + half, 0.53)
     strip(X_TAP, 0.36, 2.425)
 
     # Y: to A's upper contact over the clock pin, to its lower contact under it
-    strip(Y_N, 0.28, 1.955)
+    strip(wire_at(n2, 0, Y_N), 0.28, 1.955)
     cell.li1(Y_N - half, 1.785, A + l / 2 + half, 1.955)
-    strip(Z - CONTACT, 1.785, 2.44)
+    strip(p2[0], 1.785, 2.44)
     cell.li1(Y_N - half, 0.765, A_TAP + half, 0.935)
 
     # QN
-    strip(QN_X, 0.28, 2.44)
+    strip(wire_at(n2, 4, wire_at(p2, 2, QN_X)), 0.28, 2.44)
     cell.li1(QN_X - half, 1.185, QN_TAP + half, 1.355)
 
     # QNB
-    strip(QNB_X, 0.28, 2.44)
+    strip(wire_at(n3, 0, wire_at(p3, 0, QNB_X)), 0.28, 2.44)
     cell.li1(C + l / 2 - 0.165, 0.765, QNB_X + half, 0.935)
 
     # Q
-    strip(D2 + l + CONTACT, 0.80, 1.56)
+    strip(wire_at(n4, 1, p4[1]), 0.80, 1.56)
 
     # psdm stays 0.11 clear of every poly contact and covers the narrow
     # pfets by 0.125; only the wide output pfet keeps the template's edge
