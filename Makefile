@@ -14,9 +14,20 @@ PACKAGE := pyproject.toml $(shell find insh -name '*.py')
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+DEFINITIONS := $(CELLS:%=cells/%/definition.json)
 
-# views in build order (lib, verilog, datasheets and block are added here)
-VIEWS := gds lef extract
+# characterisation corners, and the kit cells characterised beside the library for comparison
+CORNERS := tt_025C_1v80 ss_100C_1v60
+LIB := $(CORNERS:%=build/lib/insh__%.lib)
+KIT_CELLS := sky130_fd_sc_hd__dfxtp_1
+KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+KIT_LIB := $(CORNERS:%=build/kit/kit__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/datasheets/%.md)
+
+# views in build order (the block is added here)
+VIEWS := gds lef extract lib kit verilog datasheets
 
 .PHONY: all venv $(VIEWS) update test clean
 .DELETE_ON_ERROR:
@@ -51,11 +62,47 @@ build/lef/%.lef: build/gds/%.gds cells/%/definition.json scripts/lef_write.tcl
 extract: $(EXTRACTED)
 
 $(EXTRACTED) &: $(GDS) $(wildcard cells/*/*.spice) $(SIGNOFF)
-	signoff extract $(SIGNOFF)
+	signoff extract $(SIGNOFF) $(CELLS)
 
-update: lef
-	@mkdir -p lef
+lib: $(LIB)
+
+# both corners share one pool of ngspice workers, one thread each
+$(LIB) &: $(EXTRACTED) $(LEF) $(DEFINITIONS) $(PACKAGE) $(VENV)/installed
+	$(PYTHON) -m insh.char $(CORNERS:%=--corner %) --out 'build/lib/insh__{corner}.lib' \
+		--lef 'build/lef/{cell}.lef' --folder build/char/insh $(CELLS)
+
+kit: $(KIT_LIB)
+
+$(KIT_EXTRACTED) &: $(SIGNOFF)
+	signoff extract $(SIGNOFF) $(KIT_CELLS)
+
+$(KIT_LIB) &: $(KIT_EXTRACTED) $(KIT_CELLS:%=kit/%.json) $(PACKAGE) $(VENV)/installed
+	$(PYTHON) -m insh.char $(CORNERS:%=--corner %) --out 'build/kit/kit__{corner}.lib' \
+		--definition 'kit/{cell}.json' --lef '$(KIT_LEF)' --folder build/char/kit $(KIT_CELLS)
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: cells/%/definition.json $(LIB) scripts/verilog_model.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/verilog_model.py $* $@ $(LIB)
+
+datasheets: $(DATASHEETS) build/doc/characterisation.md
+
+build/datasheets/%.md: cells/%/definition.json $(LIB) $(KIT_LIB) build/lef/%.lef scripts/datasheet.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/datasheet.py $* $@
+
+build/doc/characterisation.md: $(KIT_LIB) scripts/compare_kit.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/compare_kit.py $@
+
+update: lef lib verilog datasheets
+	@mkdir -p lef lib doc/datasheets
 	cp $(LEF) lef/
+	cp $(LIB) lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	cp $(DATASHEETS) doc/datasheets/
+	cp build/doc/characterisation.md doc/characterisation.md
 
 test: all
 	$(PYTHON) -m pytest tests

@@ -1,0 +1,141 @@
+"""What the characteriser reads from a cell's definition.json."""
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# the kit's grid, in ns and pF; the loads are those of sky130_fd_sc_hd__dfxtp_1's output tables
+SLEWS_NS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
+LOADS_PF = (0.0005, 0.0013104, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.1620583)
+CONSTRAINT_SLEWS_NS = (0.01, 0.5, 1.5)
+
+
+class DefinitionError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str
+    use: str
+    max_transition_ns: float = None
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    description: str
+    equivalent: str
+    ports: tuple
+    function: dict
+    state: dict
+    settled: dict
+    static: dict
+    long_phase_ns: float
+    area_um2: float = None
+
+    @property
+    def inputs(self):
+        return [port.name for port in self.ports if port.direction == "input" and port.use != "power"]
+
+    @property
+    def outputs(self):
+        return [port.name for port in self.ports if port.direction == "output"]
+
+    @property
+    def clock(self):
+        return self.state["clocked_on"]
+
+    @property
+    def data(self):
+        return [pin for pin in self.inputs if pin != self.clock]
+
+    def port(self, name):
+        for port in self.ports:
+            if port.name == name:
+                return port
+        raise DefinitionError(f"{self.name} has no port {name}")
+
+    def slews(self, pin):
+        """The kit's transition index, stopped at the pin's max_transition, which ends the index."""
+        limit = self.port(pin).max_transition_ns
+        if limit is None:
+            return SLEWS_NS
+        index = tuple(slew for slew in SLEWS_NS if slew < limit - 1e-9)
+        return index + (limit,)
+
+    def constraint_slews(self, pin):
+        limit = self.port(pin).max_transition_ns or CONSTRAINT_SLEWS_NS[-1]
+        return (CONSTRAINT_SLEWS_NS[0], round(limit / 3, 4), limit) if limit < CONSTRAINT_SLEWS_NS[-1] \
+            else CONSTRAINT_SLEWS_NS
+
+
+def _require(data, key, where):
+    if key not in data:
+        raise DefinitionError(f"{where} has no {key!r}")
+    return data[key]
+
+
+def load(name, root=ROOT):
+    path = Path(root, "cells", name, "definition.json")
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DefinitionError(f"no definition at {path}") from None
+    except json.JSONDecodeError as error:
+        raise DefinitionError(f"{path} is not JSON: {error}") from None
+    return parse(data, str(path))
+
+
+def _settled(data, where):
+    """Inner nodes and the rail each must reach once the state has taken a level, keyed by that level."""
+    settled = {}
+    for level, nodes in data.items():
+        if level not in ("0", "1"):
+            raise DefinitionError(f"{where}: settled level {level!r} is not '0' or '1'")
+        for node, rail in nodes.items():
+            if rail not in (0, 1):
+                raise DefinitionError(f"{where}: settled rail {rail!r} of {node} is not 0 or 1")
+        settled[int(level)] = dict(nodes)
+    return settled
+
+
+def parse(data, where="definition"):
+    name = _require(data, "name", where)
+    ports = []
+    for entry in _require(data, "ports", where):
+        direction = _require(entry, "direction", f"{where} port")
+        if direction not in ("input", "output", "inout"):
+            raise DefinitionError(f"{where}: port {entry.get('name')} has direction {direction!r}")
+        limit = entry.get("max_transition_ns")
+        if limit is not None and not 0 < limit <= SLEWS_NS[-1]:
+            raise DefinitionError(f"{where}: max_transition_ns {limit} of {entry['name']} is outside the grid")
+        ports.append(Port(_require(entry, "name", f"{where} port"), direction,
+                          _require(entry, "use", f"{where} port"), limit))
+    state = _require(data, "state", where)
+    if state.get("kind") != "ff":
+        raise DefinitionError(f"{where}: state kind {state.get('kind')!r} is not characterised yet")
+    characterisation = data.get("characterisation", {})
+    cell = Cell(
+        name=name,
+        description=_require(data, "description", where),
+        equivalent=data.get("equivalent"),
+        ports=tuple(ports),
+        function=_require(data, "function", where),
+        state=state,
+        settled=_settled(characterisation.get("settled", {}), where),
+        static=dict(characterisation.get("static", {})),
+        long_phase_ns=float(characterisation.get("long_phase_ns", 0)),
+    )
+    for pin, level in cell.static.items():
+        if pin not in cell.inputs or level not in (0, 1):
+            raise DefinitionError(f"{where}: static level {pin} = {level!r} is not 0 or 1 of an input")
+    for pin in cell.function:
+        if pin not in cell.outputs:
+            raise DefinitionError(f"{where}: function of {pin}, which is no output")
+    if cell.clock not in cell.inputs:
+        raise DefinitionError(f"{where}: clock {cell.clock} is no input")
+    return cell

@@ -1,0 +1,353 @@
+"""Jobs of a flip-flop's characterisation at one corner, their parallel runs, and the Liberty cell they give."""
+
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+from insh import ngspice
+from insh.char import liberty
+from insh.char.cell import LOADS_PF
+from insh.char.flipflop import CONSTRAINT_LOAD_PF, PULSE_LOAD_PF
+
+NS = 1e-9
+PF = 1e-12
+NW = 1e-9
+
+SETUP_SEED_NS = 0.0
+HOLD_SEED_NS = 0.0
+PULSE_SEED_NS = 0.1
+ENERGY_LOAD_PF = LOADS_PF[0]
+# a worker that runs this long has hung; its job fails
+WORKER_TIMEOUT_SECONDS = 3600
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def serpentine(rows, columns):
+    """Grid points in an order where each point follows a neighbour, so that searches seed each other."""
+    order = []
+    for row, first in enumerate(rows):
+        line = list(columns) if row % 2 == 0 else list(reversed(columns))
+        order += [(first, second) for second in line]
+    return order
+
+
+def plan(cell, corner, netlist, definition):
+    """The jobs of one flip-flop at one corner, each a list of tasks for one ngspice."""
+    clock, data = cell.clock, cell.data[0]
+    slews = cell.slews(clock)
+    jobs = {
+        "tables": [{"kind": "delay", "slew": slew, "load": load} for slew in slews for load in LOADS_PF],
+        "setup": [],
+        "hold_rise": [],
+        "hold_fall": [],
+    }
+    jobs["tables"] += [{"kind": "clock_energy", "slew": slew, "load": ENERGY_LOAD_PF} for slew in slews]
+    jobs["tables"] += [{"kind": "data_energy", "slew": slew, "load": ENERGY_LOAD_PF} for slew in cell.slews(data)]
+    jobs["tables"] += [{"kind": "capacitance", "pin": pin} for pin in cell.inputs]
+    for kind, seed in (("setup", SETUP_SEED_NS), ("hold", HOLD_SEED_NS)):
+        for direction in ("rise", "fall"):
+            # the hold searches run the long high phase most, so each direction has a job of its own
+            job = jobs[kind if kind == "setup" else f"{kind}_{direction}"]
+            points = serpentine(cell.constraint_slews(clock), cell.constraint_slews(data))
+            for slew_clock, slew_data in points:
+                job.append({"kind": kind, "direction": direction, "slew_clock": slew_clock,
+                            "slew_data": slew_data, "load": CONSTRAINT_LOAD_PF, "seed": seed})
+            # one long-phase run for each table, at its sharpest point
+            if cell.long_phase_ns:
+                job.append({"kind": "confirm", "of": kind, "direction": direction, "slew_clock": points[0][0],
+                            "slew_data": points[0][1], "load": CONSTRAINT_LOAD_PF})
+    for level in ("high", "low"):
+        for slew in cell.constraint_slews(clock):
+            jobs["tables"].append({"kind": "pulse", "level": level, "slew": slew, "load": PULSE_LOAD_PF,
+                                   "seed": PULSE_SEED_NS})
+    jobs["tables"].append({"kind": "leakage_walk"})
+    # the operating points of the walked states run in a job of their own, after the walk
+    jobs["leakage"] = [{"kind": "leakage", "walk": None}]
+    planned = [{"name": name, "cell": cell.name, "corner": corner.name, "netlist": str(Path(netlist).resolve()),
+                "definition": definition, "tasks": tasks} for name, tasks in jobs.items()]
+    planned[-1]["after"] = "tables"
+    return planned
+
+
+def _walk(result):
+    """The leakage walk of a finished job's result."""
+    for item in result["results"]:
+        if item["task"]["kind"] == "leakage_walk":
+            return item["result"]
+    raise CharacterisationError("the job that a leakage job follows gave no leakage walk")
+
+
+def _start(job, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("result.json", "error.txt"):
+        (folder / name).unlink(missing_ok=True)
+    path = folder / "job.json"
+    path.write_text(json.dumps(job, indent=1))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    return subprocess.Popen([sys.executable, "-m", "insh.char.worker", str(path)], env=environment,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+
+
+def _finish(job, folder, process):
+    if process.returncode != 0:
+        error = folder / "error.txt"
+        reason = error.read_text().strip() if error.is_file() else f"exit status {process.returncode}"
+        raise CharacterisationError(f"job {folder} failed: {reason}")
+    result = json.loads((folder / "result.json").read_text())
+    if len(result["results"]) != len(job["tasks"]):
+        raise CharacterisationError(f"job {folder} returned {len(result['results'])} of {len(job['tasks'])} tasks")
+    return result
+
+
+def run(jobs, root, workers):
+    """Run the jobs, at most `workers` at once, each in its own folder under root.
+
+    The first failure stops every other job and is raised. Results come back in the order of the jobs.
+    """
+    root = Path(root)
+    started = time.monotonic()
+    waiting = list(enumerate(jobs))
+    running = {}
+    results = [None] * len(jobs)
+    finished = {}
+    try:
+        while waiting or running:
+            ready = [(index, job) for index, job in waiting
+                     if "after" not in job or (job["corner"], job["cell"], job["after"]) in finished]
+            if not ready and not running:
+                raise CharacterisationError("a job waits for another that is not planned")
+            for index, job in ready[:max(0, workers - len(running))]:
+                waiting.remove((index, job))
+                if "after" in job:
+                    job = dict(job, tasks=[dict(job["tasks"][0], walk=_walk(
+                        finished[(job["corner"], job["cell"], job["after"])]))])
+                folder = root / job["corner"] / job["cell"] / job["name"]
+                running[index] = (job, folder, _start(job, folder))
+            time.sleep(0.2)
+            for index, (job, folder, process) in list(running.items()):
+                if process.poll() is None:
+                    if time.monotonic() - started > WORKER_TIMEOUT_SECONDS:
+                        raise CharacterisationError(f"job {folder} ran past {WORKER_TIMEOUT_SECONDS} s")
+                    continue
+                del running[index]
+                results[index] = _finish(job, folder, process)
+                finished[(job["corner"], job["cell"], job["name"])] = results[index]
+    finally:
+        for _, _, process in running.values():
+            process.kill()
+            process.wait()
+    return results, time.monotonic() - started
+
+
+def gather(results):
+    """Task results of one cell and corner, by kind."""
+    gathered = {}
+    for result in results:
+        for item in result["results"]:
+            gathered.setdefault(item["task"]["kind"], []).append(item)
+    return gathered
+
+
+def _leakage(gathered):
+    items = gathered.get("leakage")
+    if not items or len(items) != 1:
+        raise CharacterisationError("leakage was not measured exactly once")
+    return items[0]["result"]
+
+
+def _grid(items, first, second, value):
+    """A table of value(item) over the sorted values of two task keys; every point must be present."""
+    rows = sorted({item["task"][first] for item in items})
+    columns = sorted({item["task"][second] for item in items})
+    table = {(item["task"][first], item["task"][second]): value(item) for item in items}
+    missing = [(row, column) for row in rows for column in columns if (row, column) not in table]
+    if missing:
+        raise CharacterisationError(f"table lacks points {missing}")
+    return rows, columns, [[table[(row, column)] for column in columns] for row in rows]
+
+
+def _line(items, key, value):
+    points = sorted((item["task"][key], value(item)) for item in items)
+    return [point[0] for point in points], [point[1] for point in points]
+
+
+def max_capacitance(loads, transitions, limit):
+    """The load at which the slowest output transition reaches the limit, or the largest load if it never does."""
+    worst = numpy.max(numpy.array(transitions), axis=0)
+    if worst[-1] <= limit:
+        return loads[-1]
+    if worst[0] > limit:
+        raise CharacterisationError(f"output transition {worst[0]:.3f} ns passes {limit} ns at the lightest load")
+    index = int(numpy.argmax(worst > limit))
+    fraction = (limit - worst[index - 1]) / (worst[index] - worst[index - 1])
+    return loads[index - 1] + fraction * (loads[index] - loads[index - 1])
+
+
+def cell_lines(cell, corner, gathered, area):
+    """The Liberty cell group of a flip-flop, and the templates it uses."""
+    vdd = corner.vdd
+    clock, data = cell.clock, cell.data[0]
+    sizes = set()
+    # leakage is stated where every node is driven; elsewhere a node floats for at most the long phase
+    names = {"clock": clock, "data": data}
+    leakage = [state for state in _leakage(gathered)
+               if all(state[key] == cell.static.get(pin, state[key]) for key, pin in names.items())]
+    lost = [state for state in leakage if not state["kept"]]
+    if not leakage or lost:
+        raise CharacterisationError(f"no static leakage state, or states lost at DC: {lost}")
+    mean_power = sum(state["power"] for state in leakage) / len(leakage)
+    mean_current = mean_power / vdd
+
+    lines = [f'    cell ("{cell.name}") {{', f"        area : {area:.10f};"]
+    for state in leakage:
+        when = "&".join(f"{'' if state[key] else '!'}{pin}"
+                        for key, pin in (("clock", clock), ("data", data), ("stored", cell.outputs[0])))
+        lines += ["        leakage_power () {", f"            value : {state['power'] / NW:.10f};",
+                  f'            when : "{when}";', "        }"]
+    lines.append(f"        cell_leakage_power : {mean_power / NW:.10f};")
+    variables = cell.state["variables"]
+    lines += [f'        ff ("{variables[0]}", "{variables[1]}") {{',
+              f'            clocked_on : "{cell.state["clocked_on"]}";',
+              f'            next_state : "{cell.state["next_state"]}";', "        }"]
+    for name, pg_type, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None),
+                                ("VPWR", "primary_power", "VPB")):
+        lines += [f'        pg_pin ("{name}") {{', f'            pg_type : "{pg_type}";']
+        lines += [f'            related_bias_pin : "{bias}";'] if bias else \
+            ['            physical_connection : "device_layer";']
+        lines += [f'            voltage_name : "{name}";', "        }"]
+
+    capacitance = {item["task"]["pin"]: item["result"] for item in gathered.get("capacitance", [])}
+    for pin in cell.inputs:
+        if pin not in capacitance:
+            raise CharacterisationError(f"no capacitance of {pin}")
+        rise, fall = capacitance[pin]["rise"] / PF, capacitance[pin]["fall"] / PF
+        lines += [f'        pin ("{pin}") {{', f"            capacitance : {(rise + fall) / 2:.10f};",
+                  f'            clock : "{"true" if pin == clock else "false"}";', '            direction : "input";',
+                  f"            fall_capacitance : {fall:.10f};"]
+        lines += _input_power(cell, pin, gathered, mean_current, vdd, sizes)
+        limit = cell.port(pin).max_transition_ns
+        lines += [f"            max_transition : {limit if limit else 1.5:.10f};",
+                  '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";',
+                  f"            rise_capacitance : {rise:.10f};"]
+        if pin == clock:
+            lines += _pulse_lines(gathered, clock, sizes)
+        else:
+            lines += _constraint_lines(gathered, clock, sizes)
+        lines.append("        }")
+
+    for pin in cell.outputs:
+        lines += _output_lines(cell, pin, gathered, mean_current, vdd, sizes)
+    lines.append("    }")
+    return lines, sizes
+
+
+def _input_power(cell, pin, gathered, mean_current, vdd, sizes):
+    kind = "clock_energy" if pin == cell.clock else "data_energy"
+    items = gathered.get(kind)
+    if not items:
+        raise CharacterisationError(f"no {kind} measured for {pin}")
+
+    def energy(item, edge):
+        states = item["result"].values()
+        return sum(state[edge] - mean_current * state["window"] for state in states) / len(states) / 1e-12
+
+    slews, rises = _line(items, "slew", lambda item: energy(item, "rise"))
+    _, falls = _line(items, "slew", lambda item: energy(item, "fall"))
+    sizes.add(("power_input", (len(slews),)))
+    template = f"power_input_{len(slews)}"
+    lines = ["            internal_power () {"]
+    lines += liberty._table(16, "fall_power", template, slews, falls)
+    lines += liberty._table(16, "rise_power", template, slews, rises)
+    lines.append("            }")
+    return lines
+
+
+def _constraint_lines(gathered, clock, sizes):
+    lines = []
+    for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+        items = gathered.get(kind, [])
+        tables = {}
+        for direction in ("rise", "fall"):
+            chosen = [item for item in items if item["task"]["direction"] == direction]
+            if not chosen:
+                raise CharacterisationError(f"no {kind} {direction} points")
+            tables[direction] = _grid(chosen, "slew_clock", "slew_data", lambda item: item["result"]["value"] / NS)
+        rows, columns, _ = tables["rise"]
+        sizes.add(("constraint", (len(rows), len(columns))))
+        template = f"constraint_{len(rows)}x{len(columns)}"
+        lines.append("            timing () {")
+        lines += liberty._table(16, "fall_constraint", template, rows, tables["fall"][2], columns)
+        lines.append(f'                related_pin : "{clock}";')
+        lines += liberty._table(16, "rise_constraint", template, rows, tables["rise"][2], columns)
+        lines += [f'                timing_type : "{timing_type}";', "            }"]
+    return lines
+
+
+def _pulse_lines(gathered, clock, sizes):
+    items = gathered.get("pulse", [])
+    lines = ["            timing () {"]
+    widths = {}
+    for level in ("high", "low"):
+        chosen = [item for item in items if item["task"]["level"] == level]
+        if not chosen:
+            raise CharacterisationError(f"no {level} pulse width")
+        widths[level] = _line(chosen, "slew", lambda item: item["result"]["value"] / NS)
+    slews = widths["high"][0]
+    sizes.add(("pulse", (len(slews),)))
+    template = f"pulse_{len(slews)}"
+    lines += liberty._table(16, "fall_constraint", template, slews, widths["low"][1])
+    lines.append(f'                related_pin : "{clock}";')
+    lines += liberty._table(16, "rise_constraint", template, slews, widths["high"][1])
+    lines += ['                timing_type : "min_pulse_width";', "            }"]
+    return lines
+
+
+def _output_lines(cell, pin, gathered, mean_current, vdd, sizes):
+    key = pin.lower()
+    items = gathered.get("delay", [])
+    if not items:
+        raise CharacterisationError("no delay points")
+    tables = {name: _grid(items, "slew", "load", lambda item, name=name: item["result"][key][name] / NS)
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    slews, loads, _ = tables["cell_rise"]
+
+    def energy(item, edge):
+        spent = item["result"]["energy"][edge] - mean_current * item["result"]["energy"]["window"]
+        if edge == "rise":
+            spent -= item["task"]["load"] * PF * vdd * vdd
+        return spent / 1e-12
+
+    rises = _grid(items, "slew", "load", lambda item: energy(item, "rise"))[2]
+    falls = _grid(items, "slew", "load", lambda item: energy(item, "fall"))[2]
+    sizes.add(("delay", (len(slews), len(loads))))
+    sizes.add(("power_output", (len(slews), len(loads))))
+    delay_template = f"delay_{len(slews)}x{len(loads)}"
+    power_template = f"power_output_{len(slews)}x{len(loads)}"
+    limit = max(cell.port(name).max_transition_ns or 1.5 for name in cell.inputs)
+    capacitance = max_capacitance(loads, tables["rise_transition"][2] + tables["fall_transition"][2], limit)
+
+    lines = [f'        pin ("{pin}") {{', '            direction : "output";',
+             f'            function : "{cell.function[pin]}";', "            internal_power () {"]
+    lines += liberty._table(16, "fall_power", power_template, slews, falls, loads)
+    lines.append(f'                related_pin : "{cell.clock}";')
+    lines += liberty._table(16, "rise_power", power_template, slews, rises, loads)
+    lines += ["            }", f"            max_capacitance : {capacitance:.10f};",
+              f"            max_transition : {limit:.10f};",
+              '            power_down_function : "(!VPWR + VGND)";',
+              '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";',
+              "            timing () {"]
+    for name in ("cell_fall", "cell_rise", "fall_transition"):
+        lines += liberty._table(16, name, delay_template, slews, tables[name][2], loads)
+    lines.append(f'                related_pin : "{cell.clock}";')
+    lines += liberty._table(16, "rise_transition", delay_template, slews, tables["rise_transition"][2], loads)
+    lines += ['                timing_sense : "non_unate";', '                timing_type : "rising_edge";',
+              "            }", "        }"]
+    return lines

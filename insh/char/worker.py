@@ -1,0 +1,197 @@
+"""One characterisation job: a list of tasks on one cell at one corner, in one ngspice with the models loaded once.
+
+Run as `python -m insh.char.worker JOB.json`. The results go to result.json in the job's folder; any failure
+ends the process with a non-zero status and the reason on stderr.
+"""
+
+import json
+import sys
+import time
+from pathlib import Path
+
+from insh import ngspice
+from insh.char import cell as cells
+from insh.char.flipflop import NS, PF, FlipFlop, leakage_states
+from insh.char.search import SearchError
+from insh.char.session import Session
+from insh.char.stimulus import fixture, ramp_time
+
+
+def _delay(flop, task, memory):
+    point = flop.delay_point(task["slew"] * NS, task["load"] * PF)
+    return point
+
+
+def _clock_energy(flop, task, memory):
+    return {str(level): value for level, value in flop.clock_energy(task["slew"] * NS, task["load"] * PF).items()}
+
+
+def _data_energy(flop, task, memory):
+    return flop.data_energy(task["slew"] * NS, task["load"] * PF)
+
+
+def _capacitance(flop, task, memory):
+    return flop.capacitance(task["pin"].lower())
+
+
+def _leakage_walk(flop, task, memory):
+    return flop.leakage_walk()
+
+
+def _references(flop, slew, load, memory):
+    key = (slew, load)
+    if key not in memory:
+        memory[key] = flop.reference_delay(slew * NS, load * PF)
+    return memory[key]
+
+
+# first steps of a search: after a plane through three neighbours, after one neighbour (and a share of the
+# change in ramp time between them), and with no neighbour at all
+PLANE_STEP = 2e-12
+NEIGHBOUR_STEP = 4e-12
+NEIGHBOUR_SHARE = 0.1
+LONE_STEP = 16e-12
+
+
+def predict(table, row, column, default):
+    """Seed and first step for a table point (clock and data slews, ns) from the points already found.
+
+    A plane through the nearest three neighbours that complete a rectangle with the point comes first,
+    then the nearest point of the same row, then of the same column, then the default.
+    """
+    planes = [(abs(other_row - row) + abs(other_column - column), other_row, other_column)
+              for other_row, other_column in table
+              if other_row != row and other_column != column
+              and (other_row, column) in table and (row, other_column) in table]
+    if planes:
+        _, other_row, other_column = min(planes)
+        seed = table[(other_row, column)] + table[(row, other_column)] - table[(other_row, other_column)]
+        return seed, PLANE_STEP
+    same_row = [(abs(key[1] - column), key) for key in table if key[0] == row and key[1] != column]
+    same_column = [(abs(key[0] - row), key) for key in table if key[1] == column and key[0] != row]
+    for near in (same_row, same_column):
+        if near:
+            distance, key = min(near)
+            step = max(NEIGHBOUR_STEP, NEIGHBOUR_SHARE * ramp_time(distance * NS))
+            return table[key], round(step / 1e-12) * 1e-12
+    return default, LONE_STEP
+
+
+def _constraint(flop, task, memory):
+    """A setup or hold point, seeded from the previous point of the same table in this job."""
+    references = _references(flop, task["slew_clock"], task["load"], memory)
+    point = (task["slew_clock"], task["slew_data"])
+    table = memory.setdefault((task["kind"], task["direction"]), {})
+    quick = memory.setdefault((task["kind"], task["direction"], "quick"), {})
+    offsets = {key: table[key] - quick[key] for key in table}
+    seed, step = predict(quick, *point, task["seed"] * NS)
+    offset, offset_step = predict(offsets, *point, 0.0)
+    offset_step = min(offset_step, NEIGHBOUR_STEP)
+    value, fast, runs = flop.search(task["kind"], task["direction"], task["slew_clock"] * NS,
+                                    task["slew_data"] * NS, references, seed, task["load"] * PF, step,
+                                    offset, offset_step)
+    table[point] = value
+    quick[point] = fast
+    return {"value": value, "quick": fast, "runs": runs}
+
+
+def _confirm(flop, task, memory):
+    """A found constraint point still captures when the clock then stays high for the long phase."""
+    references = _references(flop, task["slew_clock"], task["load"], memory)
+    value = memory[(task["of"], task["direction"])][(task["slew_clock"], task["slew_data"])]
+    if not flop.confirm(task["of"], value, task["slew_clock"] * NS, task["slew_data"] * NS, task["direction"],
+                        references, task["load"] * PF):
+        raise ngspice.NgspiceError(
+            f"{task['of']} {task['direction']} of {value / NS:.4f} ns passes the search but loses the "
+            f"capture in the long high phase of {flop.cell.long_phase_ns} ns")
+    return {"value": value, "long_phase_ns": flop.cell.long_phase_ns}
+
+
+def _pulse(flop, task, memory):
+    references = _references(flop, task["slew"], task["load"], memory)
+    key = ("pulse", task["level"])
+    seed = memory.get(key, task["seed"] * NS)
+    width, runs = flop.pulse_width(task["level"], task["slew"] * NS, references, seed, task["load"] * PF)
+    memory[key] = width
+    return {"value": width, "runs": runs}
+
+
+TASKS = {
+    "delay": _delay,
+    "clock_energy": _clock_energy,
+    "data_energy": _data_energy,
+    "capacitance": _capacitance,
+    "leakage_walk": _leakage_walk,
+    "setup": _constraint,
+    "hold": _constraint,
+    "pulse": _pulse,
+    "confirm": _confirm,
+}
+
+
+def run(job_path):
+    job_path = Path(job_path)
+    job = json.loads(job_path.read_text())
+    folder = job_path.parent
+    cell = cells.parse(job["definition"], job["cell"])
+    corner = ngspice.corner(job["corner"])
+
+    started = time.monotonic()
+    session = Session(folder)
+    if [task["kind"] for task in job["tasks"]] == ["leakage"]:
+        # the leakage deck holds its own copies of the cell, and loads fastest as the only deck
+        task = job["tasks"][0]
+        result = leakage_states(session, cell, job["netlist"], corner, task["walk"])
+        session.close()
+        summary = {"cell": cell.name, "corner": corner.name, "transients": 0,
+                   "results": [{"task": {"kind": "leakage"}, "result": result, "transients": 0,
+                                "seconds": round(time.monotonic() - started, 3)}],
+                   "load_seconds": 0.0, "run_seconds": time.monotonic() - started}
+        (folder / "result.json").write_text(json.dumps(summary, indent=1))
+        return summary
+    session.load(fixture(cell.name, job["netlist"], corner, cell.inputs, cell.outputs))
+    loaded = time.monotonic()
+    flop = FlipFlop(session, cell, corner.vdd)
+
+    memory = {}
+    results = []
+    for task in job["tasks"]:
+        if task["kind"] not in TASKS:
+            raise ngspice.NgspiceError(f"unknown task kind {task['kind']!r}")
+        began, transients = time.monotonic(), session.runs
+        try:
+            result = TASKS[task["kind"]](flop, task, memory)
+        except (ngspice.NgspiceError, SearchError) as error:
+            raise type(error)(f"task {json.dumps(task)}: {error}") from None
+        results.append({"task": task, "result": result, "transients": session.runs - transients,
+                        "seconds": round(time.monotonic() - began, 3)})
+    session.close()
+
+    summary = {
+        "cell": cell.name,
+        "corner": corner.name,
+        "results": results,
+        "transients": session.runs,
+        "load_seconds": loaded - started,
+        "run_seconds": time.monotonic() - loaded,
+    }
+    (folder / "result.json").write_text(json.dumps(summary, indent=1))
+    return summary
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python -m insh.char.worker JOB.json", file=sys.stderr)
+        return 2
+    try:
+        run(argv[1])
+    except (ngspice.NgspiceError, cells.DefinitionError, SearchError, OSError, ValueError, KeyError) as error:
+        message = f"{type(error).__name__}: {error}"
+        print(f"{argv[1]}: {message}", file=sys.stderr)
+        Path(argv[1]).with_name("error.txt").write_text(message + "\n")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,5 @@
+* rc charge for the session tests, 1 ns time constant
+v1 a 0 pwl(0 0 1p 1)
+r1 a b 1k
+c1 b 0 1p
+.end

@@ -1,0 +1,229 @@
+import copy
+import json
+
+import pytest
+
+from insh.char import cell as cells
+from insh.char.cell import CONSTRAINT_SLEWS_NS, SLEWS_NS, DefinitionError
+
+DEFINITION = {
+    "name": "insh_test_dff",
+    "description": "Test flip-flop.",
+    "equivalent": "sky130_fd_sc_hd__dfxtp_1",
+    "ports": [
+        {"name": "D", "direction": "input", "use": "signal", "max_transition_ns": 0.5},
+        {"name": "CLK", "direction": "input", "use": "clock"},
+        {"name": "VGND", "direction": "inout", "use": "ground"},
+        {"name": "VPWR", "direction": "inout", "use": "power"},
+        {"name": "Q", "direction": "output", "use": "signal"},
+    ],
+    "function": {"Q": "IQ"},
+    "state": {"kind": "ff", "variables": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"},
+    "characterisation": {"settled": {"1": {"X": 0}, "0": {"Y": 0, "Z": 1}}, "long_phase_ns": 1000},
+}
+
+
+def definition(**changes):
+    data = copy.deepcopy(DEFINITION)
+    data.update(changes)
+    return data
+
+
+def with_port(index, **changes):
+    data = definition()
+    data["ports"][index].update(changes)
+    return data
+
+
+def write(root, name, text):
+    folder = root / "cells" / name
+    folder.mkdir(parents=True)
+    (folder / "definition.json").write_text(text)
+
+
+# the project's flip-flop
+
+def test_real_definition():
+    cell = cells.load("insh_tspc_dff_1")
+    assert cell.name == "insh_tspc_dff_1"
+    assert cell.equivalent == "sky130_fd_sc_hd__dfxtp_1"
+    assert cell.inputs == ["D", "CLK"]
+    assert cell.outputs == ["Q"]
+    assert cell.clock == "CLK"
+    assert cell.data == ["D"]
+    assert cell.function == {"Q": "IQ"}
+    assert cell.port("VPWR").direction == "inout"
+
+    path = cells.ROOT / "cells" / "insh_tspc_dff_1" / "definition.json"
+    assert cells.parse(json.loads(path.read_text()), str(path)) == cell
+
+
+# parse
+
+def test_parse():
+    cell = cells.parse(definition())
+    assert cell.inputs == ["D", "CLK"]
+    assert cell.outputs == ["Q"]
+    assert cell.clock == "CLK"
+    assert cell.data == ["D"]
+    assert cell.port("D").max_transition_ns == 0.5
+    assert cell.port("CLK").max_transition_ns is None
+    assert cell.settled == {1: {"X": 0}, 0: {"Y": 0, "Z": 1}}
+    assert cell.long_phase_ns == 1000.0
+
+
+def test_power_input_is_no_signal():
+    data = definition()
+    data["ports"].append({"name": "VPB", "direction": "input", "use": "power"})
+    assert cells.parse(data).inputs == ["D", "CLK"]
+
+
+def test_no_characterisation():
+    data = definition()
+    del data["characterisation"]
+    cell = cells.parse(data)
+    assert cell.settled == {}
+    assert cell.long_phase_ns == 0.0
+
+
+@pytest.mark.parametrize("key", ["name", "description", "ports", "function", "state"])
+def test_missing_key(key):
+    data = definition()
+    del data[key]
+    with pytest.raises(DefinitionError, match=f"has no '{key}'"):
+        cells.parse(data)
+
+
+@pytest.mark.parametrize("key", ["name", "direction", "use"])
+def test_missing_port_key(key):
+    data = definition()
+    del data["ports"][4][key]
+    with pytest.raises(DefinitionError, match=f"port has no '{key}'"):
+        cells.parse(data)
+
+
+@pytest.mark.parametrize("direction", ["in", "Input", "", None])
+def test_wrong_direction(direction):
+    with pytest.raises(DefinitionError, match="has direction"):
+        cells.parse(with_port(0, direction=direction))
+
+
+@pytest.mark.parametrize("limit", [1.5, 1.0, 0.001])
+def test_max_transition_inside_the_grid(limit):
+    assert cells.parse(with_port(1, max_transition_ns=limit)).port("CLK").max_transition_ns == limit
+
+
+@pytest.mark.parametrize("limit", [1.5001, 2.0, 0, -0.1])
+def test_max_transition_outside_the_grid(limit):
+    with pytest.raises(DefinitionError, match="outside the grid"):
+        cells.parse(with_port(1, max_transition_ns=limit))
+
+
+@pytest.mark.parametrize("level", ["2", "high", "", "01"])
+def test_settled_level(level):
+    data = definition()
+    data["characterisation"]["settled"][level] = {"X": 1}
+    with pytest.raises(DefinitionError, match="settled level"):
+        cells.parse(data)
+
+
+@pytest.mark.parametrize("rail", [2, "0", -1, None])
+def test_settled_rail(rail):
+    data = definition()
+    data["characterisation"]["settled"]["0"]["Y"] = rail
+    with pytest.raises(DefinitionError, match="settled rail"):
+        cells.parse(data)
+
+
+def test_state_kind():
+    with pytest.raises(DefinitionError, match="state kind 'latch'"):
+        cells.parse(definition(state={**DEFINITION["state"], "kind": "latch"}))
+    data = definition()
+    del data["state"]["kind"]
+    with pytest.raises(DefinitionError, match="state kind None"):
+        cells.parse(data)
+
+
+def test_function_of_an_input():
+    with pytest.raises(DefinitionError, match="function of D, which is no output"):
+        cells.parse(definition(function={"Q": "IQ", "D": "IQN"}))
+
+
+def test_clock_not_an_input():
+    with pytest.raises(DefinitionError, match="clock Q is no input"):
+        cells.parse(definition(state={**DEFINITION["state"], "clocked_on": "Q"}))
+    with pytest.raises(DefinitionError, match="clock VPWR is no input"):
+        cells.parse(definition(state={**DEFINITION["state"], "clocked_on": "VPWR"}))
+
+
+def test_unknown_port():
+    with pytest.raises(DefinitionError, match="insh_test_dff has no port E"):
+        cells.parse(definition()).port("E")
+
+
+# load
+
+def test_load(tmp_path):
+    write(tmp_path, "insh_test_dff", json.dumps(DEFINITION))
+    assert cells.load("insh_test_dff", root=tmp_path) == cells.parse(DEFINITION)
+
+
+def test_load_garbled(tmp_path):
+    write(tmp_path, "insh_test_dff", json.dumps(DEFINITION)[:-20])
+    with pytest.raises(DefinitionError, match="is not JSON"):
+        cells.load("insh_test_dff", root=tmp_path)
+
+
+def test_load_empty(tmp_path):
+    write(tmp_path, "insh_test_dff", "")
+    with pytest.raises(DefinitionError, match="is not JSON"):
+        cells.load("insh_test_dff", root=tmp_path)
+
+
+def test_load_missing(tmp_path):
+    with pytest.raises(DefinitionError, match="no definition at"):
+        cells.load("insh_test_dff", root=tmp_path)
+
+
+def test_load_names_the_file(tmp_path):
+    data = definition()
+    del data["description"]
+    write(tmp_path, "insh_test_dff", json.dumps(data))
+    with pytest.raises(DefinitionError, match="insh_test_dff/definition.json has no 'description'"):
+        cells.load("insh_test_dff", root=tmp_path)
+
+
+# slews
+
+def test_slews_without_a_limit():
+    assert cells.parse(definition()).slews("CLK") == SLEWS_NS
+
+
+def test_slews_cut_between_grid_points():
+    assert cells.parse(definition()).slews("D") == (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.5)
+
+
+def test_slews_cut_just_past_a_grid_point():
+    cell = cells.parse(with_port(0, max_transition_ns=0.2824))
+    assert cell.slews("D") == (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.2824)
+
+
+def test_slews_cut_on_a_grid_point():
+    assert cells.parse(with_port(0, max_transition_ns=0.282311)).slews("D") == SLEWS_NS[:5]
+    assert cells.parse(with_port(0, max_transition_ns=1.5)).slews("D") == SLEWS_NS
+
+
+def test_slews_cut_below_the_grid():
+    assert cells.parse(with_port(0, max_transition_ns=0.005)).slews("D") == (0.005,)
+
+
+def test_slews_of_an_unknown_pin():
+    with pytest.raises(DefinitionError, match="has no port E"):
+        cells.parse(definition()).slews("E")
+
+
+def test_constraint_slews():
+    cell = cells.parse(with_port(0, max_transition_ns=0.6))
+    assert cell.constraint_slews("D") == (0.01, 0.2, 0.6)
+    assert cell.constraint_slews("CLK") == CONSTRAINT_SLEWS_NS
+    assert cells.parse(with_port(0, max_transition_ns=1.5)).constraint_slews("D") == CONSTRAINT_SLEWS_NS
