@@ -23,7 +23,7 @@ KIT_CELLS := sky130_fd_sc_hd__dfxtp_1
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 KIT_LIB := $(CORNERS:%=build/kit/kit__%.lib)
-VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 
 # views in build order (the block is added here)
@@ -82,9 +82,9 @@ $(KIT_LIB) &: $(KIT_EXTRACTED) $(KIT_CELLS:%=kit/%.json) $(PACKAGE) $(VENV)/inst
 
 verilog: $(VERILOG)
 
-build/verilog/%.v: cells/%/definition.json $(LIB) scripts/verilog_model.py
+build/cells/%.v: $(LIB) scripts/verilog_model.py $(DEFINITIONS)
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/verilog_model.py $* $@ $(LIB)
+	$(PYTHON) scripts/verilog_model.py $(notdir $*) $@ $(LIB)
 
 datasheets: $(DATASHEETS) build/doc/characterisation.md
 
@@ -92,7 +92,8 @@ build/datasheets/%.md: cells/%/definition.json $(LIB) $(KIT_LIB) build/lef/%.lef
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/datasheet.py $* $@
 
-build/doc/characterisation.md: $(KIT_LIB) scripts/compare_kit.py
+build/doc/characterisation.md: $(KIT_LIB) scripts/compare_kit.py doc/characterisation.in.md \
+		doc/kit_comparison_notes.toml signoff/pending
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/compare_kit.py $@
 
@@ -100,7 +101,7 @@ update: lef lib verilog datasheets
 	@mkdir -p lef lib doc/datasheets
 	cp $(LEF) lef/
 	cp $(LIB) lib/
-	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.v cells/$$cell/$$cell.v; done
 	cp $(DATASHEETS) doc/datasheets/
 	cp build/doc/characterisation.md doc/characterisation.md
 

@@ -2,10 +2,11 @@ Design review findings
 ======================
 
 The library plan was reviewed once before design work began, and eleven
-findings were raised. Each finding is kept here with its failing case, its
-severity, the fix that the design carries, and the test or run that covers it.
-A finding whose test belongs to a later part of the library names that part,
-and signoff/pending holds a row for it until the test exists.
+findings were raised (R1 to R11). Six more were found after the first cell
+was drawn (R12 and S1 to S5). Each finding is kept here with its failing
+case, its severity, the fix that the design carries, and the test or run that
+covers it. A finding whose test belongs to a later part of the library names
+that part, and signoff/pending holds a row for it until the test exists.
 
 .. list-table::
    :header-rows: 1
@@ -98,11 +99,12 @@ and signoff/pending holds a row for it until the test exists.
      - The planned steps added up to 51 minutes on 8 cores and would pass 120
        minutes on 2 cores.
      - serious
-     - The whole CI run is held to 30 minutes on 8 cores. Characterisation
-       uses a 10 ps step, seeded searches and many points per ngspice process.
+     - The whole CI run is held to 15 minutes on 8 cores. Characterisation
+       uses a 10 ps step, seeded searches and many points per ngspice process
+       (one libngspice session for each job).
      - doc/budget.md, with the time of every CI step measured on this
-       machine; the two-core run comes with characterisation
-       (pending: plan:budget:two_core_run).
+       machine, the characterisation of insh_tspc_dff_1 at both corners, and
+       one whole CI run restricted to two cores.
    * - R10
      - A ratioed NMOS keeper that captures at tt and ss loses D = 0 at
        ff_n40C_1v95, because the current ratio reverses with the corner.
@@ -119,3 +121,61 @@ and signoff/pending holds a row for it until the test exists.
      - moderate
      - The held-low phase is a transient of its own with a 1 us maximum step.
      - tspc_retention (pending: insh:spec:tspc_retention_failures).
+   * - R12
+     - A hold time found by the delay rule alone lets D fall so close to the
+       rising edge of CLK that X is left partly charged. Y then discharges
+       slowly and Q loses the stored 1 later in the high phase.
+     - serious
+     - A setup or hold point passes only where the named nodes lie within
+       10% of their rails in a short run (X low after a captured 1, Y low
+       after a captured 0), or where the captured value still holds at the
+       end of a 1 us high phase of CLK. Each table is also confirmed by one
+       long-phase run at its first point.
+     - insh.char (flipflop.py, search and confirm), run by ``make lib`` at
+       both corners; the step study and the hold-fall values in
+       doc/characterisation.md; tests/test_char_flipflop.py.
+   * - S1
+     - With the longest pulse used for setup at the pulsed latches, data that
+       arrives after a short pulse has closed the latch still passes STA.
+     - serious
+     - Time borrowing is limited to the stated minimum pulse width less the
+       latch's setup (set_max_time_borrow); the maximum width stays the hold
+       edge.
+     - The block's SDC with the pulsed latches
+       (pending: plan:cell:insh_plat_1, plan:cell:insh_pgen_1).
+   * - S2
+     - Data just past the Razor main stage's capture boundary leaves Y
+       partly discharged, so Q settles late while the shadow agrees and ERR
+       stays low.
+     - serious
+     - The main stage resolves Y quickly or flags a late Q, and razor_window
+       sweeps the boundary in 1 ps steps and counts a late Q with ERR low as
+       missed.
+     - razor_window (pending: plan:cell:insh_razor_tspc_1,
+       insh:spec:razor_inside_missed).
+   * - S3
+     - With CLK stopped high and D switched after the edge, a stored 1 was
+       lost after 1.6 us on fast silicon at 100 C and 1.95 V, a combination
+       that no corner of the plan has.
+     - serious
+     - The retention row also runs at 100 C at the fast corner, and the
+       stated longest high phase and lowest frequency come from the worst
+       result.
+     - tspc_retention (pending: insh:spec:tspc_retention_failures,
+       plan:corner:ff_n40C_1v95).
+   * - S4
+     - Q can pulse at each rising edge of CLK while the flip-flop holds 0,
+       because QN dips while Y discharges.
+     - moderate
+     - The excursion of Q while it holds a level is a specification row
+       (tspc_glitch) at every corner over the CLK transition range, and any
+       gate fed from QN is checked with it.
+     - tspc_glitch (pending: plan:spec:tspc_glitch).
+   * - S5
+     - An XOR fed from a heavily loaded Q raises ERR after a capture that met
+       setup, past the bound that the SDC gives the error tree.
+     - serious
+     - The XOR takes the main stage's value from a small inverter on QN
+       inside the cell, the SDC bound includes the settling of ERR, and
+       razor_window runs with the largest and a light load on Q.
+     - razor_window (pending: plan:cell:insh_razor_tspc_1).

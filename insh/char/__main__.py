@@ -28,8 +28,13 @@ def lef_area(path, name):
         words = line.replace(";", " ").split()
         if words[:2] == ["MACRO", name]:
             inside = True
-        elif inside and words[:1] == ["SIZE"] and len(words) >= 4 and words[2] == "BY":
-            return float(words[1]) * float(words[3])
+        elif inside and words[:1] == ["SIZE"]:
+            try:
+                if len(words) < 4 or words[2] != "BY":
+                    raise ValueError
+                return float(words[1]) * float(words[3])
+            except ValueError:
+                raise cells.DefinitionError(f"{path}: unreadable SIZE of {name}: {line.strip()!r}") from None
         elif inside and words[:2] == ["END", name]:
             break
     raise cells.DefinitionError(f"{path} gives no SIZE for {name}")
@@ -45,7 +50,8 @@ def arguments(argv):
     parser.add_argument("--netlist", default="build/extracted/{cell}.spice")
     parser.add_argument("--lef", default="lef/{cell}.lef")
     parser.add_argument("--folder", default="build/char", help="run folders, one for each job")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("INSH_JOBS", os.cpu_count() or 1)))
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("INSH_JOBS", len(os.sched_getaffinity(0)))),
+                        help="jobs at once (default: the cores this process may run on)")
     return parser.parse_args(argv)
 
 

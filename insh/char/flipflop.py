@@ -215,11 +215,13 @@ class FlipFlop:
         """Supply energy of each data edge, with the clock low and then high, the output unchanged."""
         span = phase(slew, load)
         ramp = ramp_time(slew)
-        first = START + ramp_time(0.01 * NS) / 2
-        clock = self._clock([first], span, 0.01 * NS)
+        first = START + ramp_time(FAST_SLEW) / 2
+        clock = self._clock([first], span, FAST_SLEW)
         low = first + span + SETTLE
-        high = low + 2 * span
-        clock.append(Edge(high - span / 2, 1, 0.01 * NS))
+        # the clock rises between the two pairs of data edges, outside every window, and settles first
+        rise = low + 2 * span + SETTLE / 2
+        high = rise + SETTLE + ramp / 2
+        clock.append(Edge(rise, 1, FAST_SLEW))
         edges = [Edge(low, 1, slew), Edge(low + span, 0, slew), Edge(high, 1, slew), Edge(high + span, 0, slew)]
         stop = high + 2 * span
         run = self._run(stop, clock, (0, edges), load)

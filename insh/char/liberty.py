@@ -1,5 +1,6 @@
 """Liberty written from characterisation results, and read back with liberty-parser."""
 
+import math
 from pathlib import Path
 
 from insh import ngspice
@@ -8,6 +9,14 @@ NS = 1e-9
 PF = 1e-12
 PJ = 1e-12
 NW = 1e-9
+
+# an index value read back counts as the point asked for within this share
+INDEX_TOLERANCE = 1e-4
+
+
+class LibertyError(ngspice.NgspiceError):
+    pass
+
 
 # the kit's straight ramp: 0%, 50% and 100% of the swing at 0, 5/6 and 5/3 of the 20-80% slew
 WAVEFORM_SLEWS = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.5, 0.6507428, 1.5)
@@ -151,3 +160,25 @@ def find_cell(library, name):
         if str(group.args[0]).strip('"') == name:
             return group
     raise ngspice.NgspiceError(f"the library has no cell {name}")
+
+
+def table_value(table, point, where):
+    """The value of a table group where each index holds the point's value (one value for each index)."""
+    place = []
+    for axis, wanted in enumerate(point, start=1):
+        try:
+            index = [float(value) for value in table.get_array(f"index_{axis}")[0]]
+        except Exception:
+            raise LibertyError(f"{where} has no index_{axis}") from None
+        matches = [position for position, value in enumerate(index)
+                   if math.isclose(value, wanted, rel_tol=INDEX_TOLERANCE)]
+        if not matches:
+            raise LibertyError(f"{where}: index_{axis} holds no {wanted:g} "
+                               f"({', '.join(f'{value:g}' for value in index)})")
+        place.append(matches[0])
+    if len(point) == 1:
+        place.insert(0, 0)
+    try:
+        return float(table.get_array("values")[place[0]][place[1]])
+    except Exception:
+        raise LibertyError(f"{where}: the values do not fill the table's indexes") from None

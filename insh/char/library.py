@@ -16,6 +16,7 @@ from insh.char.flipflop import CONSTRAINT_LOAD_PF, PULSE_LOAD_PF
 
 NS = 1e-9
 PF = 1e-12
+PJ = 1e-12
 NW = 1e-9
 
 SETUP_SEED_NS = 0.0
@@ -163,20 +164,31 @@ def _leakage(gathered):
     return items[0]["result"]
 
 
-def _grid(items, first, second, value):
-    """A table of value(item) over the sorted values of two task keys; every point must be present."""
-    rows = sorted({item["task"][first] for item in items})
-    columns = sorted({item["task"][second] for item in items})
-    table = {(item["task"][first], item["task"][second]): value(item) for item in items}
+def _grid(items, first, second, value, rows, columns):
+    """A table of value(item) over the planned values of two task keys; every point must be present once."""
+    table = {}
+    for item in items:
+        key = (item["task"][first], item["task"][second])
+        if key in table:
+            raise CharacterisationError(f"table has point {key} twice")
+        table[key] = value(item)
     missing = [(row, column) for row in rows for column in columns if (row, column) not in table]
-    if missing:
-        raise CharacterisationError(f"table lacks points {missing}")
-    return rows, columns, [[table[(row, column)] for column in columns] for row in rows]
+    extra = sorted(set(table) - {(row, column) for row in rows for column in columns})
+    if missing or extra:
+        raise CharacterisationError(f"table lacks points {missing} or has unplanned points {extra}")
+    return list(rows), list(columns), [[table[(row, column)] for column in columns] for row in rows]
 
 
-def _line(items, key, value):
-    points = sorted((item["task"][key], value(item)) for item in items)
-    return [point[0] for point in points], [point[1] for point in points]
+def _line(items, key, value, index):
+    """A table of value(item) over the planned values of one task key; every point must be present once."""
+    table = {}
+    for item in items:
+        if item["task"][key] in table:
+            raise CharacterisationError(f"table has point {item['task'][key]} twice")
+        table[item["task"][key]] = value(item)
+    if sorted(table) != sorted(index):
+        raise CharacterisationError(f"table has points {sorted(table)}, planned {list(index)}")
+    return list(index), [table[point] for point in index]
 
 
 def max_capacitance(loads, transitions, limit):
@@ -204,7 +216,6 @@ def cell_lines(cell, corner, gathered, area):
     if not leakage or lost:
         raise CharacterisationError(f"no static leakage state, or states lost at DC: {lost}")
     mean_power = sum(state["power"] for state in leakage) / len(leakage)
-    mean_current = mean_power / vdd
 
     lines = [f'    cell ("{cell.name}") {{', f"        area : {area:.10f};"]
     for state in leakage:
@@ -232,45 +243,62 @@ def cell_lines(cell, corner, gathered, area):
         lines += [f'        pin ("{pin}") {{', f"            capacitance : {(rise + fall) / 2:.10f};",
                   f'            clock : "{"true" if pin == clock else "false"}";', '            direction : "input";',
                   f"            fall_capacitance : {fall:.10f};"]
-        lines += _input_power(cell, pin, gathered, mean_current, vdd, sizes)
+        lines += _input_power(cell, pin, gathered, mean_power, sizes)
         limit = cell.port(pin).max_transition_ns
         lines += [f"            max_transition : {limit if limit else 1.5:.10f};",
                   '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";',
                   f"            rise_capacitance : {rise:.10f};"]
         if pin == clock:
-            lines += _pulse_lines(gathered, clock, sizes)
+            lines += _pulse_lines(cell, gathered, sizes)
         else:
-            lines += _constraint_lines(gathered, clock, sizes)
+            lines += _constraint_lines(cell, gathered, sizes)
         lines.append("        }")
 
     for pin in cell.outputs:
-        lines += _output_lines(cell, pin, gathered, mean_current, vdd, sizes)
+        lines += _output_lines(cell, pin, gathered, mean_power, vdd, sizes)
     lines.append("    }")
     return lines, sizes
 
 
-def _input_power(cell, pin, gathered, mean_current, vdd, sizes):
+def _input_power(cell, pin, gathered, mean_power, sizes):
+    """Internal power groups of an input: for the data pin one for each clock level, with its `when`, and for
+    every input one without, the mean over the states measured.
+
+    The clock's energy is stated as the mean over the two stored levels alone (see doc/characterisation.md).
+    """
     kind = "clock_energy" if pin == cell.clock else "data_energy"
     items = gathered.get(kind)
     if not items:
         raise CharacterisationError(f"no {kind} measured for {pin}")
+    clock, data, stored = cell.clock, cell.data[0], cell.outputs[0]
+    whens = {"0": f"!{data}&!{stored}", "1": f"{data}&{stored}", "clock_low": f"!{clock}", "clock_high": clock}
+    states = sorted(items[0]["result"])
+    if any(sorted(item["result"]) != states for item in items) or any(state not in whens for state in states):
+        raise CharacterisationError(f"{kind} states differ between slews or are unknown: {states}")
 
-    def energy(item, edge):
-        states = item["result"].values()
-        return sum(state[edge] - mean_current * state["window"] for state in states) / len(states) / 1e-12
+    def energy(item, edge, chosen):
+        return sum(item["result"][state][edge] - mean_power * item["result"][state]["window"]
+                   for state in chosen) / len(chosen) / PJ
 
-    slews, rises = _line(items, "slew", lambda item: energy(item, "rise"))
-    _, falls = _line(items, "slew", lambda item: energy(item, "fall"))
-    sizes.add(("power_input", (len(slews),)))
-    template = f"power_input_{len(slews)}"
-    lines = ["            internal_power () {"]
-    lines += liberty._table(16, "fall_power", template, slews, falls)
-    lines += liberty._table(16, "rise_power", template, slews, rises)
-    lines.append("            }")
+    template = f"power_input_{len(cell.slews(pin))}"
+    sizes.add(("power_input", (len(cell.slews(pin)),)))
+    lines = []
+    separate = [[state] for state in states] if pin != cell.clock else []
+    for chosen in separate + [states]:
+        slews, rises = _line(items, "slew", lambda item: energy(item, "rise", chosen), cell.slews(pin))
+        _, falls = _line(items, "slew", lambda item: energy(item, "fall", chosen), cell.slews(pin))
+        lines.append("            internal_power () {")
+        lines += liberty._table(16, "fall_power", template, slews, falls)
+        lines += liberty._table(16, "rise_power", template, slews, rises)
+        if len(chosen) == 1:
+            lines.append(f'                when : "{whens[chosen[0]]}";')
+        lines.append("            }")
     return lines
 
 
-def _constraint_lines(gathered, clock, sizes):
+def _constraint_lines(cell, gathered, sizes):
+    clock, data = cell.clock, cell.data[0]
+    rows, columns = cell.constraint_slews(clock), cell.constraint_slews(data)
     lines = []
     for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
         items = gathered.get(kind, [])
@@ -279,8 +307,8 @@ def _constraint_lines(gathered, clock, sizes):
             chosen = [item for item in items if item["task"]["direction"] == direction]
             if not chosen:
                 raise CharacterisationError(f"no {kind} {direction} points")
-            tables[direction] = _grid(chosen, "slew_clock", "slew_data", lambda item: item["result"]["value"] / NS)
-        rows, columns, _ = tables["rise"]
+            tables[direction] = _grid(chosen, "slew_clock", "slew_data", lambda item: item["result"]["value"] / NS,
+                                      rows, columns)
         sizes.add(("constraint", (len(rows), len(columns))))
         template = f"constraint_{len(rows)}x{len(columns)}"
         lines.append("            timing () {")
@@ -291,7 +319,8 @@ def _constraint_lines(gathered, clock, sizes):
     return lines
 
 
-def _pulse_lines(gathered, clock, sizes):
+def _pulse_lines(cell, gathered, sizes):
+    clock = cell.clock
     items = gathered.get("pulse", [])
     lines = ["            timing () {"]
     widths = {}
@@ -299,7 +328,7 @@ def _pulse_lines(gathered, clock, sizes):
         chosen = [item for item in items if item["task"]["level"] == level]
         if not chosen:
             raise CharacterisationError(f"no {level} pulse width")
-        widths[level] = _line(chosen, "slew", lambda item: item["result"]["value"] / NS)
+        widths[level] = _line(chosen, "slew", lambda item: item["result"]["value"] / NS, cell.constraint_slews(clock))
     slews = widths["high"][0]
     sizes.add(("pulse", (len(slews),)))
     template = f"pulse_{len(slews)}"
@@ -310,23 +339,35 @@ def _pulse_lines(gathered, clock, sizes):
     return lines
 
 
-def _output_lines(cell, pin, gathered, mean_current, vdd, sizes):
+def _output_lines(cell, pin, gathered, mean_power, vdd, sizes):
     key = pin.lower()
     items = gathered.get("delay", [])
     if not items:
         raise CharacterisationError("no delay points")
-    tables = {name: _grid(items, "slew", "load", lambda item, name=name: item["result"][key][name] / NS)
+    index = (cell.slews(cell.clock), LOADS_PF)
+    tables = {name: _grid(items, "slew", "load", lambda item, name=name: item["result"][key][name] / NS, *index)
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     slews, loads, _ = tables["cell_rise"]
 
+    # the clock pin's own energy for a rising edge is counted at every edge, so the output's excludes it
+    clock_rise = {}
+    for entry in gathered.get("clock_energy", []):
+        states = entry["result"].values()
+        clock_rise[entry["task"]["slew"]] = sum(state["rise"] - mean_power * state["window"]
+                                                for state in states) / len(states)
+    missing = sorted(set(index[0]) - set(clock_rise))
+    if missing:
+        raise CharacterisationError(f"no clock energy at slews {missing}")
+
     def energy(item, edge):
-        spent = item["result"]["energy"][edge] - mean_current * item["result"]["energy"]["window"]
+        spent = item["result"]["energy"][edge] - mean_power * item["result"]["energy"]["window"]
+        spent -= clock_rise[item["task"]["slew"]]
         if edge == "rise":
             spent -= item["task"]["load"] * PF * vdd * vdd
-        return spent / 1e-12
+        return spent / PJ
 
-    rises = _grid(items, "slew", "load", lambda item: energy(item, "rise"))[2]
-    falls = _grid(items, "slew", "load", lambda item: energy(item, "fall"))[2]
+    rises = _grid(items, "slew", "load", lambda item: energy(item, "rise"), *index)[2]
+    falls = _grid(items, "slew", "load", lambda item: energy(item, "fall"), *index)[2]
     sizes.add(("delay", (len(slews), len(loads))))
     sizes.add(("power_output", (len(slews), len(loads))))
     delay_template = f"delay_{len(slews)}x{len(loads)}"

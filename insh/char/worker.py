@@ -7,6 +7,7 @@ ends the process with a non-zero status and the reason on stderr.
 import json
 import sys
 import time
+import traceback
 from pathlib import Path
 
 from insh import ngspice
@@ -183,10 +184,14 @@ def main(argv):
     if len(argv) != 2:
         print("usage: python -m insh.char.worker JOB.json", file=sys.stderr)
         return 2
+    # every failure, foreseen or not, leaves its reason beside the job for the pool to report
     try:
         run(argv[1])
-    except (ngspice.NgspiceError, cells.DefinitionError, SearchError, OSError, ValueError, KeyError) as error:
+    except Exception as error:
         message = f"{type(error).__name__}: {error}"
+        if not isinstance(error, (ngspice.NgspiceError, cells.DefinitionError, SearchError, OSError,
+                                  json.JSONDecodeError)):
+            message += "\n" + traceback.format_exc()
         print(f"{argv[1]}: {message}", file=sys.stderr)
         Path(argv[1]).with_name("error.txt").write_text(message + "\n")
         return 1

@@ -1,0 +1,677 @@
+import copy
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from insh import ngspice
+from insh.char import cell as cells
+from insh.char import liberty, library
+from insh.char.cell import LOADS_PF
+from insh.char.library import CharacterisationError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "char"
+DEFINITION = json.loads((CASES / "insh_test_dff.json").read_text())
+NETLIST = CASES / "dff_stub.spice"
+CORNER = ngspice.corner("tt_025C_1v80")
+NS = 1e-9
+PF = 1e-12
+WALK_ORDER = [(0, 0, 0), (1, 0, 0), (1, 1, 0), (0, 1, 0), (1, 1, 1), (1, 0, 1), (0, 0, 1), (0, 1, 1)]
+
+
+def cell(**characterisation):
+    data = copy.deepcopy(DEFINITION)
+    data["characterisation"].update(characterisation)
+    return cells.parse(data)
+
+
+def item(kind, result, **task):
+    return {"task": {"kind": kind, **task}, "result": result}
+
+
+def energy(rise, fall, window=1.8 * NS):
+    return {"rise": rise, "fall": fall, "window": window}
+
+
+def leakage_states(lost=(), scale=1.0):
+    """The eight walked states, drawing 10 nW and more: 4 nW more with CLK high, 2 nW with D high, 1 nW with
+    1 stored, each times the scale."""
+    return [{"clock": clock, "data": data, "stored": stored,
+             "power": scale * (10 + 4 * clock + 2 * data + stored) * 1e-9, "kept": (clock, data, stored) not in lost}
+            for clock, data, stored in WALK_ORDER]
+
+
+# the test flip-flop plans CLK on the kit's 7 slews and cuts D at its 0.5 ns limit
+CELL = cells.parse(DEFINITION)
+
+
+def gathered(lost=(), leakage=1.0, planned=CELL):
+    """Task results of one cell and corner by kind, as gather returns them, on the planned grid of a cell."""
+    clock_slews, data_slews = planned.slews("CLK"), planned.slews("D")
+    constraint_clock, constraint_data = planned.constraint_slews("CLK"), planned.constraint_slews("D")
+    delays = [item("delay", {"q": {"cell_rise": (0.3 + 0.1 * slew + 2 * load) * NS,
+                                   "rise_transition": (0.03 + 5 * load) * NS,
+                                   "cell_fall": (0.25 + 0.1 * slew + 2 * load) * NS,
+                                   "fall_transition": (0.02 + 5 * load) * NS},
+                             "energy": energy(20e-15, 15e-15)}, slew=slew, load=load)
+              for slew in clock_slews for load in LOADS_PF]
+    constraints = {kind: [item(kind, {"value": (base + 0.1 * slew_clock - 0.05 * slew_data) * NS, "runs": 9},
+                               direction=direction, slew_clock=slew_clock, slew_data=slew_data)
+                          for direction, base in (("rise", offset), ("fall", offset + 0.02))
+                          for slew_clock in constraint_clock for slew_data in constraint_data]
+                   for kind, offset in (("setup", 0.04), ("hold", -0.02))}
+    return {
+        "delay": delays,
+        "clock_energy": [item("clock_energy", {"0": energy(10e-15, 12e-15), "1": energy(14e-15, 16e-15)},
+                              slew=slew) for slew in clock_slews],
+        "data_energy": [item("data_energy", {"clock_low": energy(6e-15, 7e-15), "clock_high": energy(8e-15, 9e-15)},
+                             slew=slew) for slew in data_slews],
+        "capacitance": [item("capacitance", {"rise": 1.6e-15, "fall": 1.8e-15}, pin="D"),
+                        item("capacitance", {"rise": 2.0e-15, "fall": 2.2e-15}, pin="CLK")],
+        "leakage_walk": [item("leakage_walk", [])],
+        **constraints,
+        "confirm": [item("confirm", {"value": 0.05 * NS, "long_phase_ns": 1000}, of="setup", direction="rise")],
+        "pulse": [item("pulse", {"value": (0.2 + slew + 0.01 * (level == "low")) * NS, "runs": 7}, level=level,
+                       slew=slew) for level in ("high", "low") for slew in constraint_clock],
+        "leakage": [item("leakage", leakage_states(lost, leakage))],
+    }
+
+
+def without(items, **task):
+    return [entry for entry in items if any(entry["task"].get(key) != value for key, value in task.items())]
+
+
+def read_back(tmp_path, lines, sizes):
+    path = tmp_path / "insh_test.lib"
+    text = liberty.header("insh_test", CORNER, "pytest") + liberty.templates(sizes) + lines + ["}", ""]
+    path.write_text("\n".join(text))
+    return liberty.find_cell(liberty.read(path), "insh_test_dff")
+
+
+def pin(group, name):
+    return next(entry for entry in group.get_groups("pin") if str(entry.args[0]).strip('"') == name)
+
+
+def mean_power(group):
+    """The internal_power group of a pin without a `when`, the mean over the states measured."""
+    return next(entry for entry in group.get_groups("internal_power") if entry.get("when") is None)
+
+
+def whens(group):
+    return {str(entry["when"]).strip('"'): entry["value"] for entry in group.get_groups("leakage_power")}
+
+
+# Liberty cell group
+
+def test_cell_lines_read_back(tmp_path):
+    lines, sizes = library.cell_lines(cell(), CORNER, gathered(), 15.0144)
+    assert sizes == {("delay", (7, 7)), ("power_output", (7, 7)), ("power_input", (7,)), ("power_input", (6,)),
+                     ("constraint", (3, 3)), ("pulse", (3,))}
+    group = read_back(tmp_path, lines, sizes)
+    assert group["area"] == pytest.approx(15.0144)
+    assert group["cell_leakage_power"] == pytest.approx(11.5)
+
+    clock = pin(group, "CLK")
+    assert clock["capacitance"] == pytest.approx(0.0021)
+    assert clock["rise_capacitance"] == pytest.approx(0.002)
+    assert clock["fall_capacitance"] == pytest.approx(0.0022)
+    assert clock["max_transition"] == pytest.approx(1.5)
+    assert mean_power(clock).get_group("rise_power").get_array("index_1")[0] == \
+        pytest.approx([0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5])
+    pulse = clock.get_group("timing")
+    assert str(pulse["timing_type"]).strip('"') == "min_pulse_width"
+    assert pulse.get_group("rise_constraint").get_array("index_1")[0] == pytest.approx([0.01, 0.5, 1.5])
+    assert pulse.get_group("rise_constraint").get_array("values")[0] == pytest.approx([0.21, 0.7, 1.7])
+    assert pulse.get_group("fall_constraint").get_array("values")[0] == pytest.approx([0.22, 0.71, 1.71])
+
+    data = pin(group, "D")
+    assert data["max_transition"] == pytest.approx(0.5)
+    assert mean_power(data).get_group("fall_power").get_array("index_1")[0] == \
+        pytest.approx([0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.5])
+    timings = {str(entry["timing_type"]).strip('"'): entry for entry in data.get_groups("timing")}
+    setup = timings["setup_rising"]
+    assert setup.get_group("rise_constraint").get_array("index_1")[0] == pytest.approx([0.01, 0.5, 1.5])
+    assert setup.get_group("rise_constraint").get_array("index_2")[0] == pytest.approx([0.01, 0.1667, 0.5])
+    assert setup.get_group("rise_constraint").get_array("values") == pytest.approx(numpy.array(
+        [[0.0405, 0.032665, 0.016], [0.0895, 0.081665, 0.065], [0.1895, 0.181665, 0.165]]))
+    assert setup.get_group("fall_constraint").get_array("values") == pytest.approx(numpy.array(
+        [[0.0605, 0.052665, 0.036], [0.1095, 0.101665, 0.085], [0.2095, 0.201665, 0.185]]))
+    assert timings["hold_rising"].get_group("rise_constraint").get_array("values")[0] == \
+        pytest.approx([-0.0195, -0.027335, -0.044])
+
+    output = pin(group, "Q")
+    # the slowest transition, 0.84 ns at the heaviest load, stays under the 1.5 ns limit
+    assert output["max_capacitance"] == pytest.approx(0.1620583)
+    assert output["max_transition"] == pytest.approx(1.5)
+    delay = output.get_group("timing")
+    cell_rise = delay.get_group("cell_rise")
+    assert cell_rise.get_array("index_1")[0] == \
+        pytest.approx([0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5])
+    assert cell_rise.get_array("index_2")[0] == \
+        pytest.approx([0.0005, 0.0013104, 0.0034346, 0.0090016, 0.0235923, 0.0618331, 0.1620583])
+    values = cell_rise.get_array("values")
+    assert [values[0][0], values[0][6], values[6][0], values[6][6]] == \
+        pytest.approx([0.302, 0.6251166, 0.451, 0.7741166])
+    assert delay.get_group("cell_fall").get_array("values")[5][:2] == pytest.approx([0.3160743, 0.3176951])
+    assert delay.get_group("rise_transition").get_array("values")[0][:3] == \
+        pytest.approx([0.0325, 0.036552, 0.047173])
+
+
+def energies(tmp_path, results):
+    """Rise and fall internal energies (pJ) of CLK, D and Q at the first slew, and for Q the first two loads,
+    read back."""
+    lines, sizes = library.cell_lines(cell(), CORNER, results, 15.0144)
+    group = read_back(tmp_path, lines, sizes)
+    found = {}
+    for name in ("CLK", "D", "Q"):
+        power = mean_power(pin(group, name))
+        found[name] = [list(power.get_group(f"{edge}_power").get_array("values")[0][:2])
+                       for edge in ("rise", "fall")]
+    return found
+
+
+def test_energies_without_leakage(tmp_path):
+    # CLK and D average their two states, and Q takes off the 0.012 pJ of the clock's rise, and on a rise
+    # the load's CV2 (0.00162 pJ at 0.5 fF, 0.0042457 pJ at 1.3104 fF)
+    found = energies(tmp_path, gathered(leakage=0.0))
+    assert found["CLK"] == [pytest.approx([0.012, 0.012]), pytest.approx([0.014, 0.014])]
+    assert found["D"] == [pytest.approx([0.007, 0.007]), pytest.approx([0.008, 0.008])]
+    assert found["Q"] == [pytest.approx([0.00638, 0.0037543], abs=1e-7), pytest.approx([0.003, 0.003])]
+
+
+def test_energies_less_leakage(tmp_path):
+    # 11.5 nW of leakage over each 1.8 ns window is 2.07e-5 pJ; Q loses it once from its own event and gives
+    # it back with the clock's rise, whose window is as long, so Q is as without leakage
+    found = energies(tmp_path, gathered())
+    assert found["CLK"] == [pytest.approx([0.0119793, 0.0119793]), pytest.approx([0.0139793, 0.0139793])]
+    assert found["D"] == [pytest.approx([0.0069793, 0.0069793]), pytest.approx([0.0079793, 0.0079793])]
+    assert found["Q"] == [pytest.approx([0.00638, 0.0037543], abs=1e-7), pytest.approx([0.003, 0.003])]
+
+
+def test_output_energy_by_hand(tmp_path):
+    # Q at a slew of 0.0531329 ns and a load of 9.0016 fF, under 1150 nW of static leakage:
+    #   event      rise 60 fJ, fall 30 fJ, window 2.5 ns, so leakage 2.875 fJ
+    #   clock rise 16 and 22 fJ over 1.8 ns windows, so (16 + 22) / 2 - 2.07 = 16.93 fJ
+    #   load       9.0016 fF * 1.8 V * 1.8 V = 29.165184 fJ, on the rise only
+    #   rise       60 - 2.875 - 16.93 - 29.165184 = 11.029816 fJ
+    #   fall       30 - 2.875 - 16.93 = 10.195 fJ
+    results = gathered(leakage=100.0)
+    point = next(entry for entry in results["delay"] if entry["task"] == {"kind": "delay", "slew": 0.0531329,
+                                                                          "load": 0.0090016})
+    point["result"]["energy"] = energy(60e-15, 30e-15, 2.5 * NS)
+    clock = next(entry for entry in results["clock_energy"] if entry["task"]["slew"] == 0.0531329)
+    clock["result"] = {"0": energy(16e-15, 40e-15), "1": energy(22e-15, 50e-15)}
+    lines, sizes = library.cell_lines(cell(), CORNER, results, 15.0144)
+    power = mean_power(pin(read_back(tmp_path, lines, sizes), "Q"))
+    assert power.get_group("rise_power").get_array("values")[2][3] == pytest.approx(0.0110298, abs=1e-7)
+    assert power.get_group("fall_power").get_array("values")[2][3] == pytest.approx(0.010195, abs=1e-7)
+
+
+def test_static_leakage_states_only():
+    lines, _ = library.cell_lines(cell(), CORNER, gathered(), 15.0144)
+    text = "\n".join(lines)
+    assert text.count("leakage_power ()") == 4
+    for when, value in (("!CLK&!D&!Q", 10), ("!CLK&D&!Q", 12), ("!CLK&!D&Q", 11), ("!CLK&D&Q", 13)):
+        assert f'            value : {value:.10f};\n            when : "{when}";' in text
+    assert "        cell_leakage_power : 11.5000000000;" in lines
+
+
+def test_every_state_without_static_levels(tmp_path):
+    lines, sizes = library.cell_lines(cell(static={}), CORNER, gathered(), 15.0144)
+    group = read_back(tmp_path, lines, sizes)
+    assert len(whens(group)) == 8
+    assert whens(group)["CLK&D&Q"] == pytest.approx(17)
+    assert group["cell_leakage_power"] == pytest.approx(13.5)
+
+
+def test_two_static_levels(tmp_path):
+    lines, sizes = library.cell_lines(cell(static={"CLK": 0, "D": 1}), CORNER, gathered(), 15.0144)
+    group = read_back(tmp_path, lines, sizes)
+    assert whens(group) == {"!CLK&D&!Q": pytest.approx(12), "!CLK&D&Q": pytest.approx(13)}
+    assert group["cell_leakage_power"] == pytest.approx(12.5)
+
+
+def test_static_state_lost():
+    with pytest.raises(CharacterisationError, match=r"states lost at DC: \[\{'clock': 0, 'data': 1, 'stored': 1"):
+        library.cell_lines(cell(), CORNER, gathered(lost=[(0, 1, 1)]), 15.0144)
+
+
+def test_lost_state_outside_the_static_levels(tmp_path):
+    lines, sizes = library.cell_lines(cell(), CORNER, gathered(lost=[(1, 1, 1)]), 15.0144)
+    assert "CLK&D&Q" not in whens(read_back(tmp_path, lines, sizes))
+
+
+def test_no_static_state():
+    results = gathered()
+    results["leakage"][0]["result"] = [state for state in results["leakage"][0]["result"] if state["clock"] == 1]
+    with pytest.raises(CharacterisationError, match="no static leakage state"):
+        library.cell_lines(cell(), CORNER, results, 15.0144)
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_leakage_not_measured_once(count):
+    results = gathered()
+    results["leakage"] = results["leakage"] * count
+    with pytest.raises(CharacterisationError, match="leakage was not measured exactly once"):
+        library.cell_lines(cell(), CORNER, results, 15.0144)
+
+
+@pytest.mark.parametrize("limits", [(0.5, 1.0), (1.0, 0.5)])
+def test_output_limit_is_the_greatest_input_limit(limits):
+    data = copy.deepcopy(DEFINITION)
+    data["ports"][0]["max_transition_ns"], data["ports"][1]["max_transition_ns"] = limits
+    limited = cells.parse(data)
+    lines, _ = library.cell_lines(limited, CORNER, gathered(planned=limited), 15.0144)
+    output = lines.index('        pin ("Q") {')
+    assert "            max_transition : 1.0000000000;" in lines[output:]
+
+
+def test_missing_delay_point():
+    results = gathered()
+    results["delay"] = without(results["delay"], slew=0.650743, load=0.0034346)
+    with pytest.raises(CharacterisationError, match=r"table lacks points \[\(0.650743, 0.0034346\)\] or has "
+                                                    r"unplanned points \[\]"):
+        library.cell_lines(cell(), CORNER, results, 15.0144)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_missing_constraint_point(kind, direction):
+    results = gathered()
+    results[kind] = without(results[kind], direction=direction, slew_clock=0.01, slew_data=0.5)
+    with pytest.raises(CharacterisationError, match=r"table lacks points \[\(0.01, 0.5\)\]"):
+        library.cell_lines(cell(), CORNER, results, 15.0144)
+
+
+def test_missing_constraint_row():
+    results = gathered()
+    results["setup"] = without(results["setup"], direction="fall", slew_clock=0.5)
+    with pytest.raises(CharacterisationError):
+        library.cell_lines(cell(), CORNER, results, 15.0144)
+
+
+def test_missing_pulse_point():
+    results = gathered()
+    results["pulse"] = without(results["pulse"], level="low", slew=0.5)
+    with pytest.raises(CharacterisationError):
+        library.cell_lines(cell(), CORNER, results, 15.0144)
+
+
+@pytest.mark.parametrize("kind, task, message", [
+    ("delay", {"slew": 0.75, "load": 0.0005}, "table lacks points [] or has unplanned points [(0.75, 0.0005)]"),
+    ("delay", {"slew": 0.01, "load": 0.002}, "table lacks points [] or has unplanned points [(0.01, 0.002)]"),
+    ("setup", {"slew_clock": 1.0}, "table lacks points [] or has unplanned points [(1.0, 0.01)]"),
+    ("pulse", {"slew": 1.0}, "table has points [0.01, 0.5, 1.0, 1.5], planned [0.01, 0.5, 1.5]"),
+    ("data_energy", {"slew": 0.650743}, "table has points [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.5, "
+                                        "0.650743], planned [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.5]"),
+])
+def test_unplanned_point(kind, task, message):
+    results = gathered()
+    first = results[kind][0]
+    results[kind].append(dict(first, task=dict(first["task"], **task)))
+    with pytest.raises(CharacterisationError, match=re.escape(message)):
+        library.cell_lines(cell(), CORNER, results, 15.0144)
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("delay", "table has point (0.01, 0.0005) twice"),
+    ("hold", "table has point (0.01, 0.01) twice"),
+    ("pulse", "table has point 0.01 twice"),
+    ("clock_energy", "table has point 0.01 twice"),
+])
+def test_point_given_twice(kind, message):
+    results = gathered()
+    results[kind].append(copy.deepcopy(results[kind][0]))
+    with pytest.raises(CharacterisationError, match=re.escape(message)):
+        library.cell_lines(cell(), CORNER, results, 15.0144)
+
+
+@pytest.mark.parametrize("kind, message", [
+    ("delay", "no delay points"),
+    ("clock_energy", "no clock_energy measured for CLK"),
+    ("data_energy", "no data_energy measured for D"),
+    ("setup", "no setup rise points"),
+    ("hold", "no hold rise points"),
+    ("pulse", "no high pulse width"),
+])
+def test_missing_kind(kind, message):
+    results = gathered()
+    del results[kind]
+    with pytest.raises(CharacterisationError, match=message):
+        library.cell_lines(cell(), CORNER, results, 15.0144)
+
+
+def test_missing_direction_and_level():
+    results = gathered()
+    results["hold"] = without(results["hold"], direction="fall")
+    with pytest.raises(CharacterisationError, match="no hold fall points"):
+        library.cell_lines(cell(), CORNER, results, 15.0144)
+    results = gathered()
+    results["pulse"] = without(results["pulse"], level="low")
+    with pytest.raises(CharacterisationError, match="no low pulse width"):
+        library.cell_lines(cell(), CORNER, results, 15.0144)
+
+
+def test_missing_capacitance():
+    results = gathered()
+    results["capacitance"] = without(results["capacitance"], pin="D")
+    with pytest.raises(CharacterisationError, match="no capacitance of D"):
+        library.cell_lines(cell(), CORNER, results, 15.0144)
+
+
+def test_gather():
+    first = {"results": [item("delay", 1, slew=0.01), item("leakage_walk", 2)]}
+    second = {"results": [item("delay", 3, slew=0.5)]}
+    assert library.gather([first, second]) == {"delay": [first["results"][0], second["results"][0]],
+                                               "leakage_walk": [first["results"][1]]}
+
+
+# plan
+
+def test_plan():
+    jobs = library.plan(cell(), CORNER, NETLIST, DEFINITION)
+    assert [job["name"] for job in jobs] == ["tables", "setup", "hold_rise", "hold_fall", "leakage"]
+    assert all(job["netlist"] == str(NETLIST.resolve()) and job["definition"] == DEFINITION for job in jobs)
+    assert all((job["cell"], job["corner"]) == ("insh_test_dff", "tt_025C_1v80") for job in jobs)
+    assert [job.get("after") for job in jobs] == [None, None, None, None, "tables"]
+    assert jobs[-1]["tasks"] == [{"kind": "leakage", "walk": None}]
+
+    kinds = [task["kind"] for task in jobs[0]["tasks"]]
+    # CLK keeps the kit's 7 slews, and the index of D ends at its 0.5 ns limit
+    assert kinds.count("delay") == 7 * 7
+    assert kinds.count("clock_energy") == 7
+    assert [task["slew"] for task in jobs[0]["tasks"] if task["kind"] == "data_energy"] == \
+        [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.5]
+    assert [task["pin"] for task in jobs[0]["tasks"] if task["kind"] == "capacitance"] == ["D", "CLK"]
+    assert [(task["level"], task["slew"]) for task in jobs[0]["tasks"] if task["kind"] == "pulse"] == \
+        [("high", 0.01), ("high", 0.5), ("high", 1.5), ("low", 0.01), ("low", 0.5), ("low", 1.5)]
+    assert kinds[-1] == "leakage_walk"
+    assert {task["load"] for task in jobs[0]["tasks"] if task["kind"] == "delay"} == set(LOADS_PF)
+
+    setup = jobs[1]["tasks"]
+    assert len(setup) == 2 * (9 + 1)
+    assert [(task["slew_clock"], task["slew_data"]) for task in setup[:9]] == library.serpentine(
+        (0.01, 0.5, 1.5), (0.01, 0.1667, 0.5))
+    assert setup[9] == {"kind": "confirm", "of": "setup", "direction": "rise", "slew_clock": 0.01,
+                        "slew_data": 0.01, "load": 0.0034346}
+    assert {task["direction"] for task in jobs[2]["tasks"]} == {"rise"}
+    assert {task["direction"] for task in jobs[3]["tasks"]} == {"fall"}
+    assert [task["kind"] for task in jobs[3]["tasks"]] == ["hold"] * 9 + ["confirm"]
+
+
+def test_plan_without_a_long_phase():
+    jobs = library.plan(cell(long_phase_ns=0), CORNER, NETLIST, DEFINITION)
+    assert all(task["kind"] != "confirm" for job in jobs for task in job["tasks"])
+    assert [len(job["tasks"]) for job in jobs[1:4]] == [18, 9, 9]
+
+
+# worker pool
+
+WALK = [{"clock": 0, "data": 0, "stored": 0, "nodes": {"q": 0.0}}]
+
+
+class Clock:
+    """Stands in for the time module: each sleep moves the time on by the seconds asked."""
+
+    def __init__(self):
+        self.ticks = 0
+        self.now = 0.0
+
+    def sleep(self, seconds):
+        self.ticks += 1
+        self.now = self.ticks * seconds
+
+    def monotonic(self):
+        return self.now
+
+
+class Process:
+    def __init__(self, pool, job, folder, polls, returncode, results, error):
+        self.pool, self.job, self.folder = pool, job, folder
+        self.polls, self.code, self.results, self.error = polls, returncode, results, error
+        self.returncode = None
+        self.asked = 0
+
+    def poll(self):
+        if self.returncode is None:
+            self.asked += 1
+            if self.asked < self.polls:
+                return None
+            if self.error is not None:
+                (self.folder / "error.txt").write_text(self.error)
+            if self.code == 0:
+                results = [{"task": task, "result": WALK if task["kind"] == "leakage_walk" else 0}
+                           for task in self.job["tasks"]][:self.results]
+                (self.folder / "result.json").write_text(json.dumps({"cell": self.job["cell"],
+                                                                     "corner": self.job["corner"],
+                                                                     "name": self.job["name"],
+                                                                     "results": results}))
+            self.returncode = self.code
+            self.pool.log.append(("finish", self.job["name"]))
+        return self.returncode
+
+    def kill(self):
+        self.pool.log.append(("kill", self.job["name"]))
+
+    def wait(self):
+        return self.returncode
+
+
+class Pool:
+    """Stands in for the worker processes. A job finishes at its polls'th poll with its return code, writing
+    result.json with the first `results` of its tasks, and error.txt where an error is given."""
+
+    def __init__(self, **behaviour):
+        self.behaviour = behaviour
+        self.log = []
+        self.started = {}
+
+    def __call__(self, job, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        self.log.append(("start", job["name"]))
+        self.started[job["name"]] = job
+        given = self.behaviour.get(job["name"], {})
+        return Process(self, job, folder, given.get("polls", 1), given.get("returncode", 0),
+                       given.get("results", len(job["tasks"])), given.get("error"))
+
+    def running_at_most(self):
+        running, most = 0, 0
+        for event, _ in self.log:
+            running += {"start": 1, "finish": -1, "kill": -1}[event]
+            most = max(most, running)
+        return most
+
+
+def job(name, tasks=({"kind": "delay"},), after=None, cell_name="insh_test_dff"):
+    planned = {"name": name, "cell": cell_name, "corner": "tt_025C_1v80", "netlist": str(NETLIST),
+               "definition": DEFINITION, "tasks": [dict(task) for task in tasks]}
+    if after:
+        planned["after"] = after
+    return planned
+
+
+@pytest.fixture
+def pool(monkeypatch):
+    def start(**behaviour):
+        fake = Pool(**behaviour)
+        monkeypatch.setattr(library, "_start", fake)
+        monkeypatch.setattr(library, "time", Clock())
+        return fake
+    return start
+
+
+def test_results_in_job_order(pool, tmp_path):
+    fake = pool(slow={"polls": 3}, quick={"polls": 1})
+    results, seconds = library.run([job("slow"), job("quick")], tmp_path, 2)
+    assert [result["name"] for result in results] == ["slow", "quick"]
+    assert fake.log.index(("finish", "quick")) < fake.log.index(("finish", "slow"))
+    assert (tmp_path / "tt_025C_1v80" / "insh_test_dff" / "slow" / "result.json").is_file()
+    assert seconds == pytest.approx(0.6)
+
+
+def test_workers_limit(pool, tmp_path):
+    fake = pool(first={"polls": 2}, second={"polls": 4}, third={"polls": 1})
+    results, _ = library.run([job("first"), job("second"), job("third")], tmp_path, 2)
+    assert len(results) == 3
+    assert fake.running_at_most() == 2
+    assert fake.log.index(("start", "third")) > fake.log.index(("finish", "first"))
+
+
+def test_after_waits_for_its_job_and_gets_the_walk(pool, tmp_path):
+    tables = job("tables", [{"kind": "delay"}, {"kind": "leakage_walk"}])
+    leakage = job("leakage", [{"kind": "leakage", "walk": None}], after="tables")
+    fake = pool(tables={"polls": 3})
+    results, _ = library.run([tables, leakage], tmp_path, 4)
+    assert fake.log == [("start", "tables"), ("finish", "tables"), ("start", "leakage"), ("finish", "leakage")]
+    assert fake.started["leakage"]["tasks"] == [{"kind": "leakage", "walk": WALK}]
+    assert leakage["tasks"] == [{"kind": "leakage", "walk": None}]
+    assert [result["name"] for result in results] == ["tables", "leakage"]
+
+
+def test_after_waits_for_its_own_cell(pool, tmp_path):
+    tables = job("tables", [{"kind": "leakage_walk"}], cell_name="insh_test_dff_2")
+    leakage = job("leakage", [{"kind": "leakage", "walk": None}], after="tables")
+    fake = pool()
+    with pytest.raises(CharacterisationError, match="a job waits for another that is not planned"):
+        library.run([tables, leakage], tmp_path, 2)
+    assert fake.log == [("start", "tables"), ("finish", "tables")]
+
+
+def test_after_a_job_not_planned(pool, tmp_path):
+    fake = pool()
+    with pytest.raises(CharacterisationError, match="a job waits for another that is not planned"):
+        library.run([job("leakage", [{"kind": "leakage", "walk": None}], after="tables")], tmp_path, 2)
+    assert fake.log == []
+
+
+def test_after_a_job_without_a_walk(pool, tmp_path):
+    pool()
+    leakage = job("leakage", [{"kind": "leakage", "walk": None}], after="tables")
+    with pytest.raises(CharacterisationError, match="gave no leakage walk"):
+        library.run([job("tables"), leakage], tmp_path, 2)
+
+
+def test_failure_stops_the_rest(pool, tmp_path):
+    fake = pool(tables={"polls": 10}, setup={"polls": 2, "returncode": 1, "error": "NgspiceError: boom\n"})
+    jobs = [job("tables"), job("setup"), job("hold_rise")]
+    folder = tmp_path / "tt_025C_1v80" / "insh_test_dff" / "setup"
+    with pytest.raises(CharacterisationError) as raised:
+        library.run(jobs, tmp_path, 2)
+    assert str(raised.value) == f"job {folder} failed: NgspiceError: boom"
+    assert ("kill", "tables") in fake.log
+    assert ("start", "hold_rise") not in fake.log
+
+
+def test_failure_without_a_reason(pool, tmp_path):
+    pool(setup={"returncode": 3})
+    with pytest.raises(CharacterisationError, match="setup failed: exit status 3"):
+        library.run([job("setup")], tmp_path, 1)
+
+
+def test_fewer_results_than_tasks(pool, tmp_path):
+    pool(setup={"results": 1})
+    with pytest.raises(CharacterisationError, match="setup returned 1 of 2 tasks"):
+        library.run([job("setup", [{"kind": "setup"}, {"kind": "setup"}])], tmp_path, 1)
+
+
+def test_timeout(pool, tmp_path):
+    # the pool looks every 0.2 s, so the 18000th look is at 3600.0 s and the next past the limit
+    pool(slow={"polls": 18001})
+    library.run([job("slow")], tmp_path, 1)
+    fake = pool(slow={"polls": 18002})
+    with pytest.raises(CharacterisationError, match=r"slow ran past 3600 s"):
+        library.run([job("slow")], tmp_path, 1)
+    assert fake.log == [("start", "slow"), ("kill", "slow")]
+
+
+def test_failing_worker_through_the_pool(tmp_path):
+    folder = tmp_path / "tt_025C_1v80" / "insh_test_dff" / "tables"
+    folder.mkdir(parents=True)
+    (folder / "error.txt").write_text("stale\n")
+    (folder / "result.json").write_text("{}")
+    planned = dict(job("tables"), netlist=str(tmp_path / "nosuch.spice"))
+    with pytest.raises(CharacterisationError, match=f"job {folder} failed: FileNotFoundError: .*nosuch.spice"):
+        library.run([planned], tmp_path, 1)
+    assert not (folder / "result.json").exists()
+    assert json.loads((folder / "job.json").read_text()) == planned
+
+
+# worker process
+
+def worker(folder, job_text, **environment):
+    path = folder / "job.json"
+    path.write_text(job_text)
+    done = subprocess.run([sys.executable, "-m", "insh.char.worker", str(path)], capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT), **environment), timeout=60)
+    error = folder / "error.txt"
+    return done, error.read_text() if error.is_file() else None
+
+
+def test_worker_usage():
+    done = subprocess.run([sys.executable, "-m", "insh.char.worker"], capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)), timeout=60)
+    assert done.returncode == 2
+    assert "usage: python -m insh.char.worker JOB.json" in done.stderr
+
+
+def test_worker_bad_json(tmp_path):
+    done, error = worker(tmp_path, json.dumps(job("tables"))[:-1])
+    assert done.returncode == 1
+    assert error.startswith("JSONDecodeError: ")
+    assert f"{tmp_path / 'job.json'}: JSONDecodeError" in done.stderr
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"corner": "nokit_025C_1v80"},
+     "NgspiceError: unknown corner 'nokit_025C_1v80'; known: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95"),
+    ({"definition": {key: value for key, value in DEFINITION.items() if key != "state"}},
+     "DefinitionError: insh_test_dff has no 'state'"),
+])
+def test_worker_garbled_job(tmp_path, change, message):
+    done, error = worker(tmp_path, json.dumps(dict(job("tables"), **change)))
+    assert done.returncode == 1
+    assert error == message + "\n"
+    assert not (tmp_path / "result.json").exists()
+
+
+def test_worker_missing_netlist(tmp_path):
+    # a missing file is a foreseen error, written without a traceback
+    done, error = worker(tmp_path, json.dumps(dict(job("tables"), netlist="nosuch.spice")))
+    assert done.returncode == 1
+    assert error.splitlines() == ["FileNotFoundError: [Errno 2] No such file or directory: 'nosuch.spice'"]
+    assert not (tmp_path / "result.json").exists()
+
+
+def test_worker_unknown_task_kind(tmp_path):
+    # the kit's models take about 12 s to load, so an empty tt section stands in for them
+    models = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    models.parent.mkdir(parents=True)
+    models.write_text(".lib tt\n.endl tt\n")
+    folder = tmp_path / "job"
+    folder.mkdir()
+    text = json.dumps(job("tables", [{"kind": "nokind"}]))
+    done, error = worker(folder, text, PDK_ROOT=str(tmp_path / "pdk"))
+    assert done.returncode == 1
+    assert error == "NgspiceError: unknown task kind 'nokind'\n"
+    assert str(models) in (folder / "deck.sp").read_text()
+
+
+def test_worker_leakage_without_a_walk(tmp_path):
+    done, error = worker(tmp_path, json.dumps(job("leakage", [{"kind": "leakage", "walk": None}])))
+    assert done.returncode == 1
+    assert error is not None
+
+
+def test_worker_unforeseen_error_has_a_traceback(tmp_path):
+    done, error = worker(tmp_path, json.dumps(job("leakage", [{"kind": "leakage", "walk": None}])))
+    assert done.returncode == 1
+    lines = error.rstrip().splitlines()
+    assert lines[:2] == ["TypeError: 'NoneType' object is not iterable", "Traceback (most recent call last):"]
+    assert lines[-1] == "TypeError: 'NoneType' object is not iterable"
+    assert f"{tmp_path / 'job.json'}: TypeError" in done.stderr

@@ -2,7 +2,7 @@
 
 insh is a library of sequential standard cells for SkyWater SKY130. The cells are drawn for sky130_fd_sc_hd rows and are placed beside the kit's own cells, which they abut in every flip. They add what the kit's library does not have: true single-phase clock (TSPC) flip-flops, pulsed latches written by a local pulse generator, and Razor flip-flops that flag data arriving late. They are meant for dense datapaths, such as multiply-heavy loop accelerators with Razor registers on their critical paths, where a register has to be small, fast and easy to route.
 
-Every view is built from the sources in this repository. The layout is generated in Python with klayout.db and the library's own PCells, and Magic writes the LEF from it. The netlists used for characterisation are extracted from the layout by `signoff extract` and simulated in ngspice with the kit's models. Sign-off is the machine's `signoff` command, configured in signoff/insh.toml.
+Every view is built from the sources in this repository. The layout is generated in Python with klayout.db and the library's own PCells, and Magic writes the LEF from it. The netlists used for characterisation are extracted from the layout by `signoff extract` and simulated in ngspice with the kit's models by the project's characteriser, which writes the Liberty files. The Verilog models and the datasheets are generated from the Liberty files. Sign-off is the machine's `signoff` command, configured in signoff/insh.toml.
 
 ## Cells
 
@@ -10,7 +10,7 @@ Every view is built from the sources in this repository. The layout is generated
 |---|---|---|---|
 | insh_tspc_dff_1 | positive-edge TSPC D flip-flop with a conditional keeper | D, CLK, Q, VPWR, VGND, VPB, VNB | sky130_fd_sc_hd__dfxtp_1 |
 
-insh_tspc_dff_1 is 14 sites wide (17.517 um2, against 20.019 um2 for dfxtp_1, as `signoff run signoff/insh.toml` measured it on commit a881e3b). It is wired on poly and li1 only, and each signal pin is an li1 area of 0.52 by 0.51 um that spans two met1 rows clear of the rails. insh_tspc_dff_1 is the only cell built so far. insh_plat_1, insh_pgen_1 and insh_razor_tspc_1 complete the first release, and insh_tspc_dff_2, insh_tspc_dffrn_1, insh_plat_2, insh_razor_plat_1 and insh_cdly_1 follow. Pin directions and uses are taken from each cell's definition.json.
+insh_tspc_dff_1 is 14 sites wide (17.517 um2, against 20.019 um2 for dfxtp_1, as `signoff run signoff/insh.toml` measured it on commit a881e3b). It is wired on poly and li1 only, and each signal pin is an li1 area of 0.52 by 0.51 um that spans two met1 rows clear of the rails. Its timing, energy and leakage at tt_025C_1v80 and ss_100C_1v60 are in doc/datasheets/insh_tspc_dff_1.md, beside dfxtp_1 measured by the same runs. insh_tspc_dff_1 is the only cell built so far. insh_plat_1, insh_pgen_1 and insh_razor_tspc_1 complete the first release, and insh_tspc_dff_2, insh_tspc_dffrn_1, insh_plat_2, insh_razor_plat_1 and insh_cdly_1 follow. Pin directions and uses are taken from each cell's definition.json.
 
 ## Building and testing
 
@@ -29,10 +29,18 @@ make test
 | make gds | runs cells/CELL/layout.py for every cell and writes build/gds/CELL.gds |
 | make lef | writes build/lef/CELL.lef from the GDS with Magic and scripts/lef_write.tcl |
 | make extract | runs `signoff extract signoff/insh.toml`, which writes build/extracted/CELL.spice |
-| make update | copies build/lef/*.lef over the committed lef/ after a change |
+| make lib | characterises every cell at both corners and writes build/lib/insh__CORNER.lib |
+| make kit | extracts sky130_fd_sc_hd__dfxtp_1 and characterises it the same way, into build/kit/kit__CORNER.lib |
+| make verilog | writes build/verilog/CELL.v, the model with a specify block from the Liberty files |
+| make datasheets | writes build/datasheets/CELL.md and build/doc/characterisation.md, the comparison with the kit |
+| make update | copies the built LEF, Liberty, Verilog, datasheets and comparison over the committed ones after a change |
 | make test | pytest, then `signoff run signoff/insh.toml`, then prints signoff/pending |
 
-Every target writes only under build/, except `make update`. The committed LEF must equal the built one, because signoff's rebuilt check compares them. After a change to a layout or to the LEF writer, `make update` must be run and lef/ committed.
+Every target writes only under build/, except `make update`. The committed LEF and Liberty files must equal the built ones (Liberty figures within 1% or 0.5 ps), because signoff's rebuilt check compares them, and the tests compare the committed Verilog models, datasheets and doc/characterisation.md with the built ones. After a change to a layout, a schematic, the characteriser or a generator, `make update` must be run and its outputs committed.
+
+## Characterisation
+
+The characteriser is the package insh.char, run as `python -m insh.char`. It is the project's own code throughout, because lctime is not served here (see below). Each job is a process that holds one ngspice through libngspice, with one thread, loads the kit's models once and runs many grid points and searches by altering sources between runs. Jobs run in parallel, one for each core (INSH_JOBS sets the number), each in its own folder under build/char/. The method, the pass rules of the searches and the comparison of the same characteriser on dfxtp_1 with the kit's own Liberty are in doc/characterisation.md.
 
 ## Tools
 
@@ -41,9 +49,10 @@ The build needs the tools below on PATH and PDK_ROOT set to the folder that hold
 | Tool | Used for |
 |---|---|
 | Magic, with tcllib's json package | LEF writing, and extraction inside signoff |
-| ngspice | simulation inside signoff and the benches |
+| ngspice, with libngspice | simulation inside signoff and the benches, and the characteriser (through the shared library) |
 | netgen | LVS inside signoff |
 | KLayout's Python module | layout generation (klayout==0.30.12, installed into build/venv) |
+| NumPy and liberty-parser | the characteriser's waveforms and the Liberty reader (installed into build/venv) |
 | signoff | extraction and sign-off |
 | Python 3.11 or later | build/venv |
 
@@ -53,22 +62,22 @@ The `signoff` command belongs to the machine and is not part of this repository.
 
 | Path | Contains |
 |---|---|
-| insh/ | the Python package: rules and row template, PCells, cell layout helpers |
+| insh/ | the Python package: rules and row template, PCells, cell layout helpers, and the characteriser (insh/char) |
 | cells/CELL/ | definition.json, the schematic CELL.spice, layout.py and the Verilog model CELL.v |
 | lef/ | the committed LEF of every cell, copied from build/lef |
-| scripts/ | the Magic LEF writer |
+| lib/ | the committed Liberty files, copied from build/lib |
+| kit/ | the ports and state of the kit cells that are characterised for comparison |
+| scripts/ | the Magic LEF writer, the Verilog, datasheet and comparison generators, and studies |
 | signoff/ | insh.toml, the locked insh.limits.toml and the pending list |
-| doc/ | the design review table (design_review.rst) and the CI time budget (budget.md) |
+| doc/ | the design review table (design_review.rst), the CI time budget (budget.md), the characterisation report and the datasheets |
 | tests/ | pytest tests, with project-written inputs in tests/cases and outside files in tests/fixtures |
 | build/ | everything built, never committed |
 
 ## Packages not served here
 
-Characterisation, which comes in a later issue, names two Python packages. Their availability from the package registry reached by this machine was checked with `pip download --no-deps`.
+Characterisation named two Python packages. Their availability from the package registry reached by this machine was checked with `pip download --no-deps` before the characteriser was written.
 
 | Package | Purpose | Served |
 |---|---|---|
-| lctime 0.0.26 (LibreCell) | characterisation of the flip-flops | no, pip finds no distribution of it |
-| liberty-parser 0.0.29 | reading Liberty files | yes, as a source distribution |
-
-Neither is in requirements.txt yet.
+| lctime 0.0.26 (LibreCell) | characterisation of the flip-flops | no, pip finds no distribution of it, so the characteriser is the project's own |
+| liberty-parser 0.0.29 | reading Liberty files | yes, in requirements.txt |
