@@ -127,7 +127,7 @@ class FlipFlop:
                                        f"not at {value:.3f} V as driven")
         return run
 
-    def _clock(self, rises, width_high, slew, widths_low=None):
+    def _clock(self, rises, width_high, slew):
         """Clock edges: a rise at each time in rises, each followed by a fall width_high later."""
         edges = []
         for rise in rises:

@@ -9,7 +9,6 @@ from pathlib import Path
 
 import numpy
 
-from insh import ngspice
 from insh.char import liberty
 from insh.char.cell import LOADS_PF
 from insh.char.flipflop import CONSTRAINT_LOAD_PF, PULSE_LOAD_PF
@@ -131,18 +130,18 @@ def run(jobs, root, workers):
                     job = dict(job, tasks=[dict(job["tasks"][0], walk=_walk(
                         finished[(job["corner"], job["cell"], job["after"])]))])
                 folder = root / job["corner"] / job["cell"] / job["name"]
-                running[index] = (job, folder, _start(job, folder))
+                running[index] = (job, folder, _start(job, folder), time.monotonic())
             time.sleep(0.2)
-            for index, (job, folder, process) in list(running.items()):
+            for index, (job, folder, process, began) in list(running.items()):
                 if process.poll() is None:
-                    if time.monotonic() - started > WORKER_TIMEOUT_SECONDS:
+                    if time.monotonic() - began > WORKER_TIMEOUT_SECONDS:
                         raise CharacterisationError(f"job {folder} ran past {WORKER_TIMEOUT_SECONDS} s")
                     continue
                 del running[index]
                 results[index] = _finish(job, folder, process)
                 finished[(job["corner"], job["cell"], job["name"])] = results[index]
     finally:
-        for _, _, process in running.values():
+        for _, _, process, _ in running.values():
             process.kill()
             process.wait()
     return results, time.monotonic() - started

@@ -36,7 +36,7 @@ make test
 | make update | copies the built LEF, Liberty, Verilog, datasheets and comparison over the committed ones after a change |
 | make test | pytest, then `signoff run signoff/insh.toml`, then prints signoff/pending |
 
-Every target writes only under build/, except `make update`. The committed LEF and Liberty files must equal the built ones (Liberty figures within 1% or 0.5 ps), because signoff's rebuilt check compares them, and the tests compare the committed Verilog models, datasheets and doc/characterisation.md with the built ones. After a change to a layout, a schematic, the characteriser or a generator, `make update` must be run and its outputs committed.
+Every target writes only under build/, except `make update`. The committed LEF, Liberty, Verilog models, datasheets and doc/characterisation.md must equal the built ones (Liberty figures within 1% or 0.5 ps), because signoff's rebuilt check compares them. After a change to a layout, a schematic, the characteriser or a generator, `make update` must be run and its outputs committed.
 
 ## Characterisation
 
