@@ -195,12 +195,11 @@ def test_level_with_another_share():
     assert run.level("n", 0.5 * NS, SEED_SHARE) == 0
 
 
-def test_supply_energy_and_current():
+def test_supply_energy():
     # 1 mA delivered by VPWR, so its branch current is -1 mA
     time = numpy.array([0, 1 * NS, 3 * NS])
     run = Run({"time": time, "vpwr#branch": numpy.array([-1e-3, -1e-3, -1e-3])}, VDD)
     assert run.supply_energy(1 * NS, 2 * NS) == near(1.8e-12)
-    assert run.supply_current(0, 3 * NS) == pytest.approx(1e-3)
 
 
 # inputs as driven

@@ -19,7 +19,7 @@ MINIMAL_CELL = [
     '        pin ("Q") {',
     '            direction : "output";',
     "            timing () {",
-    *liberty._table(16, "cell_rise", "delay_2x2", [0.01, 0.5], [[0.302, 0.3078692], [0.351, 5e-5]],
+    *liberty.table_lines(16, "cell_rise", "delay_2x2", [0.01, 0.5], [[0.302, 0.3078692], [0.351, 5e-5]],
                     [0.0005, 0.0034346]),
     '                related_pin : "CLK";',
     "            }",

@@ -35,7 +35,6 @@ class Cell:
     settled: dict
     static: dict
     long_phase_ns: float
-    area_um2: float = None
 
     @property
     def inputs(self):

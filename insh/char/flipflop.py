@@ -80,9 +80,6 @@ class Run:
         """Energy drawn from VPWR over a window; the source's branch current is negative when it delivers."""
         return -self.vdd * measure.integral(self.time, self.waves["vpwr#branch"], start, stop)
 
-    def supply_current(self, start, stop):
-        return -measure.mean(self.time, self.waves["vpwr#branch"], start, stop)
-
 
 class FlipFlop:
     """A fixture around one flip-flop in a held ngspice session."""
@@ -117,7 +114,7 @@ class FlipFlop:
     def _run(self, stop, clock, data, load, extra=(), max_step=FINE_STEP):
         driven = {self.clock: self._drive(self.clock, 0, clock), self.data: self._drive(self.data, *data)}
         self._load(load)
-        names = [self.clock, self.data, *self.outputs, "vpwr#branch", *extra]
+        names = None if extra is None else [self.clock, self.data, *self.outputs, "vpwr#branch", *extra]
         run = Run(self.session.transient(stop, names, max_step), self.vdd)
         # each input must follow the waveform just set, in case ngspice kept an older one
         for pin, points in driven.items():
@@ -288,10 +285,7 @@ class FlipFlop:
             states.append((clock_level, data_level, stored))
             starts.append(t)
         stop = t + LEAKAGE_HOLD
-        self._drive(self.clock, 0, clock)
-        self._drive(self.data, 0, data)
-        self._load(CONSTRAINT_LOAD_PF * PF)
-        run = Run(self.session.transient(stop, None), self.vdd)
+        run = self._run(stop, clock, (0, data), CONSTRAINT_LOAD_PF * PF, extra=None)
         inner = [name for name in run.waves if name.startswith("xdut.") or name in self.outputs]
         if not inner:
             raise MeasureError("the transient gave no node of the cell")

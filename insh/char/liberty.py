@@ -30,7 +30,7 @@ def _row(values):
     return '"' + ", ".join(_number(value) for value in values) + '"'
 
 
-def _table(indent, name, template, index_1, values, index_2=None):
+def table_lines(indent, name, template, index_1, values, index_2=None):
     """A table group; values is a list (one index) or a list of rows (two indexes)."""
     pad = " " * indent
     lines = [f'{pad}{name} ("{template}") {{', f"{pad}    index_1({_row(index_1)});"]

@@ -72,8 +72,8 @@ def plan(cell, corner, netlist, definition):
     # the operating points of the walked states run in a job of their own, after the walk
     jobs["leakage"] = [{"kind": "leakage", "walk": None}]
     planned = [{"name": name, "cell": cell.name, "corner": corner.name, "netlist": str(Path(netlist).resolve()),
-                "definition": definition, "tasks": tasks} for name, tasks in jobs.items()]
-    planned[-1]["after"] = "tables"
+                "definition": definition, "tasks": tasks} | ({"after": "tables"} if name == "leakage" else {})
+               for name, tasks in jobs.items()]
     return planned
 
 
@@ -287,8 +287,8 @@ def _input_power(cell, pin, gathered, mean_power, sizes):
         slews, rises = _line(items, "slew", lambda item: energy(item, "rise", chosen), cell.slews(pin))
         _, falls = _line(items, "slew", lambda item: energy(item, "fall", chosen), cell.slews(pin))
         lines.append("            internal_power () {")
-        lines += liberty._table(16, "fall_power", template, slews, falls)
-        lines += liberty._table(16, "rise_power", template, slews, rises)
+        lines += liberty.table_lines(16, "fall_power", template, slews, falls)
+        lines += liberty.table_lines(16, "rise_power", template, slews, rises)
         if len(chosen) == 1:
             lines.append(f'                when : "{whens[chosen[0]]}";')
         lines.append("            }")
@@ -311,9 +311,9 @@ def _constraint_lines(cell, gathered, sizes):
         sizes.add(("constraint", (len(rows), len(columns))))
         template = f"constraint_{len(rows)}x{len(columns)}"
         lines.append("            timing () {")
-        lines += liberty._table(16, "fall_constraint", template, rows, tables["fall"][2], columns)
+        lines += liberty.table_lines(16, "fall_constraint", template, rows, tables["fall"][2], columns)
         lines.append(f'                related_pin : "{clock}";')
-        lines += liberty._table(16, "rise_constraint", template, rows, tables["rise"][2], columns)
+        lines += liberty.table_lines(16, "rise_constraint", template, rows, tables["rise"][2], columns)
         lines += [f'                timing_type : "{timing_type}";', "            }"]
     return lines
 
@@ -331,9 +331,9 @@ def _pulse_lines(cell, gathered, sizes):
     slews = widths["high"][0]
     sizes.add(("pulse", (len(slews),)))
     template = f"pulse_{len(slews)}"
-    lines += liberty._table(16, "fall_constraint", template, slews, widths["low"][1])
+    lines += liberty.table_lines(16, "fall_constraint", template, slews, widths["low"][1])
     lines.append(f'                related_pin : "{clock}";')
-    lines += liberty._table(16, "rise_constraint", template, slews, widths["high"][1])
+    lines += liberty.table_lines(16, "rise_constraint", template, slews, widths["high"][1])
     lines += ['                timing_type : "min_pulse_width";', "            }"]
     return lines
 
@@ -376,18 +376,18 @@ def _output_lines(cell, pin, gathered, mean_power, vdd, sizes):
 
     lines = [f'        pin ("{pin}") {{', '            direction : "output";',
              f'            function : "{cell.function[pin]}";', "            internal_power () {"]
-    lines += liberty._table(16, "fall_power", power_template, slews, falls, loads)
+    lines += liberty.table_lines(16, "fall_power", power_template, slews, falls, loads)
     lines.append(f'                related_pin : "{cell.clock}";')
-    lines += liberty._table(16, "rise_power", power_template, slews, rises, loads)
+    lines += liberty.table_lines(16, "rise_power", power_template, slews, rises, loads)
     lines += ["            }", f"            max_capacitance : {capacitance:.10f};",
               f"            max_transition : {limit:.10f};",
               '            power_down_function : "(!VPWR + VGND)";',
               '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";',
               "            timing () {"]
     for name in ("cell_fall", "cell_rise", "fall_transition"):
-        lines += liberty._table(16, name, delay_template, slews, tables[name][2], loads)
+        lines += liberty.table_lines(16, name, delay_template, slews, tables[name][2], loads)
     lines.append(f'                related_pin : "{cell.clock}";')
-    lines += liberty._table(16, "rise_transition", delay_template, slews, tables["rise_transition"][2], loads)
+    lines += liberty.table_lines(16, "rise_transition", delay_template, slews, tables["rise_transition"][2], loads)
     lines += ['                timing_sense : "non_unate";', '                timing_type : "rising_edge";',
               "            }", "        }"]
     return lines
