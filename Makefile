@@ -73,8 +73,8 @@ $(LIB) &: $(EXTRACTED) $(LEF) $(DEFINITIONS) $(PACKAGE) $(VENV)/installed
 
 kit: $(KIT_LIB)
 
-$(KIT_EXTRACTED) &: $(SIGNOFF)
-	signoff extract $(SIGNOFF) $(KIT_CELLS)
+$(KIT_EXTRACTED) &: signoff/kit.toml
+	signoff extract signoff/kit.toml $(KIT_CELLS)
 
 $(KIT_LIB) &: $(KIT_EXTRACTED) $(KIT_CELLS:%=kit/%.json) $(PACKAGE) $(VENV)/installed
 	$(PYTHON) -m insh.char $(CORNERS:%=--corner %) --out 'build/kit/kit__{corner}.lib' \

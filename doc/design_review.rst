@@ -126,13 +126,17 @@ that part, and signoff/pending holds a row for it until the test exists.
        rising edge of CLK that X is left partly charged. Y then discharges
        slowly and Q loses the stored 1 later in the high phase.
      - serious
-     - A setup or hold point passes only where the named nodes lie within
+     - A setup or hold point passes only where Q reaches its value within
+       10% more than its relaxed delay and either the named nodes lie within
        10% of their rails in a short run (X low after a captured 1, Y low
-       after a captured 0), or where the captured value still holds at the
-       end of a 1 us high phase of CLK. Each table is also confirmed by one
-       long-phase run at its first point.
+       after a captured 0) or the captured value still holds at the end of
+       a 0.8 us high phase of CLK, half the least retention found so far
+       (S3). Every value found is then confirmed by one long-phase run.
      - insh.char (flipflop.py, search and confirm), run by ``make lib`` at
-       both corners; the step study and the hold-fall values in
+       both corners on the RC netlist; tests/test_high_phase.py, which moves
+       D at every setup and hold point of the committed Liberty through the
+       high phase at both corners and must call the delay-rule holds of
+       -241 and -201 ps at ss_100C_1v60 lost; the step study in
        doc/characterisation.md; tests/test_char_flipflop.py.
    * - S1
      - With the longest pulse used for setup at the pulsed latches, data that
@@ -161,8 +165,11 @@ that part, and signoff/pending holds a row for it until the test exists.
      - The retention row also runs at 100 C at the fast corner, and the
        stated longest high phase and lowest frequency come from the worst
        result.
-     - tspc_retention (pending: insh:spec:tspc_retention_failures,
-       plan:corner:ff_n40C_1v95).
+     - scripts/study_retention.py at ff_100C_1v95 on the RC netlist (a
+       stored 1 lost after 16.8 us with D moved 0.5 ns after the edge,
+       doc/characterisation.md); tspc_retention (pending:
+       insh:spec:tspc_retention_failures, plan:corner:ff_100C_1v95,
+       plan:spec:tspc_retention_long_phase).
    * - S4
      - Q can pulse at each rising edge of CLK while the flip-flop holds 0,
        because QN dips while Y discharges.
@@ -170,7 +177,10 @@ that part, and signoff/pending holds a row for it until the test exists.
      - The excursion of Q while it holds a level is a specification row
        (tspc_glitch) at every corner over the CLK transition range, and any
        gate fed from QN is checked with it.
-     - tspc_glitch (pending: plan:spec:tspc_glitch).
+     - benches/tspc_glitch.sp, row tspc_glitch of signoff/insh.toml (at most
+       0.1 of VDD) at tt_025C_1v80 and ss_100C_1v60 on the RC netlist; the
+       fast corner and gates fed from QN are pending
+       (plan:corner:ff_n40C_1v95, plan:case:S4_qn).
    * - S5
      - An XOR fed from a heavily loaded Q raises ERR after a capture that met
        setup, past the bound that the SDC gives the error tree.

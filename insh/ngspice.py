@@ -24,6 +24,8 @@ CORNERS = {
     "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.80, 25.0),
     "ss_100C_1v60": Corner("ss_100C_1v60", "ss", 1.60, 100.0),
     "ff_n40C_1v95": Corner("ff_n40C_1v95", "ff", 1.95, -40.0),
+    # fast silicon at 100 C, where leakage is highest: the retention point of finding S3, run by studies only
+    "ff_100C_1v95": Corner("ff_100C_1v95", "ff", 1.95, 100.0),
 }
 
 # the same start-up settings that signoff gives ngspice on sky130

@@ -242,7 +242,7 @@ def page(name, definition, corners, patterns, command):
     held = f" with {static}" if static else ""
     our_states = {len(library.leakage_states()) for library in ours.values()}
     kit_states = {len(library.leakage_states()) for library in kits.values()}
-    sharpest = {cell.constraint_slews(clock)[0], cell.constraint_slews(data)[0]}
+    longest = cell.long_phase_ns
     lines += [
         "",
         "Energies are the internal energies of the Liberty tables, so the charge drawn by the load itself is not "
@@ -251,11 +251,15 @@ def page(name, definition, corners, patterns, command):
         "",
         CLOCK_LIMIT,
         "",
-        f"A setup or hold point passes where the inner nodes settle at their rails soon after the edge, or else "
-        f"where the captured value still holds at the end of a high phase of {clock} of {cell.long_phase_ns:g} ns. "
-        f"Each setup and hold table was also confirmed through that high phase at its sharpest point ({clock} and "
-        f"{data} transitions of {' and '.join(f'{slew:g}' for slew in sorted(sharpest))} ns). The retention bench "
-        "that states the longest high phase and lowest clock frequency is not built yet.",
+        f"The longest high phase of {clock} is {longest:g} ns, so the lowest clock frequency at a 50% duty cycle "
+        f"is {1e3 / (2 * longest):g} MHz. It is half the least retention time found so far (design review, "
+        "finding S3: a stored 1 lost after 1.6 us at ff, 100 C and 1.95 V); the retention bench that will state "
+        "it is not built yet.",
+        "",
+        f"A setup or hold point passes where Q reaches its value within 10% more than its relaxed delay and the "
+        f"inner nodes settle at their rails soon after the edge, or else where the captured value still holds at "
+        f"the end of the longest high phase of {clock}. Where that phase decided a value, 10 ps is added to it for "
+        "the coarse time step of the phase, and every stated setup and hold value was confirmed through the phase.",
     ]
     return lines
 

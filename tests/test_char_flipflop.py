@@ -445,7 +445,7 @@ def test_search_returns_the_full_boundary(rough, full):
     dut = flop()
     asked = []
     dut.setup_passes = boundary_test(rough, full, asked)
-    value, start, runs = dut.search("setup", "rise", 0.01 * NS, 0.01 * NS, REFERENCES, 0.0)
+    value, start, runs, _ = dut.search("setup", "rise", 0.01 * NS, 0.01 * NS, REFERENCES, 0.0)
     assert value == near(round(full / PS + 0.5) * PS)
     assert start == near(round(rough / PS + 0.5) * PS)
     assert runs == len(asked)
@@ -459,7 +459,7 @@ def test_search_full_starts_at_the_offset():
     asked = []
     dut.hold_passes = boundary_test(-20.4 * PS, -11.2 * PS, asked)
     dut.setup_passes = None
-    value, start, _ = dut.search("hold", "fall", 0.01 * NS, 0.01 * NS, REFERENCES, 0.0, offset=9 * PS,
+    value, start, _, _ = dut.search("hold", "fall", 0.01 * NS, 0.01 * NS, REFERENCES, 0.0, offset=9 * PS,
                                  offset_step=2 * PS)
     assert (round(value / PS), round(start / PS)) == (-11, -20)
     full = [item[0] for item in asked if item[2] == RAIL_SHARE]
@@ -475,8 +475,9 @@ def test_search_without_a_long_phase():
         return value >= 37.3 * PS
 
     dut.setup_passes = passes
-    value, start, runs = dut.search("setup", "rise", 0.01 * NS, 0.01 * NS, REFERENCES, 0.0)
+    value, start, runs, long = dut.search("setup", "rise", 0.01 * NS, 0.01 * NS, REFERENCES, 0.0)
     assert value == start == near(38 * PS)
+    assert not long
     assert runs == len(asked)
     assert all(options == {} for options in asked)
 
@@ -557,7 +558,7 @@ def test_delay_point(rise, fall):
     assert point["q"]["rise_transition"] == pytest.approx(30 * PS, abs=0.01 * PS)
     assert point["q"]["fall_transition"] == pytest.approx(30 * PS, abs=0.01 * PS)
     assert point["energy"] == {"rise": 0.0, "fall": 0.0,
-                               "window": near(ramp_time(0.5 * NS) + 1 * NS + 25 * 0.0090016 * NS)}
+                               "window": near(ramp_time(0.5 * NS) + 1 * NS + SETTLE_PER_PF * 0.0090016)}
     assert session.loads == {"q": near(0.0090016 * PF)}
     assert len(session.runs) == 1
 
@@ -579,16 +580,18 @@ def test_reference_delay():
 @pytest.mark.parametrize("direction", ["rise", "fall"])
 def test_setup_search_of_the_model(direction):
     dut = flop(Session(model=Model()))
-    value, start, runs = dut.search("setup", direction, 0.01 * NS, 0.01 * NS, REFERENCES, 0.0)
+    value, start, runs, long = dut.search("setup", direction, 0.01 * NS, 0.01 * NS, REFERENCES, 0.0)
     assert value == near(38 * PS)
     assert start == near(38 * PS)
+    assert not long
     assert runs == len(dut.session.runs)
 
 
 @pytest.mark.parametrize("direction", ["rise", "fall"])
 def test_hold_search_of_the_model(direction):
     dut = flop(Session(model=Model()))
-    value, _, _ = dut.search("hold", direction, 0.01 * NS, 0.01 * NS, REFERENCES, 0.0)
+    value, _, _, long = dut.search("hold", direction, 0.01 * NS, 0.01 * NS, REFERENCES, 0.0)
+    assert not long
     assert value == near(-20 * PS)
 
 
@@ -596,9 +599,10 @@ def test_setup_search_where_the_long_phase_decides():
     # nodes are left at 20% of VDD from 37.3 to 47.3 ps of setup, and the value is lost below 42.3 ps
     session = Session(model=Model(weak=10 * PS, lost=5 * PS))
     dut = flop(session)
-    value, start, _ = dut.search("setup", "rise", 0.01 * NS, 0.01 * NS, REFERENCES, 0.0)
+    value, start, _, long = dut.search("setup", "rise", 0.01 * NS, 0.01 * NS, REFERENCES, 0.0)
     assert start == near(38 * PS)
     assert value == near(43 * PS)
+    assert long
     assert any(run["max_step"] == LONG_PHASE_STEP for run in session.runs)
     assert dut.confirm("setup", value, 0.01 * NS, 0.01 * NS, "rise", REFERENCES)
     assert not dut.confirm("setup", value - 1 * PS, 0.01 * NS, 0.01 * NS, "rise", REFERENCES)

@@ -376,10 +376,11 @@ def test_gather():
 
 def test_plan():
     jobs = library.plan(cell(), CORNER, NETLIST, DEFINITION)
-    assert [job["name"] for job in jobs] == ["tables", "setup", "hold_rise", "hold_fall", "leakage"]
     assert all(job["netlist"] == str(NETLIST.resolve()) and job["definition"] == DEFINITION for job in jobs)
     assert all((job["cell"], job["corner"]) == ("insh_test_dff", "tt_025C_1v80") for job in jobs)
-    assert [job.get("after") for job in jobs] == [None, None, None, None, "tables"]
+    assert [job["name"] for job in jobs] == ["tables", "setup_rise", "setup_fall", "hold_rise", "hold_fall",
+                                             "pulse", "leakage"]
+    assert [job.get("after") for job in jobs] == [None, None, None, None, None, None, "tables"]
     assert jobs[-1]["tasks"] == [{"kind": "leakage", "walk": None}]
 
     kinds = [task["kind"] for task in jobs[0]["tasks"]]
@@ -389,26 +390,32 @@ def test_plan():
     assert [task["slew"] for task in jobs[0]["tasks"] if task["kind"] == "data_energy"] == \
         [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.5]
     assert [task["pin"] for task in jobs[0]["tasks"] if task["kind"] == "capacitance"] == ["D", "CLK"]
-    assert [(task["level"], task["slew"]) for task in jobs[0]["tasks"] if task["kind"] == "pulse"] == \
+    assert [(task["level"], task["slew"]) for task in jobs[5]["tasks"]] == \
         [("high", 0.01), ("high", 0.5), ("high", 1.5), ("low", 0.01), ("low", 0.5), ("low", 1.5)]
+    assert {task["kind"] for task in jobs[5]["tasks"]} == {"pulse"}
     assert kinds[-1] == "leakage_walk"
     assert {task["load"] for task in jobs[0]["tasks"] if task["kind"] == "delay"} == set(LOADS_PF)
 
+    # each point of a constraint table is searched, then confirmed through the long high phase
     setup = jobs[1]["tasks"]
-    assert len(setup) == 2 * (9 + 1)
-    assert [(task["slew_clock"], task["slew_data"]) for task in setup[:9]] == library.serpentine(
+    assert len(setup) == 2 * 9
+    assert [(task["slew_clock"], task["slew_data"]) for task in setup[::2]] == library.serpentine(
         (0.01, 0.5, 1.5), (0.01, 0.1667, 0.5))
-    assert setup[9] == {"kind": "confirm", "of": "setup", "direction": "rise", "slew_clock": 0.01,
+    assert setup[1] == {"kind": "confirm", "of": "setup", "direction": "rise", "slew_clock": 0.01,
                         "slew_data": 0.01, "load": 0.0034346}
-    assert {task["direction"] for task in jobs[2]["tasks"]} == {"rise"}
-    assert {task["direction"] for task in jobs[3]["tasks"]} == {"fall"}
-    assert [task["kind"] for task in jobs[3]["tasks"]] == ["hold"] * 9 + ["confirm"]
+    assert all((confirm["of"], confirm["slew_clock"], confirm["slew_data"]) ==
+               (search["kind"], search["slew_clock"], search["slew_data"])
+               for search, confirm in zip(setup[::2], setup[1::2]))
+    for job, (kind, direction) in zip(jobs[1:5], [("setup", "rise"), ("setup", "fall"), ("hold", "rise"),
+                                                  ("hold", "fall")]):
+        assert {task["direction"] for task in job["tasks"]} == {direction}
+        assert [task["kind"] for task in job["tasks"]] == [kind, "confirm"] * 9
 
 
 def test_plan_without_a_long_phase():
     jobs = library.plan(cell(long_phase_ns=0), CORNER, NETLIST, DEFINITION)
     assert all(task["kind"] != "confirm" for job in jobs for task in job["tasks"])
-    assert [len(job["tasks"]) for job in jobs[1:4]] == [18, 9, 9]
+    assert [len(job["tasks"]) for job in jobs[1:5]] == [9, 9, 9, 9]
 
 
 # worker pool
@@ -629,7 +636,7 @@ def test_worker_bad_json(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     ({"corner": "nokit_025C_1v80"},
-     "NgspiceError: unknown corner 'nokit_025C_1v80'; known: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95"),
+     "NgspiceError: unknown corner 'nokit_025C_1v80'; known: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95"),
     ({"definition": {key: value for key, value in DEFINITION.items() if key != "state"}},
      "DefinitionError: insh_test_dff has no 'state'"),
 ])

@@ -118,6 +118,7 @@ def test_fixture():
     assert lines[1] == f'.lib "{ngspice.model_library()}" ss'
     assert lines[2:] == [
         ".temp 100.0",
+        ".options klu",
         f'.include "{NETLIST.resolve()}"',
         "vpwr vpwr 0 1.6",
         "va a 0 pwl(0 0 1 0)",

@@ -44,7 +44,11 @@ def test_page_of_the_cases(tmp_path):
     assert lines[1] == f"# {CELL}"
     assert DEFINITION["description"] in lines
     assert datasheet.CLOCK_LIMIT in lines
-    assert "still holds at the end of a high phase of CLK of 1000 ns" in page
+    # 0.8 us high and 0.8 us low: a period of 1.6 us, 0.625 MHz
+    assert DEFINITION["characterisation"]["long_phase_ns"] == 800
+    assert "The longest high phase of CLK is 800 ns, so the lowest clock frequency at a 50% duty cycle " \
+        "is 0.625 MHz" in page
+    assert "still holds at the end of the longest high phase of CLK" in page
     assert "17.517 um2" in page and "87.5% of the 20.019 um2" in page
 
 

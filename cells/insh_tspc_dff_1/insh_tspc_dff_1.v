@@ -25,11 +25,11 @@ module insh_tspc_dff_1 (
 
     // tt_025C_1v80 values at the transition index nearest 0.1 ns and the load index nearest 3.4 fF of each table
     specify
-        (posedge CLK => (Q : D)) = (0.1775106, 0.2820569);
-        $setuphold(posedge CLK, posedge D, 0.004, 0.059);
-        $setuphold(posedge CLK, negedge D, 0.144, -0.063);
-        $width(posedge CLK, 0.187);
-        $width(negedge CLK, 0.107);
+        (posedge CLK => (Q : D)) = (0.1919364, 0.3018046);
+        $setuphold(posedge CLK, posedge D, 0.003, 0.074);
+        $setuphold(posedge CLK, negedge D, 0.148, -0.056);
+        $width(posedge CLK, 0.198);
+        $width(negedge CLK, 0.11);
     endspecify
 
 endmodule

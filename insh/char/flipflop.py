@@ -23,7 +23,7 @@ START = 0.2 * NS
 FAST_SLEW = 0.01 * NS
 DATA_SLEW = 0.05 * NS
 SETTLE = 1.0 * NS
-SETTLE_PER_PF = 25.0 * NS
+SETTLE_PER_PF = 35.0 * NS
 # the data may move this long after the edge that stores the opposite level, past any hold of that edge
 PRESET_HOLD = 0.5 * NS
 # a capture is judged this long after the later of its delay limit and the end of the data ramp
@@ -40,6 +40,9 @@ LEAKAGE_GMIN = 1e-15
 FINE_STEP = 10e-12
 # the long high phase runs at a coarser step, chosen by the step study of doc/characterisation.md
 LONG_PHASE_STEP = 100e-12
+# added to a value that the long high phase decided: in the step study its 100 ps step put such a boundary
+# up to 9 ps on the optimistic side of a 10 ps step
+LONG_PHASE_GUARD = 10e-12
 
 
 def settle(load):
@@ -99,6 +102,7 @@ class FlipFlop:
         self.settled = {level: {f"xdut.{node.lower()}": rail for node, rail in nodes.items()}
                         for level, nodes in cell.settled.items()}
         self.nodes = sorted({node for nodes in self.settled.values() for node in nodes})
+        self.long_decided = False
 
     # fixture
 
@@ -307,8 +311,9 @@ class FlipFlop:
         the reference delay and lies within RAIL_SHARE of that rail when judged, and every node that the
         definition names for that level lies at its rail then. The judging time is TAIL after the later of
         the delay limit and the end of the last data ramp, with more time under a heavy load, or the end of
-        a long high phase.
+        a long high phase. long_decided tells afterwards whether the long high phase gave the outcome.
         """
+        self.long_decided = False
         ramp = ramp_time(slew_clock)
         deadline = second + DELAY_DEGRADE * reference
         ends = [edge.time + ramp_time(edge.slew) / 2 for edge in data_edges]
@@ -329,8 +334,10 @@ class FlipFlop:
         # a node left between the rails may still hold the value; the long high phase decides
         if not deep or not self.cell.long_phase_ns:
             return False
-        return self._capture(slew_clock, second, clock[:-1], data_start, data_edges, load, expected, reference,
-                             high=self.cell.long_phase_ns * NS, judge_delay=False, max_step=LONG_PHASE_STEP)
+        passed = self._capture(slew_clock, second, clock[:-1], data_start, data_edges, load, expected, reference,
+                               high=self.cell.long_phase_ns * NS, judge_delay=False, max_step=LONG_PHASE_STEP)
+        self.long_decided = True
+        return passed
 
     def _settled(self, run, when, captured, share=RAIL_SHARE):
         """Every node that the definition names for the captured level lies within share of its rail."""
@@ -375,7 +382,8 @@ class FlipFlop:
 
     def search(self, kind, direction, slew_clock, slew_data, references, seed, load=CONSTRAINT_LOAD_PF * PF,
                first_step=FIRST_STEP, offset=0.0, offset_step=FIRST_STEP):
-        """Least passing value of a setup or hold point, the value that seeded it, and the runs taken.
+        """Least passing value of a setup or hold point, the value that seeded it, the runs taken, and whether
+        the long high phase decided the value found.
 
         A point passes where every named node lies within RAIL_SHARE of its rail in a short run, or, where a
         node is left between its rails, where the value still holds at the end of the long high phase.
@@ -387,14 +395,20 @@ class FlipFlop:
             search = Search(lambda value: test(value, slew_clock, slew_data, direction, references, load),
                             first_step=first_step)
             value = search.least_passing(seed)
-            return value, value, search.runs
+            return value, value, search.runs, False
         rough = Search(lambda value: test(value, slew_clock, slew_data, direction, references, load, deep=False,
                                           share=SEED_SHARE), first_step=first_step)
         start = rough.least_passing(seed)
-        full = Search(lambda value: test(value, slew_clock, slew_data, direction, references, load),
-                      first_step=offset_step)
+        decided = {}
+
+        def full_test(value):
+            passed = test(value, slew_clock, slew_data, direction, references, load)
+            decided[value] = self.long_decided
+            return passed
+
+        full = Search(full_test, first_step=offset_step)
         value = full.least_passing(start + offset)
-        return value, start, rough.runs + full.runs
+        return value, start, rough.runs + full.runs, decided[value]
 
     def confirm(self, kind, value, slew_clock, slew_data, direction, references, load=CONSTRAINT_LOAD_PF * PF):
         """The capture at a constraint's value still holds at the end of the long high phase."""

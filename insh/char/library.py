@@ -45,28 +45,31 @@ def plan(cell, corner, netlist, definition):
     slews = cell.slews(clock)
     jobs = {
         "tables": [{"kind": "delay", "slew": slew, "load": load} for slew in slews for load in LOADS_PF],
-        "setup": [],
+        "setup_rise": [],
+        "setup_fall": [],
         "hold_rise": [],
         "hold_fall": [],
+        "pulse": [],
     }
     jobs["tables"] += [{"kind": "clock_energy", "slew": slew, "load": ENERGY_LOAD_PF} for slew in slews]
     jobs["tables"] += [{"kind": "data_energy", "slew": slew, "load": ENERGY_LOAD_PF} for slew in cell.slews(data)]
     jobs["tables"] += [{"kind": "capacitance", "pin": pin} for pin in cell.inputs]
     for kind, seed in (("setup", SETUP_SEED_NS), ("hold", HOLD_SEED_NS)):
         for direction in ("rise", "fall"):
-            # the hold searches run the long high phase most, so each direction has a job of its own
-            job = jobs[kind if kind == "setup" else f"{kind}_{direction}"]
+            # each table has a job of its own, because the long high phase makes them the longest jobs
+            job = jobs[f"{kind}_{direction}"]
             points = serpentine(cell.constraint_slews(clock), cell.constraint_slews(data))
             for slew_clock, slew_data in points:
                 job.append({"kind": kind, "direction": direction, "slew_clock": slew_clock,
                             "slew_data": slew_data, "load": CONSTRAINT_LOAD_PF, "seed": seed})
-            # one long-phase run for each table, at its sharpest point
-            if cell.long_phase_ns:
-                job.append({"kind": "confirm", "of": kind, "direction": direction, "slew_clock": points[0][0],
-                            "slew_data": points[0][1], "load": CONSTRAINT_LOAD_PF})
+                # each value found is confirmed by one run through the long high phase (finding R12)
+                if cell.long_phase_ns:
+                    job.append({"kind": "confirm", "of": kind, "direction": direction, "slew_clock": slew_clock,
+                                "slew_data": slew_data, "load": CONSTRAINT_LOAD_PF})
+    # the pulse-width searches run at the heaviest load, the slowest runs of the tables, so they have a job
     for level in ("high", "low"):
         for slew in cell.constraint_slews(clock):
-            jobs["tables"].append({"kind": "pulse", "level": level, "slew": slew, "load": PULSE_LOAD_PF,
+            jobs["pulse"].append({"kind": "pulse", "level": level, "slew": slew, "load": PULSE_LOAD_PF,
                                    "seed": PULSE_SEED_NS})
     jobs["tables"].append({"kind": "leakage_walk"})
     # the operating points of the walked states run in a job of their own, after the walk

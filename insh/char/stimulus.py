@@ -67,9 +67,12 @@ SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 
 def header(netlist, corner):
+    """Models, temperature and the cell's netlist. KLU solves the RC netlist about twice as fast as the
+    default sparse solver, to the same printed digits (doc/characterisation.md)."""
     return [
         f'.lib "{ngspice.model_library()}" {corner.section}',
         f".temp {corner.temp}",
+        ".options klu",
         f'.include "{Path(netlist).resolve()}"',
     ]
 

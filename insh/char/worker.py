@@ -12,7 +12,7 @@ from pathlib import Path
 
 from insh import ngspice
 from insh.char import cell as cells
-from insh.char.flipflop import NS, PF, FlipFlop, leakage_states
+from insh.char.flipflop import LONG_PHASE_GUARD, NS, PF, FlipFlop, leakage_states
 from insh.char.search import SearchError
 from insh.char.session import Session
 from insh.char.stimulus import fixture, ramp_time
@@ -88,24 +88,35 @@ def _constraint(flop, task, memory):
     seed, step = predict(quick, *point, task["seed"] * NS)
     offset, offset_step = predict(offsets, *point, 0.0)
     offset_step = min(offset_step, NEIGHBOUR_STEP)
-    value, fast, runs = flop.search(task["kind"], task["direction"], task["slew_clock"] * NS,
-                                    task["slew_data"] * NS, references, seed, task["load"] * PF, step,
-                                    offset, offset_step)
+    value, fast, runs, long = flop.search(task["kind"], task["direction"], task["slew_clock"] * NS,
+                                          task["slew_data"] * NS, references, seed, task["load"] * PF, step,
+                                          offset, offset_step)
     table[point] = value
     quick[point] = fast
-    return {"value": value, "quick": fast, "runs": runs}
+    # the stated value: the guard covers the coarse step of the long high phase where that phase decided
+    stated = value + (LONG_PHASE_GUARD if long else 0.0)
+    memory.setdefault((task["kind"], task["direction"], "stated"), {})[point] = stated
+    return {"value": stated, "found": value, "long": long, "quick": fast, "runs": runs}
 
 
 def _confirm(flop, task, memory):
     """A found constraint point still captures when the clock then stays high for the long phase."""
     references = _references(flop, task["slew_clock"], task["load"], memory)
-    value = memory[(task["of"], task["direction"])][(task["slew_clock"], task["slew_data"])]
+    value = memory[(task["of"], task["direction"], "stated")][(task["slew_clock"], task["slew_data"])]
     if not flop.confirm(task["of"], value, task["slew_clock"] * NS, task["slew_data"] * NS, task["direction"],
                         references, task["load"] * PF):
         raise ngspice.NgspiceError(
             f"{task['of']} {task['direction']} of {value / NS:.4f} ns passes the search but loses the "
             f"capture in the long high phase of {flop.cell.long_phase_ns} ns")
     return {"value": value, "long_phase_ns": flop.cell.long_phase_ns}
+
+
+def _capture(flop, task, memory):
+    """A capture with D moved at a given setup or hold value, judged at the end of the long high phase."""
+    references = _references(flop, task["slew_clock"], task["load"], memory)
+    holds = flop.confirm(task["of"], task["value"] * NS, task["slew_clock"] * NS, task["slew_data"] * NS,
+                         task["direction"], references, task["load"] * PF)
+    return {"holds": bool(holds), "long_phase_ns": flop.cell.long_phase_ns}
 
 
 def _pulse(flop, task, memory):
@@ -127,6 +138,7 @@ TASKS = {
     "hold": _constraint,
     "pulse": _pulse,
     "confirm": _confirm,
+    "capture": _capture,
 }
 
 

@@ -2,7 +2,7 @@
 
 insh is a library of sequential standard cells for SkyWater SKY130. The cells are drawn for sky130_fd_sc_hd rows and are placed beside the kit's own cells, which they abut in every flip. They add what the kit's library does not have: true single-phase clock (TSPC) flip-flops, pulsed latches written by a local pulse generator, and Razor flip-flops that flag data arriving late. They are meant for dense datapaths, such as multiply-heavy loop accelerators with Razor registers on their critical paths, where a register has to be small, fast and easy to route.
 
-Every view is built from the sources in this repository. The layout is generated in Python with klayout.db and the library's own PCells, and Magic writes the LEF from it. The netlists used for characterisation are extracted from the layout by `signoff extract` and simulated in ngspice with the kit's models by the project's characteriser, which writes the Liberty files. The Verilog models and the datasheets are generated from the Liberty files. Sign-off is the machine's `signoff` command, configured in signoff/insh.toml.
+Every view is built from the sources in this repository. The layout is generated in Python with klayout.db and the library's own PCells, and Magic writes the LEF from it. The netlists used for characterisation are extracted from the layout by `signoff extract`, with the wiring's resistance and capacitance, and simulated in ngspice with the kit's models by the project's characteriser, which writes the Liberty files. The Verilog models and the datasheets are generated from the Liberty files. Sign-off is the machine's `signoff` command, configured in signoff/insh.toml.
 
 ## Cells
 
@@ -30,7 +30,7 @@ make test
 | make lef | writes build/lef/CELL.lef from the GDS with Magic and scripts/lef_write.tcl |
 | make extract | runs `signoff extract signoff/insh.toml`, which writes build/extracted/CELL.spice |
 | make lib | characterises every cell at both corners and writes build/lib/insh__CORNER.lib |
-| make kit | extracts sky130_fd_sc_hd__dfxtp_1 and characterises it the same way, into build/kit/kit__CORNER.lib |
+| make kit | extracts sky130_fd_sc_hd__dfxtp_1 the same way (signoff/kit.toml) and characterises it, into build/kit/kit__CORNER.lib |
 | make verilog | writes build/verilog/CELL.v, the model with a specify block from the Liberty files |
 | make datasheets | writes build/datasheets/CELL.md and build/doc/characterisation.md, the comparison with the kit |
 | make update | copies the built LEF, Liberty, Verilog, datasheets and comparison over the committed ones after a change |
@@ -68,7 +68,8 @@ The `signoff` command belongs to the machine and is not part of this repository.
 | lib/ | the committed Liberty files, copied from build/lib |
 | kit/ | the ports and state of the kit cells that are characterised for comparison |
 | scripts/ | the Magic LEF writer, the Verilog, datasheet and comparison generators, and studies |
-| signoff/ | insh.toml, the locked insh.limits.toml and the pending list |
+| benches/ | the ngspice decks of signoff's specification rows (tspc_glitch so far) |
+| signoff/ | insh.toml, the locked insh.limits.toml, kit.toml (extraction of the kit's dfxtp_1 only) and the pending list |
 | doc/ | the design review table (design_review.rst), the CI time budget (budget.md), the characterisation report and the datasheets |
 | tests/ | pytest tests, with project-written inputs in tests/cases and outside files in tests/fixtures |
 | build/ | everything built, never committed |

@@ -1,6 +1,6 @@
 # Characterisation
 
-The Liberty files lib/insh__tt_025C_1v80.lib and lib/insh__ss_100C_1v60.lib are written by the project's own characteriser, the package insh.char, from the netlists that `signoff extract` writes (build/extracted/CELL.spice, capacitance only). `make lib` runs it for every cell at both corners. It simulates in ngspice through libngspice, with the kit's combined models (libs.tech/combined) and the start-up settings that signoff gives ngspice on sky130.
+The Liberty files lib/insh__tt_025C_1v80.lib and lib/insh__ss_100C_1v60.lib are written by the project's own characteriser, the package insh.char, from the netlists that `signoff extract` writes (build/extracted/CELL.spice), which carry the wiring's resistance and capacitance (parasitics = "rc" in signoff/insh.toml). `make lib` runs it for every cell at both corners. It simulates in ngspice through libngspice, with the kit's combined models (libs.tech/combined) and the start-up settings that signoff gives ngspice on sky130.
 
 ## Parts and tools
 
@@ -15,10 +15,11 @@ lctime, the LibreCell characteriser, is not served by the package registry that 
 | insh/char/worker.py | one job: a list of tasks in one ngspice, run as its own process |
 | insh/char/library.py | the jobs of a cell at a corner, the pool that runs them, and the Liberty cell group |
 | insh/char/liberty.py | the library header and templates, and the Liberty reader |
+| insh/char/high_phase.py | the high-phase bench: captures at a Liberty file's setup and hold times through the long high phase |
 
 ## Method
 
-Each job is a separate process that loads libngspice once, with one thread (num_threads=1) and the settings that signoff gives ngspice on sky130, reads the kit's models once (about 12 s) and then runs all of its tasks by altering sources and loads between runs. Every job has its own folder, build/char/insh/CORNER/CELL/JOB, with its deck, the ngspice log and its result. Jobs run in parallel, as many at once as there are cores (INSH_JOBS overrides it). A cell has five jobs at each corner: the tables, setup, hold with D rising, hold with D falling, and the leakage operating points, which start once the tables job has walked the states. A failed job stops the others and fails the run, and no Liberty file is written.
+Each job is a separate process that loads libngspice once, with one thread (num_threads=1) and the settings that signoff gives ngspice on sky130, reads the kit's models once (about 12 s) and then runs all of its tasks by altering sources and loads between runs. Every job has its own folder, build/char/insh/CORNER/CELL/JOB, with its deck, the ngspice log and its result. Jobs run in parallel, as many at once as there are cores (INSH_JOBS overrides it). A cell has seven jobs at each corner: the tables, the pulse widths, one for each of the four setup and hold tables, and the leakage operating points, which start once the tables job has walked the states. The fixture selects ngspice's KLU solver, which runs the RC netlist of insh_tspc_dff_1 about twice as fast as the default sparse solver and gives the same delays to 0.01 ps (the extraction study below). A failed job stops the others and fails the run, and no Liberty file is written.
 
 Inputs are straight ramps from rail to rail in 5/3 of the 20-80% slew, which is the kit's "ramp" driver waveform. Delays are taken at 50% and slews from 20% to 80% of the supply. Every run of the tables and searches has a maximum time step of 10 ps, and after each run the characteriser checks that every input followed the waveform it was given.
 
@@ -32,33 +33,66 @@ Inputs are straight ramps from rail to rail in 5/3 of the 20-80% slew, which is 
 | internal power of Q | as the delay tables | supply energy of the clock edge that moves Q, less leakage and, on a rise, the load's CV2 |
 | leakage_power | stored level, D, CLK low | power from every source at a DC operating point started from the node voltages of a transient walk through the states, at a gmin of 1e-15 S |
 
-The internal power of D is given for CLK low and for CLK high, each with its `when`, and as the mean of the two without one. The internal power of CLK is given only as the mean over 0 and 1 stored. With a group for each stored level, signoff's arcs check found 2.94 fJ for a clock cycle with 1 stored at tt_025C_1v80, where the characteriser, one cycle after a settled capture, finds 0.04 fJ. The cause of that difference is not found yet, and the mean passes the check. Leakage is stated only with CLK low, where every node of insh_tspc_dff_1 is driven. With CLK high, X or Y floats, and the operating point either loses the stored level or finds X between the rails.
+The internal power of D is given for CLK low and for CLK high, each with its `when`, and as the mean of the two without one. The internal power of CLK is given only as the mean over 0 and 1 stored. With a group for each stored level, signoff's arcs check on the capacitance-only netlist found 2.94 fJ for a clock cycle with 1 stored at tt_025C_1v80, where the characteriser, one cycle after a settled capture, finds 0.04 fJ. The cause of that difference is not found yet, and the mean passes the check. Leakage is stated only with CLK low, where every node of insh_tspc_dff_1 is driven. With CLK high, X or Y floats, and the operating point either loses the stored level or finds X between the rails.
 
 The max_transition of CLK is 1.5 ns, the top of the kit's index, so the CLK index is not cut. The max_capacitance of Q is the load at which the slower output transition reaches 1.5 ns.
 
 ### Constraint searches
 
-A setup or hold point passes when Q crosses 50% toward the captured level within 10% more than its delay with relaxed timing, lies within 10% of that rail when judged, and every node that the cell's definition names lies within 10% of its rail then (X low after a captured 1, Y low after a captured 0). A point where a named node is left between its rails passes only if the captured value still holds at the end of a high phase of CLK of 1 us, which is the long_phase_ns of the definition. This is the rule of finding R12: with D falling just before the rising edge, X is left partly charged, Y discharges slowly, and Q loses the stored 1 long after the edge, while every short run looks clean.
+A setup or hold point passes when Q crosses 50% toward the captured level within 10% more than its delay with relaxed timing, lies within 10% of that rail when judged, and every node that the cell's definition names lies within 10% of its rail then (X low after a captured 1, Y low after a captured 0). A point where a named node is left between its rails passes only if the captured value still holds at the end of a high phase of CLK of 0.8 us, which is the long_phase_ns of the definition. That is half the least retention found so far, 1.6 us for a stored 1 at ff, 100 C and 1.95 V in the simulation of design review finding S3; the retention study below found more on this netlist, and the retention bench that will state the longest high phase is not built yet. This is the rule of finding R12: with D falling just before the rising edge, X is left partly charged, Y discharges slowly, and Q loses the stored 1 long after the edge, while every short run looks clean.
 
-Each search first finds, in short runs alone, where the named nodes lie within 30% of their rails, which lies within a few ps of where the long phase starts to lose the value. The search proper starts there, bracketing by doubling steps and bisecting to 1 ps. Each point is seeded from the points of its table found before it, in a serpentine order so that each point has a neighbour, from a plane through three neighbours where they exist. One long-phase run at the first point of every table confirms it.
+Each search first finds, in short runs alone, where the named nodes lie within 30% of their rails, which lies within a few ps of where the long phase starts to lose the value. The search proper starts there, bracketing by doubling steps and bisecting to 1 ps. Each point is seeded from the points of its table found before it, in a serpentine order so that each point has a neighbour, from a plane through three neighbours where they exist. Where the long phase decided the value found, the stated value is 10 ps later than it (LONG_PHASE_GUARD), because the long phase's coarse step can place that boundary up to 9 ps on the optimistic side (the step study below). Every stated value is then confirmed by one run through the long high phase, and a value that loses its capture there fails the characterisation.
 
-The long high phase runs at a maximum step of 100 ps, because 1 us at 10 ps takes about 16 s a run. The study below compares the steps near the hold boundary with D falling, where the long phase decides. The 100 ps step gave the same outcome as 10 ps at each point, and 200 ps lost one value that 10 ps holds.
+The long high phase runs at a maximum step of 100 ps, because 0.8 us at 10 ps takes about 18 s a run on the RC netlist, against about 2 s at 100 ps. The study below compares the steps at and near the holds with D falling that the search found at 100 ps before the guard (-225, -369 and -325 ps at these three points), where the long phase decides. The 100 ps step gave the outcome of the 10 ps step everywhere except at -369 ps with a CLK slew of 1.5 ns, where 10 ps loses the value that 100 ps holds and the 10 ps boundary lies between -369 and -360 ps: up to 9 ps later. The 10 ps guard covers that. The 200 ps step lost values that 10 ps holds.
 
-Each cell gives whether the stored 1 holds through 1 us with CLK high, and Y at its end.
+Each cell gives whether the stored 1 holds through 0.8 us with CLK high, and Y at its end.
 
 | Corner | CLK slew (ns) | Hold of D falling (ps) | 10 ps | 50 ps | 100 ps | 200 ps |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.5 | -205 | holds, 1.188 V | holds, 1.253 V | holds, 1.172 V | holds, 1.007 V |
-| tt_025C_1v80 | 0.5 | -215 | holds, 0.892 V | holds, 0.963 V | holds, 0.869 V | lost, 0.762 V |
-| tt_025C_1v80 | 0.5 | -230 | lost, 0.410 V | lost, 0.492 V | lost, 0.374 V | lost, 0.150 V |
-| tt_025C_1v80 | 1.5 | -350 | holds, 0.821 V | holds, 0.914 V | holds, 0.884 V | holds, 0.800 V |
-| tt_025C_1v80 | 1.5 | -400 | lost, 0.020 V | lost, 0.089 V | lost, 0.062 V | lost, 0.006 V |
-| tt_025C_1v80 | 1.5 | -450 | lost, 0.000 V | lost, 0.000 V | lost, 0.000 V | lost, 0.000 V |
-| ss_100C_1v60 | 0.5 | -312 | holds, 0.858 V | holds, 0.884 V | holds, 0.824 V | holds, 0.709 V |
-| ss_100C_1v60 | 0.5 | -325 | lost, 0.602 V | lost, 0.642 V | lost, 0.548 V | lost, 0.356 V |
-| ss_100C_1v60 | 0.5 | -340 | lost, 0.145 V | lost, 0.169 V | lost, 0.108 V | lost, 0.006 V |
+| tt_025C_1v80 | 0.5 | -215 | holds, 1.070 V | holds, 1.136 V | holds, 1.048 V | holds, 0.858 V |
+| tt_025C_1v80 | 0.5 | -225 | holds, 0.783 V | holds, 0.831 V | holds, 0.770 V | lost, 0.555 V |
+| tt_025C_1v80 | 0.5 | -235 | lost, 0.445 V | lost, 0.528 V | lost, 0.409 V | lost, 0.173 V |
+| tt_025C_1v80 | 1.5 | -360 | holds, 0.816 V | holds, 0.899 V | holds, 0.869 V | holds, 0.791 V |
+| tt_025C_1v80 | 1.5 | -369 | lost, 0.760 V | holds, 0.781 V | holds, 0.766 V | lost, 0.719 V |
+| tt_025C_1v80 | 1.5 | -380 | lost, 0.514 V | lost, 0.637 V | lost, 0.589 V | lost, 0.461 V |
+| ss_100C_1v60 | 0.5 | -315 | holds, 0.922 V | holds, 0.952 V | holds, 0.894 V | holds, 0.753 V |
+| ss_100C_1v60 | 0.5 | -325 | holds, 0.710 V | holds, 0.724 V | holds, 0.696 V | lost, 0.551 V |
+| ss_100C_1v60 | 0.5 | -335 | lost, 0.450 V | lost, 0.490 V | lost, 0.412 V | lost, 0.242 V |
 
-Run by `python scripts/study_long_step.py insh_tspc_dff_1 CORNER CLOCK_SLEW_NS HOLD_NS ...` on the extracted netlist.
+Run by `python scripts/study_long_step.py insh_tspc_dff_1 CORNER CLOCK_SLEW_NS HOLD_NS ...` on the RC netlist, with the D slew of 10 ps. An earlier run of the same study on the capacitance-only netlist through 1 us agreed between 10 and 100 ps at all nine of its points.
+
+## High-phase bench
+
+tests/test_high_phase.py runs `python -m insh.char.high_phase` on the committed Liberty files at both corners: for every point of the four setup and hold tables, D moves exactly at the stated time and CLK stays high for the long high phase, and Q must still hold the captured level at its end. The same bench must call two holds of D falling at ss_100C_1v60 (CLK and D slews of 0.06 ns, 100 ps ramps) lost: -241 ps, the delay-based hold of finding R12 on the capacitance-only netlist, and -201 ps, the hold that the delay rule alone gives on the RC netlist (`python scripts/study_delay_hold.py insh_tspc_dff_1 ss_100C_1v60 0.06 0.06 -0.2`, which also finds that the capture at -201 ps is lost in the long phase). The bench is a second run of the characteriser's own confirmation, from the Liberty text rather than from the values in memory, so it also catches a table written at the wrong point or with the wrong sign.
+
+## Extraction
+
+The cells are extracted with the wiring's resistance as well as its capacitance. signoff's pex figure of insh_tspc_dff_1 is 7.90 fF of wiring capacitance (`signoff run signoff/insh.toml --only pex`), the same as without resistance; the RC netlist adds 113 resistors. At tt_025C_1v80 the RC netlist is slower by 7 to 10%:
+
+| CLK transition (ns), Q load (pF) | Netlist | cell_rise (ps) | rise_transition (ps) | cell_fall (ps) | fall_transition (ps) |
+|---|---|---|---|---|---|
+| 0.01, 0.0005 | capacitance only | 104.66 | 34.68 | 219.38 | 33.38 |
+| 0.01, 0.0005 | RC | 115.24 | 40.25 | 235.23 | 38.55 |
+| 0.5, 0.05 | capacitance only | 612.46 | 540.89 | 531.80 | 231.91 |
+| 0.5, 0.05 | RC | 663.49 | 590.43 | 568.67 | 253.20 |
+| 1.5, 0.2 | capacitance only | 1808.15 | 2114.03 | 1067.53 | 854.49 |
+| 1.5, 0.2 | RC | 1957.08 | 2304.60 | 1139.64 | 926.68 |
+
+The sparse solver gave the RC netlist's figures to the same 0.01 ps.
+
+Run by `python scripts/study_extraction.py insh_tspc_dff_1 tt_025C_1v80 NETLIST[@sparse]`, once on the capacitance-only netlist (from `signoff extract` with a copy of signoff/insh.toml without its parasitics line) and twice on the RC netlist, with the KLU and the sparse solver. The three runs took 0.78 s on the capacitance-only netlist, 1.28 s on the RC netlist with KLU and 2.49 s with the sparse solver, while three step-study runs shared the machine.
+
+## Retention study
+
+With CLK held high and D moved 0.5 ns after the capturing edge, `python scripts/study_retention.py insh_tspc_dff_1 CORNER LEVEL 100 1000 0.5` on the RC netlist (0.1 ns CLK slew, 1 ns maximum step) found:
+
+| Corner | Stored 1 | Stored 0 |
+|---|---|---|
+| tt_025C_1v80 | holds through 100 us | holds through 100 us |
+| ss_100C_1v60 | holds through 100 us | holds through 100 us |
+| ff_100C_1v95 | lost after 16.83 us | holds through 100 us |
+
+At ff_100C_1v95 a second run with a 100 ps step through 20 us lost the stored 1 after 16.76 us, and the capacitance-only netlist after 16.75 us. Design review finding S3 records a stored 1 lost after 1.6 us at that point, ten times sooner; the cause of the difference is not found, and the characteriser takes the shorter figure. With D moved inside the boundary band of finding R12 the retention falls without limit (4.9 us with D falling 50 ps before the edge, 0.2 us at 60 ps, at ff_100C_1v95), which is what the long-phase rule of the searches guards.
 
 ## Second simulation: sky130_fd_sc_hd__dfxtp_1
 

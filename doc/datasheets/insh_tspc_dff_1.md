@@ -9,8 +9,8 @@ At every rising edge of CLK the state IQ takes the value of D, and Q is IQ. In L
 
 | Pin | Direction | Use | Capacitance at tt_025C_1v80 (fF) | Capacitance at ss_100C_1v60 (fF) |
 |---|---|---|---|---|
-| D | input | signal | 1.617 | 1.569 |
-| CLK | input | clock | 4.302 | 4.181 |
+| D | input | signal | 1.616 | 1.569 |
+| CLK | input | clock | 4.302 | 4.18 |
 | VGND | inout | ground |  |  |
 | VNB | inout | ground |  |  |
 | VPB | inout | power |  |  |
@@ -29,22 +29,24 @@ The figures of insh_tspc_dff_1 are read from build/lib/insh__tt_025C_1v80.lib an
 
 | Quantity | Point | Unit | insh_tspc_dff_1, tt_025C_1v80 | dfxtp_1, tt_025C_1v80 | insh_tspc_dff_1, ss_100C_1v60 | dfxtp_1, ss_100C_1v60 |
 |---|---|---|---|---|---|---|
-| Clock to Q, Q rising (cell_rise) | CLK 0.122474 ns, Q 0.0090016 pF | ps | 225 | 379.6 | 351.3 | 596.8 |
-| Clock to Q, Q falling (cell_fall) | CLK 0.122474 ns, Q 0.0090016 pF | ps | 316.4 | 366.5 | 524.4 | 591.8 |
-| Setup, D rising (rise_constraint) | CLK 0.5 ns, D 0.5 ns | ps | -6 | 98 | 6 | 180 |
-| Setup, D falling (fall_constraint) | CLK 0.5 ns, D 0.5 ns | ps | 478 | 225 | 654 | 278 |
-| Hold, D rising (rise_constraint) | CLK 0.5 ns, D 0.5 ns | ps | 172 | -64 | 237 | -122 |
-| Hold, D falling (fall_constraint) | CLK 0.5 ns, D 0.5 ns | ps | -338 | -142 | -478 | -136 |
-| Minimum CLK high pulse (min_pulse_width) | CLK 0.01 ns, Q 0.1620583 pF | ps | 187 | 157 | 355 | 276 |
-| Minimum CLK low pulse (min_pulse_width) | CLK 0.01 ns, Q 0.1620583 pF | ps | 107 | 225 | 205 | 388 |
-| Energy per clock cycle, Q still (CLK rise_power and fall_power) | CLK 0.122474 ns, Q 0.0005 pF | fJ | 7.5 | 47.87 | 6.134 | 38.2 |
-| Energy per Q rise (Q rise_power) | CLK 0.122474 ns, Q 0.0090016 pF | fJ | 15.9 | 24.94 | 12.86 | 20 |
-| Energy per Q fall (Q fall_power) | CLK 0.122474 ns, Q 0.0090016 pF | fJ | 18.62 | 23.07 | 15.04 | 18.21 |
-| Leakage (cell_leakage_power) | states below | pW | 5.81 | 15.27 | 17.91 | 28.07 |
+| Clock to Q, Q rising (cell_rise) | CLK 0.122474 ns, Q 0.0090016 pF | ps | 245.9 | 402.5 | 372.8 | 624.5 |
+| Clock to Q, Q falling (cell_fall) | CLK 0.122474 ns, Q 0.0090016 pF | ps | 339.9 | 395.1 | 553 | 627.2 |
+| Setup, D rising (rise_constraint) | CLK 0.5 ns, D 0.5 ns | ps | -6 | 104 | 8 | 186 |
+| Setup, D falling (fall_constraint) | CLK 0.5 ns, D 0.5 ns | ps | 482 | 228 | 659 | 282 |
+| Hold, D rising (rise_constraint) | CLK 0.5 ns, D 0.5 ns | ps | 187 | -69 | 252 | -128 |
+| Hold, D falling (fall_constraint) | CLK 0.5 ns, D 0.5 ns | ps | -334 | -141 | -474 | -135 |
+| Minimum CLK high pulse (min_pulse_width) | CLK 0.01 ns, Q 0.1620583 pF | ps | 198 | 162 | 362 | 282 |
+| Minimum CLK low pulse (min_pulse_width) | CLK 0.01 ns, Q 0.1620583 pF | ps | 110 | 242 | 207 | 405 |
+| Energy per clock cycle, Q still (CLK rise_power and fall_power) | CLK 0.122474 ns, Q 0.0005 pF | fJ | 7.389 | 47.46 | 6.093 | 37.95 |
+| Energy per Q rise (Q rise_power) | CLK 0.122474 ns, Q 0.0090016 pF | fJ | 15.89 | 24.59 | 12.74 | 19.78 |
+| Energy per Q fall (Q fall_power) | CLK 0.122474 ns, Q 0.0090016 pF | fJ | 18.59 | 22.85 | 14.96 | 18.1 |
+| Leakage (cell_leakage_power) | states below | pW | 5.808 | 15.27 | 17.91 | 28.07 |
 | CLK max_transition |  | ns | 1.5 | 1.5 | 1.5 | 1.5 |
 
 Energies are the internal energies of the Liberty tables, so the charge drawn by the load itself is not included. The leakage of insh_tspc_dff_1 is the mean of its 4 states with CLK low, and that of dfxtp_1 the mean of its 8 states.
 
 The max_transition of CLK is the kit's table limit, 1.5 ns. The clock-transition margin bench, which finds the transition at which capture first fails and so the margin above this limit, is not built yet.
 
-A setup or hold point passes where the inner nodes settle at their rails soon after the edge, or else where the captured value still holds at the end of a high phase of CLK of 1000 ns. Each setup and hold table was also confirmed through that high phase at its sharpest point (CLK and D transitions of 0.01 ns). The retention bench that states the longest high phase and lowest clock frequency is not built yet.
+The longest high phase of CLK is 800 ns, so the lowest clock frequency at a 50% duty cycle is 0.625 MHz. It is half the least retention time found so far (design review, finding S3: a stored 1 lost after 1.6 us at ff, 100 C and 1.95 V); the retention bench that will state it is not built yet.
+
+A setup or hold point passes where Q reaches its value within 10% more than its relaxed delay and the inner nodes settle at their rails soon after the edge, or else where the captured value still holds at the end of the longest high phase of CLK. Where that phase decided a value, 10 ps is added to it for the coarse time step of the phase, and every stated setup and hold value was confirmed through the phase.
