@@ -26,13 +26,16 @@ KIT_LIB := $(CORNERS:%=build/kit/kit__%.lib)
 VERILOG := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 
-# views in build order (the block is added here)
-VIEWS := gds lef extract lib kit verilog datasheets
+# views in build order
+VIEWS := gds lef extract lib kit verilog datasheets block
 
 .PHONY: all venv $(VIEWS) update test clean
 .DELETE_ON_ERROR:
 
-all: venv $(VIEWS)
+# the views run three at a time, so that the kit's characterisation and the block fill the cores that the
+# library's characterisation leaves idle at its end
+all: venv
+	$(MAKE) --no-print-directory -j 3 $(VIEWS)
 
 venv: $(VENV)/installed
 
@@ -73,7 +76,8 @@ $(LIB) &: $(EXTRACTED) $(LEF) $(DEFINITIONS) $(PACKAGE) $(VENV)/installed
 
 kit: $(KIT_LIB)
 
-$(KIT_EXTRACTED) &: signoff/kit.toml
+# one extraction at a time
+$(KIT_EXTRACTED) &: signoff/kit.toml | $(EXTRACTED)
 	signoff extract signoff/kit.toml $(KIT_CELLS)
 
 $(KIT_LIB) &: $(KIT_EXTRACTED) $(KIT_CELLS:%=kit/%.json) $(PACKAGE) $(VENV)/installed
@@ -97,13 +101,35 @@ build/doc/characterisation.md: $(KIT_LIB) scripts/compare_kit.py doc/characteris
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/compare_kit.py $@
 
-update: lef lib verilog datasheets
+block: build/block/report.md
+
+# the insh block and its dfxtp_1 copy, side by side, each stopping after synthesis if a row cell is missing
+BLOCK_RUNS := $(foreach variant,insh copy,build/block/$(variant)/results/sky130hd/mac/$(variant)/6_final.odb)
+
+$(BLOCK_RUNS) &: block/mac.v block/config.mk block/constraint.sdc block/dont_use.tcl block/flow.sh scripts/block_cells.py \
+		$(GDS) $(LEF) $(LIB)
+	PYTHON=$(PYTHON) block/flow.sh insh copy
+
+build/block/pins_insh.json: $(GDS) $(LEF) scripts/pin_access.py $(VENV)/installed
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/pin_access.py --lef 'build/lef/{cell}.lef' --json $@ $(CELLS)
+
+build/block/pins_kit.json: scripts/pin_access.py $(VENV)/installed
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/pin_access.py --kit --json $@
+
+build/block/report.md: $(BLOCK_RUNS) build/block/pins_insh.json build/block/pins_kit.json scripts/compare_block.py
+	$(PYTHON) scripts/compare_block.py --insh build/block/insh --copy build/block/copy \
+		--pins build/block/pins_insh.json --kit-pins build/block/pins_kit.json --copy-lef $(KIT_LEF) --out $@
+
+update: lef lib verilog datasheets block
 	@mkdir -p lef lib doc/datasheets
 	cp $(LEF) lef/
 	cp $(LIB) lib/
 	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.v cells/$$cell/$$cell.v; done
 	cp $(DATASHEETS) doc/datasheets/
 	cp build/doc/characterisation.md doc/characterisation.md
+	cp build/block/report.md block/report.md
 
 test: all
 	$(PYTHON) -m pytest tests

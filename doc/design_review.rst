@@ -25,8 +25,9 @@ that part, and signoff/pending holds a row for it until the test exists.
      - Latches, Razor cells and pulse generators are instantiated by name in
        the block, only edge-triggered registers are left to dfflibmap, and the
        flow stops before placement when a row cell is missing.
-     - The block flow's row-cell check, built with the block
-       (pending: plan:check:block_comparison, insh:routed).
+     - scripts/block_cells.py, run by block/flow.sh after synthesis, which
+       stops the flow when a row cell is missing or a register is of another
+       kind; tests/test_block_cells.py; signoff's routed check on the block.
    * - R2
      - A retention bench that holds D at the stored level misses the leak of
        node X through the first-stage pull-up once D has changed, and states a
@@ -84,9 +85,10 @@ that part, and signoff/pending holds a row for it until the test exists.
      - Every signal pin is an li1 area of 0.52 by 0.51 um spanning two usable
        met1 rows. The fault moves a pin that spans exactly two rows 0.17 um in
        y, or trims it below the width that keeps an x track at every offset.
-     - The pins of cells/insh_tspc_dff_1/layout.py are drawn so; the count
-       script and the pin_off_tracks fault come with the block
-       (pending: plan:check:pin_access, plan:fault:pin_off_tracks).
+     - scripts/pin_access.py in ``make block`` (every pin of insh_tspc_dff_1
+       has 2 at its worst offset); fault pin_off_tracks in
+       signoff/insh.toml, which moves D 0.17 um in y and leaves it 1;
+       tests/test_pin_access.py, which states both counts.
    * - R8
      - With an inverting delay chain, one stage fewer turns the pulse into a
        wide one that still writes every latch, so the fault is not caught.

@@ -1,4 +1,5 @@
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -50,33 +51,56 @@ def check(values, samples, vdd, folder):
     assert not wrong, f"Q off its rail at {', '.join(wrong)}; measured {measured}; vdd {vdd} V; run in {folder}"
 
 
-def test_capture_tt(tmp_path):
-    values, vdd = simulate("capture_tt.sp", "tt_025C_1v80", "10f", NETLIST, tmp_path, TT_SAMPLES)
-    check(values, TT_SAMPLES, vdd, tmp_path)
+# the five runs start together, one ngspice each, because each spends most of its time loading the models
+RUNS = {
+    "tt": ("capture_tt.sp", "tt_025C_1v80", "10f", NETLIST, TT_SAMPLES),
+    "ss_heavy": ("capture_ss_heavy.sp", "ss_100C_1v60", "0.162p", NETLIST, SS_SAMPLES),
+    "ff_heavy": ("capture_ss_heavy.sp", "ff_n40C_1v95", "0.162p", NETLIST, SS_SAMPLES),
+    "latch": ("capture_tt.sp", "tt_025C_1v80", "10f", CASES / "transparent_latch.spice", TT_SAMPLES),
+    "keeper_from_q": ("capture_ss_heavy.sp", "ss_100C_1v60", "0.162p", CASES / "keeper_from_q.spice", SS_SAMPLES),
+}
 
 
-def test_capture_ss_heavy_load(tmp_path):
-    values, vdd = simulate("capture_ss_heavy.sp", "ss_100C_1v60", "0.162p", NETLIST, tmp_path, SS_SAMPLES)
-    check(values, SS_SAMPLES, vdd, tmp_path)
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("capture")
+    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
+        started = {name: pool.submit(simulate, case, corner, load, netlist, folder / name, samples)
+                   for name, (case, corner, load, netlist, samples) in RUNS.items()}
+    return {name: (future, folder / name) for name, future in started.items()}
 
 
-def test_capture_ff_heavy_load(tmp_path):
+def result(runs, name):
+    future, folder = runs[name]
+    values, vdd = future.result()
+    return values, vdd, folder
+
+
+def test_capture_tt(runs):
+    values, vdd, folder = result(runs, "tt")
+    check(values, TT_SAMPLES, vdd, folder)
+
+
+def test_capture_ss_heavy_load(runs):
+    values, vdd, folder = result(runs, "ss_heavy")
+    check(values, SS_SAMPLES, vdd, folder)
+
+
+def test_capture_ff_heavy_load(runs):
     """The conditional keeper leaves no current ratio to reverse at the fast corner (finding R10)."""
-    values, vdd = simulate("capture_ss_heavy.sp", "ff_n40C_1v95", "0.162p", NETLIST, tmp_path, SS_SAMPLES)
-    check(values, SS_SAMPLES, vdd, tmp_path)
+    values, vdd, folder = result(runs, "ff_heavy")
+    check(values, SS_SAMPLES, vdd, folder)
 
 
-def test_tt_bench_rejects_a_transparent_latch(tmp_path):
-    latch = CASES / "transparent_latch.spice"
-    values, vdd = simulate("capture_tt.sp", "tt_025C_1v80", "10f", latch, tmp_path, TT_SAMPLES)
+def test_tt_bench_rejects_a_transparent_latch(runs):
+    values, vdd, _ = result(runs, "latch")
     wrong = misses(values, TT_SAMPLES, vdd)
     early = {name for name in TT_SAMPLES if name.startswith("qa")}
     assert early <= set(wrong), f"the latch passed at {sorted(early - set(wrong))}: {values}"
 
 
-def test_ss_bench_rejects_a_keeper_fed_from_q(tmp_path):
-    flop = CASES / "keeper_from_q.spice"
-    values, vdd = simulate("capture_ss_heavy.sp", "ss_100C_1v60", "0.162p", flop, tmp_path, SS_SAMPLES)
+def test_ss_bench_rejects_a_keeper_fed_from_q(runs):
+    values, vdd, _ = result(runs, "keeper_from_q")
     assert misses(values, SS_SAMPLES, vdd), f"the flop with a keeper fed from Q passed: {values}"
 
 

@@ -125,3 +125,14 @@ def test_judge_garbled_outcome(jobs):
     with pytest.raises(HighPhaseError, match="does not answer its point"):
         high_phase.judge(jobs, results)
 
+
+
+def test_main_without_a_netlist(tmp_path):
+    with pytest.raises(HighPhaseError, match="no netlist"):
+        high_phase.main(["--corner", "tt_025C_1v80", "--lib", str(write(tmp_path)), "--netlist",
+                         str(tmp_path / "absent.spice"), "insh_tspc_dff_1"])
+
+
+def test_main_with_an_unknown_cell(tmp_path):
+    with pytest.raises(HighPhaseError, match="no definition of nokit_dff"):
+        high_phase.main(["--corner", "tt_025C_1v80", "--lib", str(write(tmp_path)), "nokit_dff"])

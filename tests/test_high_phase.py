@@ -7,10 +7,12 @@ same bench must call them lost.
 """
 
 import json
+import os
 from pathlib import Path
 
 import pytest
 
+from insh import ngspice
 from insh.char import cell as cells
 from insh.char import high_phase, library
 from insh.char.flipflop import CONSTRAINT_LOAD_PF
@@ -28,26 +30,40 @@ def netlist():
     return NETLIST
 
 
-def test_committed_liberty_holds_through_the_high_phase(netlist, tmp_path):
-    code = high_phase.main(["--corner", CORNERS[0], "--corner", CORNERS[1], "--lib", "lib/insh__{corner}.lib",
-                            "--folder", str(tmp_path), "--netlist", str(netlist), CELL])
-    assert code == 0, f"a point of the committed Liberty lost its capture; see the lines above and {tmp_path}"
-
-
 # Holds of D falling at ss_100C_1v60 with 100 ps ramps on CLK and D (slews of 0.06 ns): -0.241 ns is the
 # delay-based hold of finding R12, found on the capacitance-only netlist; -0.201 ns is the hold that the delay
 # rule alone gives on the RC netlist (scripts/study_delay_hold.py, recorded in doc/characterisation.md).
 DELAY_ONLY_HOLDS_NS = (-0.241, -0.201)
 
 
-@pytest.mark.parametrize("hold", DELAY_ONLY_HOLDS_NS)
-def test_delay_only_hold_loses_the_capture(netlist, tmp_path, hold):
+@pytest.fixture(scope="module")
+def bench(netlist, tmp_path_factory):
+    """Every job of the bench on the committed Liberty, and one job of the delay-only holds, in one pool."""
     definition = json.loads((ROOT / "cells" / CELL / "definition.json").read_text())
     cell = cells.parse(definition, CELL)
-    job = {"name": "hold_fall", "cell": CELL, "corner": "ss_100C_1v60", "netlist": str(netlist),
-           "definition": definition,
-           "tasks": [{"kind": "capture", "of": "hold", "direction": "fall", "slew_clock": 0.06, "slew_data": 0.06,
-                      "value": hold, "load": CONSTRAINT_LOAD_PF}]}
-    results, _ = library.run([job], tmp_path, 1)
-    lines, lost = high_phase.judge([job], results)
-    assert len(lost) == 1, f"D falling {hold} ns after the edge still holds through {cell.long_phase_ns} ns: {lines}"
+    jobs = []
+    for corner in CORNERS:
+        tables = high_phase.stated(ROOT / "lib" / f"insh__{corner}.lib", cell)
+        jobs += high_phase.plan(cell, ngspice.corner(corner), netlist, definition, tables)
+    negative = {"name": "delay_only", "cell": CELL, "corner": "ss_100C_1v60", "netlist": str(netlist),
+                "definition": definition,
+                "tasks": [{"kind": "capture", "of": "hold", "direction": "fall", "slew_clock": 0.06,
+                           "slew_data": 0.06, "value": hold, "load": CONSTRAINT_LOAD_PF}
+                          for hold in DELAY_ONLY_HOLDS_NS]}
+    folder = tmp_path_factory.mktemp("high_phase")
+    results, _ = library.run(jobs + [negative], folder, len(os.sched_getaffinity(0)))
+    return jobs, negative, results, folder
+
+
+def test_committed_liberty_holds_through_the_high_phase(bench):
+    jobs, _, results, folder = bench
+    assert len(jobs) == 2 * 4
+    lines, lost = high_phase.judge(jobs, results[:len(jobs)])
+    assert not lost, "a point of the committed Liberty lost its capture:\n" + "\n".join(lines) + f"\n(runs in {folder})"
+
+
+def test_delay_only_holds_lose_the_capture(bench):
+    _, negative, results, folder = bench
+    lines, lost = high_phase.judge([negative], results[-1:])
+    assert [task["value"] for task in lost] == list(DELAY_ONLY_HOLDS_NS), \
+        "a delay-only hold still holds through the high phase: " + " ".join(lines) + f" (runs in {folder})"

@@ -109,7 +109,10 @@ def main(argv=None):
     options = arguments(sys.argv[1:] if argv is None else argv)
     jobs = []
     for name in options.cells:
-        definition = json.loads(Path(options.definition.format(cell=name)).read_text())
+        path = Path(options.definition.format(cell=name))
+        if not path.is_file():
+            raise HighPhaseError(f"no definition of {name} at {path}")
+        definition = json.loads(path.read_text())
         cell = cells.parse(definition, name)
         if not cell.long_phase_ns:
             raise HighPhaseError(f"{name} states no long high phase")

@@ -33,7 +33,8 @@ make test
 | make kit | extracts sky130_fd_sc_hd__dfxtp_1 the same way (signoff/kit.toml) and characterises it, into build/kit/kit__CORNER.lib |
 | make verilog | writes build/verilog/CELL.v, the model with a specify block from the Liberty files |
 | make datasheets | writes build/datasheets/CELL.md and build/doc/characterisation.md, the comparison with the kit |
-| make update | copies the built LEF, Liberty, Verilog, datasheets and comparison over the committed ones after a change |
+| make block | counts the pin access points of every cell, runs the multiply-accumulate block and its dfxtp_1 copy through OpenROAD-flow-scripts (block/flow.sh) and writes build/block/report.md |
+| make update | copies the built LEF, Liberty, Verilog, datasheets, comparison and block report over the committed ones after a change |
 | make test | pytest, then `signoff run signoff/insh.toml`, then prints signoff/pending |
 
 Every target writes only under build/, except `make update`. The committed LEF, Liberty, Verilog models, datasheets and doc/characterisation.md must equal the built ones (Liberty figures within 1% or 0.5 ps), because signoff's rebuilt check compares them. After a change to a layout, a schematic, the characteriser or a generator, `make update` must be run and its outputs committed.
@@ -44,13 +45,14 @@ The characteriser is the package insh.char, run as `python -m insh.char`. It is 
 
 ## Tools
 
-The build needs the tools below on PATH and PDK_ROOT set to the folder that holds sky130A.
+The build needs the tools below on PATH, PDK_ROOT set to the folder that holds sky130A, and FLOW_HOME set to the flow folder of OpenROAD-flow-scripts.
 
 | Tool | Used for |
 |---|---|
 | Magic, with tcllib's json package | LEF writing, and extraction inside signoff |
 | ngspice, with libngspice | simulation inside signoff and the benches, and the characteriser (through the shared library) |
 | netgen | LVS inside signoff |
+| OpenROAD-flow-scripts, with Yosys and OpenROAD | the block and its copy (sky130hd platform) |
 | KLayout's Python module | layout generation (klayout==0.30.12, installed into build/venv) |
 | NumPy and liberty-parser | the characteriser's waveforms and the Liberty reader (installed into build/venv) |
 | signoff | extraction and sign-off |
@@ -69,6 +71,7 @@ The `signoff` command belongs to the machine and is not part of this repository.
 | kit/ | the ports and state of the kit cells that are characterised for comparison |
 | scripts/ | the Magic LEF writer, the Verilog, datasheet and comparison generators, and studies |
 | benches/ | the ngspice decks of signoff's specification rows (tspc_glitch so far) |
+| block/ | the multiply-accumulate block: RTL, SDC, the flow configuration of both variants, the flow script and the committed report |
 | signoff/ | insh.toml, the locked insh.limits.toml, kit.toml (extraction of the kit's dfxtp_1 only) and the pending list |
 | doc/ | the design review table (design_review.rst), the CI time budget (budget.md), the characterisation report and the datasheets |
 | tests/ | pytest tests, with project-written inputs in tests/cases and outside files in tests/fixtures |
