@@ -32,8 +32,8 @@ VIEWS := gds lef extract lib kit verilog datasheets block
 .PHONY: all venv $(VIEWS) update test clean
 .DELETE_ON_ERROR:
 
-# the views run three at a time, so that the kit's characterisation and the block fill the cores that the
-# library's characterisation leaves idle at its end
+# the views run three at a time, so that the library's characterisation, the kit's and the block share
+# the cores
 all: venv
 	$(MAKE) --no-print-directory -j 3 $(VIEWS)
 
@@ -107,12 +107,12 @@ block: build/block/report.md
 BLOCK_RUNS := $(foreach variant,insh copy,build/block/$(variant)/results/sky130hd/mac/$(variant)/6_final.odb)
 
 $(BLOCK_RUNS) &: block/mac.v block/config.mk block/constraint.sdc block/dont_use.tcl block/flow.sh scripts/block_cells.py \
-		$(GDS) $(LEF) $(LIB)
+		$(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/insh__%.lib) $(VENV)/installed
 	PYTHON=$(PYTHON) block/flow.sh insh copy
 
-build/block/pins_insh.json: $(GDS) $(LEF) scripts/pin_access.py $(VENV)/installed
+build/block/pins_insh.json: $(GDS) $(CELLS:%=lef/%.lef) scripts/pin_access.py $(VENV)/installed
 	@mkdir -p $(@D)
-	$(PYTHON) scripts/pin_access.py --lef 'build/lef/{cell}.lef' --json $@ $(CELLS)
+	$(PYTHON) scripts/pin_access.py --json $@ $(CELLS)
 
 build/block/pins_kit.json: scripts/pin_access.py $(VENV)/installed
 	@mkdir -p $(@D)
@@ -120,7 +120,8 @@ build/block/pins_kit.json: scripts/pin_access.py $(VENV)/installed
 
 build/block/report.md: $(BLOCK_RUNS) build/block/pins_insh.json build/block/pins_kit.json scripts/compare_block.py
 	$(PYTHON) scripts/compare_block.py --insh build/block/insh --copy build/block/copy \
-		--pins build/block/pins_insh.json --kit-pins build/block/pins_kit.json --copy-lef $(KIT_LEF) --out $@
+		--pins build/block/pins_insh.json --kit-pins build/block/pins_kit.json --insh-lef lef/insh_tspc_dff_1.lef \
+		--copy-lef $(KIT_LEF) --out $@
 
 update: lef lib verilog datasheets block
 	@mkdir -p lef lib doc/datasheets

@@ -27,14 +27,16 @@ export CORNERS = slow typ
 export TYP_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 
+# the layouts as now drawn, with the committed LEF and Liberty, which signoff's rebuilt check holds equal
+# to the built ones, so that the block runs beside the characterisation
 ifeq ($(FLOW_VARIANT),insh)
 INSH_CELLS := $(patsubst $(ROOT_DIR)/cells/%/layout.py,%,$(wildcard $(ROOT_DIR)/cells/*/layout.py))
-export ADDITIONAL_LEFS = $(INSH_CELLS:%=$(ROOT_DIR)/build/lef/%.lef)
+export ADDITIONAL_LEFS = $(INSH_CELLS:%=$(ROOT_DIR)/lef/%.lef)
 export ADDITIONAL_GDS = $(INSH_CELLS:%=$(ROOT_DIR)/build/gds/%.gds)
-export ADDITIONAL_LIBS = $(ROOT_DIR)/build/lib/insh__tt_025C_1v80.lib
-export DFF_LIB_FILE = $(ROOT_DIR)/build/lib/insh__tt_025C_1v80.lib
-export TYP_LIB_FILES += $(ROOT_DIR)/build/lib/insh__tt_025C_1v80.lib
-export SLOW_LIB_FILES += $(ROOT_DIR)/build/lib/insh__ss_100C_1v60.lib
+export ADDITIONAL_LIBS = $(ROOT_DIR)/lib/insh__tt_025C_1v80.lib
+export DFF_LIB_FILE = $(ROOT_DIR)/lib/insh__tt_025C_1v80.lib
+export TYP_LIB_FILES += $(ROOT_DIR)/lib/insh__tt_025C_1v80.lib
+export SLOW_LIB_FILES += $(ROOT_DIR)/lib/insh__ss_100C_1v60.lib
 else ifeq ($(FLOW_VARIANT),copy)
 # the resizer would otherwise swap some registers for the larger drives of the same footprint
 export DONT_USE_CELLS += sky130_fd_sc_hd__dfxtp_2 sky130_fd_sc_hd__dfxtp_4

@@ -27,7 +27,7 @@ run() {
     rm -rf "$work"
     mkdir -p "$work"
     env -u MAKEFLAGS -u MAKELEVEL "${flow[@]}" synth > "$work/flow.log" 2>&1 || return 1
-    "$python" scripts/block_cells.py "$netlist" --lib "$kit_lib" build/lib/insh__tt_025C_1v80.lib \
+    "$python" scripts/block_cells.py "$netlist" --lib "$kit_lib" lib/insh__tt_025C_1v80.lib \
         --require "${registers[@]}" --registers "${registers[@]}" >> "$work/flow.log" 2>&1 || return 1
     env -u MAKEFLAGS -u MAKELEVEL "${flow[@]}" >> "$work/flow.log" 2>&1 || return 1
 }

@@ -189,7 +189,7 @@ def main(argv=None):
     parser.add_argument("--pins", required=True, help="pin-access JSON of the library's cells")
     parser.add_argument("--kit-pins", required=True, help="pin-access JSON of the kit's flip-flops")
     parser.add_argument("--insh-register", default="insh_tspc_dff_1")
-    parser.add_argument("--insh-lef", default="build/lef/insh_tspc_dff_1.lef")
+    parser.add_argument("--insh-lef", default="lef/insh_tspc_dff_1.lef")
     parser.add_argument("--copy-register", default="sky130_fd_sc_hd__dfxtp_1")
     parser.add_argument("--copy-lef", required=True, help="the kit's cell LEF")
     parser.add_argument("--out", required=True)

@@ -33,7 +33,7 @@ make test
 | make kit | extracts sky130_fd_sc_hd__dfxtp_1 the same way (signoff/kit.toml) and characterises it, into build/kit/kit__CORNER.lib |
 | make verilog | writes build/verilog/CELL.v, the model with a specify block from the Liberty files |
 | make datasheets | writes build/datasheets/CELL.md and build/doc/characterisation.md, the comparison with the kit |
-| make block | counts the pin access points of every cell, runs the multiply-accumulate block and its dfxtp_1 copy through OpenROAD-flow-scripts (block/flow.sh) and writes build/block/report.md |
+| make block | counts the pin access points of every cell, runs the multiply-accumulate block and its dfxtp_1 copy through OpenROAD-flow-scripts (block/flow.sh) with the layouts as built and the committed LEF and Liberty, and writes build/block/report.md |
 | make update | copies the built LEF, Liberty, Verilog, datasheets, comparison and block report over the committed ones after a change |
 | make test | pytest, then `signoff run signoff/insh.toml`, then prints signoff/pending |
 
