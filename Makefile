@@ -106,7 +106,8 @@ block: build/block/report.md
 # the insh block and its dfxtp_1 copy, side by side, each stopping after synthesis if a row cell is missing
 BLOCK_RUNS := $(foreach variant,insh copy,build/block/$(variant)/results/sky130hd/mac/$(variant)/6_final.odb)
 
-$(BLOCK_RUNS) &: block/mac.v block/config.mk block/constraint.sdc block/dont_use.tcl block/flow.sh scripts/block_cells.py \
+$(BLOCK_RUNS) &: block/mac.v block/config.mk block/constraint.sdc block/dont_use.tcl block/access.tcl block/flow.sh \
+		scripts/block_cells.py \
 		$(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/insh__%.lib) $(VENV)/installed
 	PYTHON=$(PYTHON) block/flow.sh insh copy
 
@@ -120,16 +121,18 @@ build/block/pins_kit.json: scripts/pin_access.py $(VENV)/installed
 
 build/block/report.md: $(BLOCK_RUNS) build/block/pins_insh.json build/block/pins_kit.json scripts/compare_block.py
 	$(PYTHON) scripts/compare_block.py --insh build/block/insh --copy build/block/copy \
-		--pins build/block/pins_insh.json --kit-pins build/block/pins_kit.json --insh-lef lef/insh_tspc_dff_1.lef \
-		--copy-lef $(KIT_LEF) --out $@
+		--pins build/block/pins_insh.json --kit-pins build/block/pins_kit.json --cells $(CELLS) \
+		--insh-registers $(CELLS) --copy-lef $(KIT_LEF) --out $@
 
-update: lef lib verilog datasheets block
+# the block runs on the committed LEF and Liberty, so it runs again once they are copied
+update: lef lib verilog datasheets
 	@mkdir -p lef lib doc/datasheets
-	cp $(LEF) lef/
-	cp $(LIB) lib/
+	for file in $(LEF); do cmp -s $$file lef/$$(basename $$file) || cp $$file lef/; done
+	for file in $(LIB); do cmp -s $$file lib/$$(basename $$file) || cp $$file lib/; done
 	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.v cells/$$cell/$$cell.v; done
 	cp $(DATASHEETS) doc/datasheets/
 	cp build/doc/characterisation.md doc/characterisation.md
+	$(MAKE) --no-print-directory block
 	cp build/block/report.md block/report.md
 
 test: all

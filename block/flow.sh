@@ -30,6 +30,8 @@ run() {
     "$python" scripts/block_cells.py "$netlist" --lib "$kit_lib" lib/insh__tt_025C_1v80.lib \
         --require "${registers[@]}" --registers "${registers[@]}" >> "$work/flow.log" 2>&1 || return 1
     env -u MAKEFLAGS -u MAKELEVEL "${flow[@]}" >> "$work/flow.log" 2>&1 || return 1
+    ACCESS_ODB=$work/results/sky130hd/mac/$variant/5_2_route.odb ACCESS_OUT=$work/access.txt \
+        openroad -exit -no_init block/access.tcl >> "$work/flow.log" 2>&1 || return 1
 }
 
 pids=()

@@ -3,7 +3,9 @@ Design review findings
 
 The library plan was reviewed once before design work began, and eleven
 findings were raised (R1 to R11). Six more were found after the first cell
-was drawn (R12 and S1 to S5). Each finding is kept here with its failing
+was drawn (R12 and S1 to S5). Eight came from a review of the changes that
+brought RC extraction, the long-phase guard, the high-phase and glitch
+benches and the routed block (T1 to T8). Each finding is kept here with its failing
 case, its severity, the fix that the design carries, and the test or run that
 covers it. A finding whose test belongs to a later part of the library names
 that part, and signoff/pending holds a row for it until the test exists.
@@ -191,3 +193,94 @@ that part, and signoff/pending holds a row for it until the test exists.
        inside the cell, the SDC bound includes the settling of ERR, and
        razor_window runs with the largest and a light load on Q.
      - razor_window (pending: plan:cell:insh_razor_tspc_1).
+   * - T1
+     - Extraction with resistance and a confirming run for every constraint
+       value doubled the characterisation of a TSPC cell to 1,074 s of
+       ngspice jobs. Nine cells extrapolate to about 17 minutes on 8 cores and
+       70 on two, past the specification's 60 minutes on two cores.
+     - serious
+     - The method changes before the next TSPC cell is characterised: failing
+       long runs stop once Q has flipped, the confirming run is not repeated
+       where the search already ran the value, and the kit's comparison cell
+       is characterised only where it is compared.
+     - doc/budget.md (whole CI runs on 8 and on 2 cores); pending:
+       plan:budget:characterisation.
+   * - T2
+     - The 10 ps guard on values that the long high phase decided rests on
+       three hold points with D falling and a 10 ps D slew, while the long
+       phase decides nearly every hold point of both tables, and the
+       confirming run uses the same 100 ps step, so it cannot see the step's
+       error.
+     - moderate
+     - Every stated setup and hold value of the committed Liberty is run once
+       through the long high phase at a 10 ps step.
+     - scripts/study_fine_confirm.py, with its result in
+       doc/characterisation.md.
+   * - T3
+     - The negative cases of the high-phase bench lie 60 to 100 ps past the
+       stated hold, so they show only a gross error, and none covers a
+       captured 0 or tt_025C_1v80.
+     - moderate
+     - At each corner the bench also moves D 2 ps before the found hold of
+       both tables at the sharpest point: D falling must lose the capture
+       through the long phase, and D rising, which keeps its value but brings
+       Q late, must fail the search's whole rule, which passes the stated
+       hold. D falling at the interpolated hold between grid points at
+       ss_100C_1v60 must keep the capture.
+     - tests/test_high_phase.py (test_cases_around_the_limits).
+   * - T4
+     - tspc_glitch holds D at the stored level throughout, while static
+       timing allows D to move away and return by the setup time or to move
+       just after the hold time, which leaves X or Y partly switched at the
+       edge and can deepen the dip of QN.
+     - moderate
+     - tspc_glitch adds cases with D returning at the stated setup and moving
+       at the stated hold, prints the excursion of QN unjudged, and loads Q
+       with 0.5 fF, the least load of the tables.
+     - Pending: plan:case:T4.
+   * - T5
+     - The block's checks assumed one register cell: the comparison's area
+       check, the register list of the synthesis check, the copy as the same
+       RTL once cells are instantiated by name, and a resizer free to upsize
+       insh registers once a second drive exists. Equal router counts of pins
+       without access could hide a library pin.
+     - moderate
+     - The comparison sums the register cells it is given and fails on any
+       pin of a library cell without a preferred access point in the
+       detailed router's database (block/access.tcl). The error latch, the
+       copy by a Verilog define and the ban on larger insh drives come with
+       the cells that need them.
+     - tests/test_compare_block.py; pending: plan:case:T5.
+   * - T6
+     - ``make update`` ran the block on the old committed LEF and Liberty
+       before copying the new ones, so the committed report could describe
+       views that were no longer committed.
+     - minor
+     - ``make update`` copies LEF and Liberty first and then runs the block.
+       The report names the commit and run that made it; it is not under
+       signoff's rebuilt check, because the router's figures are not held
+       equal across core counts.
+     - Makefile (update).
+   * - T7
+     - signoff's arcs check probes each hold 30% short of the stated value. The
+       guard moves that probe toward the boundary, and at a sharp grid point it
+       could fall inside the band where a short run still captures, so the
+       check would report the cell as not disturbed.
+     - minor
+     - None needed for insh_tspc_dff_1, whose check passes at the point that
+       signoff chooses. For later TSPC cells a failure there is recorded with a
+       models.differs reason that cites finding R12, and the high-phase bench
+       carries hold.
+     - signoff's arcs check (36 of 36 items pass).
+   * - T8
+     - The retention study moved D 0.5 ns after the edge, outside the band of
+       finding R12, so its 16.8 us at ff_100C_1v95 does not contradict the
+       1.6 us of finding S3 and must not lengthen the long high phase. At the
+       stated holds of the studied points Y ends the 0.8 us phase between
+       0.82 and 1.07 V.
+     - minor
+     - doc/characterisation.md says so. The retention bench runs with D at
+       the stated hold and checks that long_phase_ns is no longer than the
+       stated longest high phase.
+     - Pending: plan:spec:tspc_retention_long_phase,
+       insh:spec:tspc_retention_failures.

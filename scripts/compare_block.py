@@ -4,8 +4,10 @@
         --pins build/block/pins_insh.json --kit-pins build/block/pins_kit.json --out build/block/report.md
 
 Fails when the insh block ends with more detailed-routing violations or more pins without an access point
-than the copy, when a report is missing or cannot be read, or when the register area that the flow reports
-differs from the register count of the final netlist times the register cell's LEF area.
+than the copy, when a pin of a library cell has no preferred access point (access.txt, which block/access.tcl
+writes from the detailed router's database), when a report is missing or cannot be read, or when the register
+area that the flow reports differs from the register counts of the final netlist times the register cells'
+LEF areas.
 """
 
 import argparse
@@ -76,7 +78,25 @@ def lef_area(path, cell):
     return float(size.group(1)) * float(size.group(2))
 
 
-def figures(work, variant, register, register_lef):
+def unreached(path):
+    """(master, pin, instance, net) of every instance pin that access.txt lists."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise BlockError(f"no pin-access list at {path}") from None
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("# instance pins without a preferred access point"):
+        raise BlockError(f"{path} is not a pin-access list")
+    found = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != 4:
+            raise BlockError(f"{path}: unreadable line {line!r}")
+        found.append(tuple(words))
+    return found
+
+
+def figures(work, variant, registers, register_lef):
     """The figures of one finished run of the flow in its work folder."""
     logs = Path(work) / "logs" / PLATFORM / DESIGN / variant
     results = Path(work) / "results" / PLATFORM / DESIGN / variant
@@ -92,21 +112,26 @@ def figures(work, variant, register, register_lef):
     found["pins_without_access"] = _last(NO_ACCESS, log, logs / "5_2_route.log", "#stdCellPinNoAp")
     found["pins"] = _last(PIN_COUNT, log, logs / "5_2_route.log", "#stdCellPinCnt")
 
+    found["unreached"] = unreached(Path(work) / "access.txt")
+    found["unreached_on_nets"] = sum(1 for *_, net in found["unreached"] if net != "-")
+
     try:
         counts = instances(results / "6_final.v")
     except BlockCellError as error:
         raise BlockError(str(error)) from None
-    found["registers"] = counts.get(register, 0)
-    expected = found["registers"] * lef_area(register_lef, register)
+    found["registers"] = sum(counts.get(cell, 0) for cell in registers)
+    expected = sum(counts.get(cell, 0) * lef_area(register_lef.format(cell=cell), cell) for cell in registers)
     if abs(found["register_area_um2"] - expected) > AREA_TOLERANCE * max(expected, 1.0):
+        held = ", ".join(f"{counts.get(cell, 0)} {cell}" for cell in registers)
         raise BlockError(f"{variant}: the flow reports {found['register_area_um2']:.2f} um2 of registers, but the "
-                         f"final netlist holds {found['registers']} {register} of {expected:.2f} um2 in all")
+                         f"final netlist holds {held} of {expected:.2f} um2 in all")
     return found
 
 
-def verdict(insh, copy):
+def verdict(insh, copy, library_cells=()):
     """Reasons the insh block fails against the copy."""
-    reasons = []
+    reasons = [f"{master} {pin} of {instance} has no preferred access point"
+               for master, pin, instance, _ in insh["unreached"] if master in library_cells]
     if insh["drc_errors"] > copy["drc_errors"]:
         reasons.append(f"the insh block ends with {insh['drc_errors']} detailed-routing violations, the copy with "
                        f"{copy['drc_errors']}")
@@ -144,7 +169,8 @@ ROWS = [
     ("Detailed-route wire length (um)", "wirelength_um", "{:.0f}"),
     ("Detailed-routing violations", "drc_errors", "{:d}"),
     ("Cell pins", "pins", "{:d}"),
-    ("Cell pins without an access point", "pins_without_access", "{:d}"),
+    ("Cell pins without an access point (detailed router's count)", "pins_without_access", "{:d}"),
+    ("Instance pins without a preferred access point, on a net", "unreached_on_nets", "{:d}"),
     ("Worst setup slack (ns)", "setup_slack_ns", "{:.3f}"),
     ("Worst hold slack (ns)", "hold_slack_ns", "{:.3f}"),
 ]
@@ -167,6 +193,10 @@ def report(insh, copy, ours, kit, command, run):
         "|---|---|---|",
     ]
     lines += [f"| {label} | {form.format(insh[key])} | {form.format(copy[key])} |" for label, key, form in ROWS]
+    for name, found in (("insh block", insh), ("dfxtp_1 copy", copy)):
+        pins = ", ".join(f"{master} {pin} ({instance}, {'no net' if net == '-' else 'net ' + net})"
+                         for master, pin, instance, net in found["unreached"])
+        lines += ["", f"Instance pins of the {name} without a preferred access point: {pins or 'none'}."]
     lines += [
         "",
         "## Pin access",
@@ -188,16 +218,17 @@ def main(argv=None):
     parser.add_argument("--copy", required=True, help="work folder of the dfxtp_1 copy")
     parser.add_argument("--pins", required=True, help="pin-access JSON of the library's cells")
     parser.add_argument("--kit-pins", required=True, help="pin-access JSON of the kit's flip-flops")
-    parser.add_argument("--insh-register", default="insh_tspc_dff_1")
-    parser.add_argument("--insh-lef", default="lef/insh_tspc_dff_1.lef")
-    parser.add_argument("--copy-register", default="sky130_fd_sc_hd__dfxtp_1")
+    parser.add_argument("--cells", nargs="+", required=True, help="the library's cells, which every pin must reach")
+    parser.add_argument("--insh-registers", nargs="+", required=True, help="register cells of the insh block")
+    parser.add_argument("--insh-lef", default="lef/{cell}.lef", help="LEF of each insh register cell, with {cell}")
+    parser.add_argument("--copy-registers", nargs="+", default=["sky130_fd_sc_hd__dfxtp_1"])
     parser.add_argument("--copy-lef", required=True, help="the kit's cell LEF")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(argv)
     root = Path(__file__).resolve().parents[1]
     try:
-        insh = figures(options.insh, "insh", options.insh_register, options.insh_lef)
-        copy = figures(options.copy, "copy", options.copy_register, options.copy_lef)
+        insh = figures(options.insh, "insh", options.insh_registers, options.insh_lef)
+        copy = figures(options.copy, "copy", options.copy_registers, options.copy_lef)
         ours, kit = pin_rows(options.pins), pin_rows(options.kit_pins)
     except BlockError as error:
         print(f"compare_block: {error}", file=sys.stderr)
@@ -205,7 +236,7 @@ def main(argv=None):
     command = "python scripts/compare_block.py " + " ".join(argv if argv is not None else sys.argv[1:])
     Path(options.out).parent.mkdir(parents=True, exist_ok=True)
     Path(options.out).write_text("\n".join(report(insh, copy, ours, kit, command, run_name(root))) + "\n")
-    reasons = verdict(insh, copy)
+    reasons = verdict(insh, copy, options.cells)
     for reason in reasons:
         print(f"compare_block: {reason}", file=sys.stderr)
     print(f"wrote {options.out}; insh block {insh['drc_errors']} violations and {insh['pins_without_access']} pins "

@@ -25,8 +25,12 @@ class Flop:
     def search(self, kind, direction, slew_clock, slew_data, references, seed, load, step, offset, offset_step):
         return self.found, self.found - 5 * PS, 7, self.long
 
-    def confirm(self, kind, value, slew_clock, slew_data, direction, references, load):
-        self.confirmed.append((kind, value, direction))
+    def confirm(self, kind, value, slew_clock, slew_data, direction, references, load, **options):
+        self.confirmed.append((kind, value, direction, options))
+        return self.holds
+
+    def hold_passes(self, value, slew_clock, slew_data, direction, references, load):
+        self.confirmed.append(("search rule", value, direction, {}))
         return self.holds
 
 
@@ -45,7 +49,7 @@ def test_constraint_states_the_guard_where_the_long_phase_decided(long, added):
     # the neighbours are seeded from the value found; the confirm runs at the stated value
     assert memory[("hold", "fall")][(0.5, 0.01)] == -225 * PS
     worker._confirm(flop, CONFIRM, memory)
-    assert flop.confirmed == [("hold", pytest.approx(-225 * PS + added, abs=1e-18), "fall")]
+    assert flop.confirmed == [("hold", pytest.approx(-225 * PS + added, abs=1e-18), "fall", {})]
 
 
 def test_guard_is_ten_ps():
@@ -65,4 +69,21 @@ def test_capture_reports_the_outcome_at_the_given_value():
         flop = Flop(0.0, False, holds=holds)
         task = dict(CONFIRM, kind="capture", value=-0.201)
         assert worker._capture(flop, task, {}) == {"holds": holds, "long_phase_ns": 800.0}
-        assert flop.confirmed == [("hold", pytest.approx(-201 * PS), "fall")]
+        assert flop.confirmed == [("hold", pytest.approx(-201 * PS), "fall", {})]
+
+
+def test_capture_at_another_step():
+    flop = Flop(0.0, False)
+    worker._capture(flop, dict(CONFIRM, kind="capture", value=-0.201, max_step_ps=10), {})
+    assert flop.confirmed == [("hold", pytest.approx(-201 * PS), "fall", {"max_step": pytest.approx(10e-12)})]
+
+
+def test_capture_by_the_search_rule():
+    flop = Flop(0.0, False, holds=False)
+    assert worker._capture(flop, dict(CONFIRM, kind="capture", value=0.062, rule="search"), {})["holds"] is False
+    assert flop.confirmed == [("search rule", pytest.approx(62 * PS), "fall", {})]
+
+
+def test_capture_by_an_unknown_rule():
+    with pytest.raises(Exception, match="unknown capture rule 'nokit'"):
+        worker._capture(Flop(0.0, False), dict(CONFIRM, kind="capture", value=0.062, rule="nokit"), {})

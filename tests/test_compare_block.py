@@ -18,7 +18,7 @@ LEF = CASES / "cells.lef"
 AREAS = {"insh_test_dff": 15.0144, "nokit_dff": 17.5168}
 
 
-def work(tmp_path, variant, register, registers=54, drc=0, no_access=10, area=None, wirelength=6143):
+def work(tmp_path, variant, register, registers=54, drc=0, no_access=10, area=None, wirelength=6143, unreached=()):
     """A finished flow run in the folders that OpenROAD-flow-scripts writes."""
     folder = tmp_path / variant
     logs = folder / "logs" / "sky130hd" / "mac" / variant
@@ -42,6 +42,10 @@ def work(tmp_path, variant, register, registers=54, drc=0, no_access=10, area=No
     lines += [f"  {register} _{index}_ (.CLK(clk));" for index in range(registers)]
     lines += ["  nokit_nand2 _900_ (.A(clk));", "endmodule", ""]
     (results / "6_final.v").write_text("\n".join(lines))
+    (folder / "access.txt").write_text(
+        "# instance pins without a preferred access point in 5_2_route.odb\n"
+        + "".join(f"{master} {pin} {instance} {net}\n" for master, pin, instance, net in
+                  [("nokit_inv", "Y", "clkload0", "-"), *unreached]))
     return folder
 
 
@@ -56,13 +60,13 @@ def pins(tmp_path, name, cell, least):
 def main(tmp_path, insh, copy, out="report.md"):
     return compare_block.main([
         "--insh", str(insh), "--copy", str(copy), "--pins", str(pins(tmp_path, "ours.json", "insh_test_dff", 2)),
-        "--kit-pins", str(pins(tmp_path, "kit.json", "nokit_dff", 0)), "--insh-register", "insh_test_dff",
-        "--insh-lef", str(LEF), "--copy-register", "nokit_dff", "--copy-lef", str(LEF),
-        "--out", str(tmp_path / out)])
+        "--kit-pins", str(pins(tmp_path, "kit.json", "nokit_dff", 0)), "--cells", "insh_test_dff",
+        "--insh-registers", "insh_test_dff", "--insh-lef", str(LEF), "--copy-registers", "nokit_dff",
+        "--copy-lef", str(LEF), "--out", str(tmp_path / out)])
 
 
 def test_figures_of_a_run(tmp_path):
-    found = compare_block.figures(work(tmp_path, "insh", "insh_test_dff"), "insh", "insh_test_dff", LEF)
+    found = compare_block.figures(work(tmp_path, "insh", "insh_test_dff"), "insh", ["insh_test_dff"], str(LEF))
     assert found["drc_errors"] == 0 and found["pins_without_access"] == 10 and found["pins"] == 1314
     assert found["registers"] == 54
     # 54 registers of 5.52 x 2.72 um
@@ -76,6 +80,8 @@ def test_equal_counts_pass(tmp_path):
     assert "| Detailed-routing violations | 0 | 0 |" in text
     assert "| Register area (um2) | 810.8 | 945.9 |" in text
     assert "| nokit_dff | D | 0 | 0 | N |" in text
+    assert "| Instance pins without a preferred access point, on a net | 0 | 0 |" in text
+    assert "without a preferred access point: nokit_inv Y (clkload0, no net)." in text
 
 
 @pytest.mark.parametrize("insh_drc, copy_drc, passes", [(1, 0, False), (0, 1, True), (3, 2, False), (2, 3, True)])
@@ -150,8 +156,9 @@ def test_garbled_pin_report(tmp_path, capsys):
     bad = tmp_path / "bad.json"
     bad.write_text(json.dumps({"cells": {"insh_test_dff": {"D": 2}}}))
     code = compare_block.main(["--insh", str(insh), "--copy", str(copy), "--pins", str(bad), "--kit-pins", str(bad),
-                               "--insh-register", "insh_test_dff", "--insh-lef", str(LEF),
-                               "--copy-register", "nokit_dff", "--copy-lef", str(LEF), "--out", str(tmp_path / "r.md")])
+                               "--cells", "insh_test_dff", "--insh-registers", "insh_test_dff", "--insh-lef",
+                               str(LEF), "--copy-registers", "nokit_dff", "--copy-lef", str(LEF),
+                               "--out", str(tmp_path / "r.md")])
     assert code == 1
     assert "not a pin-access report" in capsys.readouterr().err
 
@@ -159,3 +166,41 @@ def test_garbled_pin_report(tmp_path, capsys):
 def test_lef_without_the_register(tmp_path):
     with pytest.raises(BlockError, match="gives no SIZE for nokit_latch"):
         compare_block.lef_area(LEF, "nokit_latch")
+
+
+def test_library_pin_without_access_fails(tmp_path, capsys):
+    """Equal router counts do not hide a pin of the library's own cell that no access point reaches."""
+    insh = work(tmp_path, "insh", "insh_test_dff", unreached=[("insh_test_dff", "D", "_7_", "n7")])
+    copy = work(tmp_path, "copy", "nokit_dff", unreached=[("nokit_dff", "D", "_7_", "n7")])
+    assert main(tmp_path, insh, copy) == 1
+    assert "insh_test_dff D of _7_ has no preferred access point" in capsys.readouterr().err
+
+
+def test_kit_pin_without_access_is_reported(tmp_path):
+    insh = work(tmp_path, "insh", "insh_test_dff", unreached=[("nokit_nand2", "A", "_9_", "n9")])
+    copy = work(tmp_path, "copy", "nokit_dff")
+    assert main(tmp_path, insh, copy) == 0
+    assert "| Instance pins without a preferred access point, on a net | 1 | 0 |" in (tmp_path / "report.md").read_text()
+
+
+@pytest.mark.parametrize("text", ["", "nokit_inv Y clkload0 -\n", "# instance pins without a preferred access point\nnokit_inv Y\n"])
+def test_garbled_access_list(tmp_path, capsys, text):
+    insh, copy = work(tmp_path, "insh", "insh_test_dff"), work(tmp_path, "copy", "nokit_dff")
+    (insh / "access.txt").write_text(text)
+    assert main(tmp_path, insh, copy) == 1
+    error = capsys.readouterr().err
+    assert "pin-access list" in error or "unreadable line" in error
+
+
+def test_missing_access_list(tmp_path, capsys):
+    insh, copy = work(tmp_path, "insh", "insh_test_dff"), work(tmp_path, "copy", "nokit_dff")
+    (copy / "access.txt").unlink()
+    assert main(tmp_path, insh, copy) == 1
+    assert "no pin-access list" in capsys.readouterr().err
+
+
+def test_two_register_cells_add_up(tmp_path):
+    """A block with two kinds of register: 54 of 15.0144 and none of 17.5168 um2 still agree."""
+    found = compare_block.figures(work(tmp_path, "insh", "insh_test_dff"), "insh", ["insh_test_dff", "nokit_dff"],
+                                  str(LEF))
+    assert found["registers"] == 54

@@ -410,13 +410,14 @@ class FlipFlop:
         value = full.least_passing(start + offset)
         return value, start, rough.runs + full.runs, decided[value]
 
-    def confirm(self, kind, value, slew_clock, slew_data, direction, references, load=CONSTRAINT_LOAD_PF * PF):
+    def confirm(self, kind, value, slew_clock, slew_data, direction, references, load=CONSTRAINT_LOAD_PF * PF,
+                max_step=LONG_PHASE_STEP):
         """The capture at a constraint's value still holds at the end of the long high phase."""
         if not self.cell.long_phase_ns:
             raise MeasureError(f"{self.cell.name} states no long high phase to confirm at")
         test = self.setup_passes if kind == "setup" else self.hold_passes
         return test(value, slew_clock, slew_data, direction, references, load,
-                    high=self.cell.long_phase_ns * NS, judge_delay=False, max_step=LONG_PHASE_STEP)
+                    high=self.cell.long_phase_ns * NS, judge_delay=False, max_step=max_step)
 
     # pulse width
 

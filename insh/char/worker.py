@@ -112,10 +112,20 @@ def _confirm(flop, task, memory):
 
 
 def _capture(flop, task, memory):
-    """A capture with D moved at a given setup or hold value, judged at the end of the long high phase."""
+    """A capture with D moved at a given setup or hold value, judged at the end of the long high phase, or by
+    the search's own rule where the task says so."""
     references = _references(flop, task["slew_clock"], task["load"], memory)
-    holds = flop.confirm(task["of"], task["value"] * NS, task["slew_clock"] * NS, task["slew_data"] * NS,
-                         task["direction"], references, task["load"] * PF)
+    arguments = (task["value"] * NS, task["slew_clock"] * NS, task["slew_data"] * NS, task["direction"],
+                 references, task["load"] * PF)
+    rule = task.get("rule", "long_phase")
+    if rule == "search":
+        test = flop.setup_passes if task["of"] == "setup" else flop.hold_passes
+        holds = test(*arguments)
+    elif rule == "long_phase":
+        options = {"max_step": task["max_step_ps"] * 1e-12} if "max_step_ps" in task else {}
+        holds = flop.confirm(task["of"], *arguments, **options)
+    else:
+        raise ngspice.NgspiceError(f"unknown capture rule {rule!r}")
     return {"holds": bool(holds), "long_phase_ns": flop.cell.long_phase_ns}
 
 

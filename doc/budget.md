@@ -1,33 +1,34 @@
 # CI time budget
 
-The whole CI run is held to 15 minutes on 8 cores, so that it ends within 60 minutes on a machine of two cores, where ngspice work takes about four times as long. The figures below come from two runs of `.ci/run` on clean clones of commit 74e8305 with an empty HOME on this machine (8 cores), one of them restricted to two cores with `taskset -c 0,1`. The times of the steps inside `make` are those printed by the characteriser and recorded in build/char/insh/insh__corners.summary.json and build/char/kit/kit__corners.summary.json.
+The whole CI run is held to 15 minutes on 8 cores, so that it ends within the specification's 60 minutes on a machine of two cores, where the ngspice work takes about four times as long. The figures below come from runs of `.ci/run` on clean clones with an empty HOME on this machine (8 cores), one of them restricted to two cores with `taskset -c 0,1`. The characteriser's own times are those it prints and records in build/char/insh/insh__corners.summary.json and build/char/kit/kit__corners.summary.json, and the flow's step times are those at the end of build/block/VARIANT/flow.log.
 
 ## Whole CI runs
 
-| Run | `make` | `make test` | Whole run |
-|---|---|---|---|
-| 8 cores | 254 s | 90 s | 352 s |
-| 2 cores (`taskset -c 0,1`) | 462 s | 100 s | 570 s |
+| Run | Commit | `make` | `make test` | Whole run |
+|---|---|---|---|---|
+| 8 cores | 8956410 | 490 s | 170 s | 668 s |
+| 2 cores (`taskset -c 0,1`) | 8956410 | @MAKE2@ | @TEST2@ | @WHOLE2@ |
+
+`make` builds its views three at a time, so the characterisation of insh_tspc_dff_1, that of dfxtp_1 and the block share the cores.
 
 ## Steps on 8 cores
 
-| Step | Measured | Planned for the whole library |
+| Step | Measured (commit 8956410) | Planned for the whole library |
 |---|---|---|
-| build/venv: venv, pip install of requirements.txt and the package | about 20 s | |
-| layout, LEF and extraction of insh_tspc_dff_1 (`make gds lef extract`) | 2 s | 1 min for 9 cells |
-| characterisation of insh_tspc_dff_1 at both corners (`make lib`) | 113 s, with 508 s in ngspice jobs | 5 min for 9 cells |
-| extraction and characterisation of dfxtp_1 at both corners (`make kit`) | 84 s, with 349 s in ngspice jobs | |
-| Verilog model, datasheet and comparison page | 3 s | |
-| insh block and dfxtp_1 copy through OpenROAD | not built yet | 3 min |
-| unit tests (522) | 77 s | 1 min |
-| `signoff run signoff/insh.toml` (one cell, no benches, block or faults) | 13 s | 5 min |
+| build/venv: venv, pip install of requirements.txt and the package | 49 s | |
+| layout, LEF and extraction of insh_tspc_dff_1 | 3 s | 1 min for 9 cells |
+| characterisation of insh_tspc_dff_1 at both corners (`make lib`) | 442 s beside the other two steps | 5 min for 9 cells |
+| extraction and characterisation of dfxtp_1 at both corners (`make kit`) | 354 s beside the other two steps | |
+| insh block and dfxtp_1 copy through OpenROAD-flow-scripts (`make block`) | 307 and 323 s side by side, beside the characterisation | 3 min |
+| unit tests (620) | 103 s | 1 min |
+| `signoff run signoff/insh.toml` (one cell, one bench, the routed block and one fault) | 67 s | 5 min |
 
-On two cores the characterisation of insh_tspc_dff_1 took 257 s (438 s in ngspice jobs) and that of dfxtp_1 150 s (289 s).
+Alone, after the characterisation had ended (commit bcabbb2, which ran the block after the library's characterisation), the two flows took 159 and 170 s side by side with four cores each, and `make block` 214 s, within the 5 minutes that the block issue allows for both. Detailed routing (64 to 67 s) and global routing with its repairs (38 to 57 s) take most of it.
 
-The characterisation of insh_tspc_dff_1 is 10 jobs (5 at each corner) and 1,373 transients. Each job spends 9 to 11 s loading the kit's models, and the leakage jobs, whose deck holds eight copies of the cell, about 10 s in all. The two hold jobs with D falling take 104 and 113 s, most of it in 1 us high phases at a 100 ps step, because the long high phase decides every point near the boundary of that table (finding R12). The other jobs take 41 to 55 s each.
+The characterisation of insh_tspc_dff_1 is 14 jobs (7 at each corner) and 1,446 transients on the RC netlist. Run alone on this machine with the characteriser of commit 8956410 (`make lib` in a working tree), it took 237 s on 8 workers and 1,074 s in ngspice jobs, and that of dfxtp_1 132 s and 582 s. Each job spends 9 to 11 s loading the kit's models. The two hold jobs with D falling took 175 and 189 s of it, most of it in 0.8 us high phases at a 100 ps step, because the long high phase decides every point near the boundary of that table and then confirms each value (finding R12). In the CI run the jobs share the cores with the other steps, and the same jobs took 2,389 and 1,884 s in all. The RC netlist costs about twice as much per transient as the capacitance-only one, with ngspice's KLU solver, and about four times as much with the default solver.
 
-The unit tests are dominated by the capture benches of tests/test_capture.py, which load the kit's models once for each transient (5 to 9 s each). Their cost does not grow with the number of cells, because the benches of later cells run inside `signoff run`.
+The unit tests are dominated by the high-phase bench (44 s alone, 72 long runs of the committed Liberty and 2 delay-only holds in one pool) and the capture benches (13 s, five ngspice runs side by side).
 
 ## Nine cells
 
-The nine cells of the plan are four TSPC cells, which need the long high phase of finding R12 (insh_tspc_dff_1, insh_tspc_dff_2, insh_tspc_dffrn_1 and insh_razor_tspc_1), and five cells that do not (insh_plat_1, insh_plat_2, insh_razor_plat_1, insh_pgen_1 and insh_cdly_1). Taking 508 s of ngspice jobs for each TSPC flip-flop, twice that for insh_razor_tspc_1 (a main stage, a shadow latch and the window searches), and 349 s, the cost of dfxtp_1, for each of the others, the library costs about 4,300 s of ngspice jobs, or about 9 minutes on 8 cores and 30 minutes on two. That is nearly twice the 5 minutes that the plan gives characterisation. The whole run would then take about 21 minutes on 8 cores, inside the 30 minutes that the characterisation issue allows but over the plan's 15, so the overrun is on signoff/pending (plan:budget:characterisation). The hold searches with D falling are where the method has to change, for example with a seed that needs fewer long runs, or with a shorter long high phase once the retention bench has stated it.
+The nine cells of the plan are four TSPC cells, which need the long high phase of finding R12 (insh_tspc_dff_1, insh_tspc_dff_2, insh_tspc_dffrn_1 and insh_razor_tspc_1), and five cells that do not (insh_plat_1, insh_plat_2, insh_razor_plat_1, insh_pgen_1 and insh_cdly_1). Taking 1,074 s of ngspice jobs for each TSPC flip-flop, twice that for insh_razor_tspc_1 (a main stage, a shadow latch and the window searches), and 582 s, the cost of dfxtp_1, for each of the others, the library costs about 8,300 s of ngspice jobs, about 17 minutes on 8 cores and 70 minutes on two. That is more than three times the 5 minutes that the plan gives characterisation, and on two cores it alone would pass the 60 minutes of the specification, so the overrun is on signoff/pending (plan:budget:characterisation). The method has to change before the next TSPC cell is characterised: the hold searches with D falling spend most of their time in long high phases, and the confirming run of each value repeats a run that the search has often already made.
