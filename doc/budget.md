@@ -7,9 +7,9 @@ The whole CI run is held to 15 minutes on 8 cores, so that it ends within the sp
 | Run | Commit | `make` | `make test` | Whole run |
 |---|---|---|---|---|
 | 8 cores | 8956410 | 490 s | 170 s | 668 s |
-| 2 cores (`taskset -c 0,1`) | 8956410 | @MAKE2@ | @TEST2@ | @WHOLE2@ |
+| 2 cores (`taskset -c 0,1`) | 8956410 | 1,622 s | 450 s | 2,081 s |
 
-`make` builds its views three at a time, so the characterisation of insh_tspc_dff_1, that of dfxtp_1 and the block share the cores.
+`make` builds its views three at a time, so the characterisation of insh_tspc_dff_1, that of dfxtp_1 and the block share the cores. On two cores that gains nothing, because each of them already takes every core, and the whole run took 35 minutes, within the 60 of the specification. Commit 446c749 added seven runs to the high-phase bench and a read of the router's access points (under 1 s) to each flow, which these runs do not include.
 
 ## Steps on 8 cores
 

@@ -64,7 +64,9 @@ Run by `python scripts/study_long_step.py insh_tspc_dff_1 CORNER CLOCK_SLEW_NS H
 
 ## High-phase bench
 
-tests/test_high_phase.py runs `python -m insh.char.high_phase` on the committed Liberty files at both corners: for every point of the four setup and hold tables, D moves exactly at the stated time and CLK stays high for the long high phase, and Q must still hold the captured level at its end. The same bench must call two holds of D falling at ss_100C_1v60 (CLK and D slews of 0.06 ns, 100 ps ramps) lost: -241 ps, the delay-based hold of finding R12 on the capacitance-only netlist, and -201 ps, the hold that the delay rule alone gives on the RC netlist (`python scripts/study_delay_hold.py insh_tspc_dff_1 ss_100C_1v60 0.06 0.06 -0.2`, which also finds that the capture at -201 ps is lost in the long phase). The bench is a second run of the characteriser's own confirmation, from the Liberty text rather than from the values in memory, so it also catches a table written at the wrong point or with the wrong sign.
+tests/test_high_phase.py runs `python -m insh.char.high_phase` on the committed Liberty files at both corners: for every point of the four setup and hold tables, D moves exactly at the stated time and CLK stays high for the long high phase, and Q must still hold the captured level at its end. The same bench must call two holds of D falling at ss_100C_1v60 (CLK and D slews of 0.06 ns, 100 ps ramps) lost: -241 ps, the delay-based hold of finding R12 on the capacitance-only netlist, and -201 ps, the hold that the delay rule alone gives on the RC netlist (`python scripts/study_delay_hold.py insh_tspc_dff_1 ss_100C_1v60 0.06 0.06 -0.2`, which also finds that the capture at -201 ps is lost in the long phase). At each corner it also runs cases around the sharpest point of the hold tables (CLK and D slews of 0.01 ns). D falling 2 ps before the hold that the search found (the stated value less the 10 ps guard, less 2 ps) must lose the stored 1 through the long phase. D rising 2 ps before the found hold keeps the stored 0 through the phase but brings Q late, so that case is judged by the search's whole rule, which must fail it, while the same rule must pass D rising at the stated hold. At ss_100C_1v60, D falling at the hold that static timing interpolates between the grid points at slews of 0.06 ns (-141 ps) must keep the stored 1. The bench is a second run of the characteriser's own confirmation, from the Liberty text rather than from the values in memory, so it also catches a table written at the wrong point or with the wrong sign.
+
+The bench and the confirming runs use the long phase's 100 ps step, so they cannot see that step's own error. `python scripts/study_fine_confirm.py 10` ran every one of the 72 stated setup and hold values of the committed Liberty once more through the 0.8 us high phase at a 10 ps step, at both corners. All 72 kept their capture (8 jobs, 540 s on 6 workers).
 
 ## Extraction
 
@@ -93,7 +95,7 @@ With CLK held high and D moved 0.5 ns after the capturing edge, `python scripts/
 | ss_100C_1v60 | holds through 100 us | holds through 100 us |
 | ff_100C_1v95 | lost after 16.83 us | holds through 100 us |
 
-At ff_100C_1v95 a second run with a 100 ps step through 20 us lost the stored 1 after 16.76 us, and the capacitance-only netlist after 16.75 us. Design review finding S3 records a stored 1 lost after 1.6 us at that point, ten times sooner; the cause of the difference is not found, and the characteriser takes the shorter figure. With D moved inside the boundary band of finding R12 the retention falls without limit (4.9 us with D falling 50 ps before the edge, 0.2 us at 60 ps, at ff_100C_1v95), which is what the long-phase rule of the searches guards.
+At ff_100C_1v95 a second run with a 100 ps step through 20 us lost the stored 1 after 16.76 us, and the capacitance-only netlist after 16.75 us. Design review finding S3 records a stored 1 lost after 1.6 us at that point, ten times sooner. That run's D timing is not recorded, and with D moved inside the boundary band of finding R12 the retention falls without limit (4.9 us with D falling 50 ps before the edge, 0.2 us at 60 ps, at ff_100C_1v95), so the two figures need not disagree, and the longer one must not lengthen the long high phase. The characteriser takes the shorter. At the stated holds of the three studied points Y ends the 0.8 us phase between 0.82 and 1.07 V at the 10 ps step (the step study above), well inside its rails, so the margin of 2 on the retention time does not carry over to the Liberty's points; the retention bench must run with D at the stated hold.
 
 ## Second simulation: sky130_fd_sc_hd__dfxtp_1
 
