@@ -22,6 +22,7 @@ from insh.char import liberty, library
 from insh.char.flipflop import CONSTRAINT_LOAD_PF
 
 TABLES = (("setup", "setup_rising"), ("hold", "hold_rising"))
+KINDS = {timing_type: kind for kind, timing_type in TABLES}
 DIRECTIONS = (("rise", "rise_constraint"), ("fall", "fall_constraint"))
 
 
@@ -39,7 +40,7 @@ def stated(path, cell):
         raise HighPhaseError(f"{path}: {cell.name} has {len(pins)} pin groups for {cell.data[0]}")
     found = {}
     for timing in pins[0].get_groups("timing"):
-        kind = dict((timing_type, name) for name, timing_type in TABLES).get(str(timing["timing_type"]).strip('"'))
+        kind = KINDS.get(str(timing["timing_type"]).strip('"'))
         if kind is None:
             continue
         for direction, table_name in DIRECTIONS:
