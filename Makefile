@@ -15,11 +15,13 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 DEFINITIONS := $(CELLS:%=cells/%/definition.json)
+# cells that store: the pulse generator has no state group, so the flow counts it as logic
+REGISTER_CELLS := $(foreach cell,$(CELLS),$(if $(shell grep -l '"state"' cells/$(cell)/definition.json),$(cell)))
 
 # characterisation corners, and the kit cells characterised beside the library for comparison
 CORNERS := tt_025C_1v80 ss_100C_1v60
 LIB := $(CORNERS:%=build/lib/insh__%.lib)
-KIT_CELLS := sky130_fd_sc_hd__dfxtp_1
+KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 KIT_LIB := $(CORNERS:%=build/kit/kit__%.lib)
@@ -106,7 +108,7 @@ block: build/block/report.md
 # the insh block and its dfxtp_1 copy, side by side, each stopping after synthesis if a row cell is missing
 BLOCK_RUNS := $(foreach variant,insh copy,build/block/$(variant)/results/sky130hd/mac/$(variant)/6_final.odb)
 
-$(BLOCK_RUNS) &: block/mac.v block/config.mk block/constraint.sdc block/dont_use.tcl block/access.tcl block/flow.sh \
+$(BLOCK_RUNS) &: block/mac.v block/config.mk block/constraint.sdc block/pre_floorplan.tcl block/post_floorplan.tcl block/access.tcl block/flow.sh \
 		scripts/block_cells.py \
 		$(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/insh__%.lib) $(VENV)/installed
 	PYTHON=$(PYTHON) block/flow.sh insh copy
@@ -122,7 +124,7 @@ build/block/pins_kit.json: scripts/pin_access.py $(VENV)/installed
 build/block/report.md: $(BLOCK_RUNS) build/block/pins_insh.json build/block/pins_kit.json scripts/compare_block.py
 	$(PYTHON) scripts/compare_block.py --insh build/block/insh --copy build/block/copy \
 		--pins build/block/pins_insh.json --kit-pins build/block/pins_kit.json --cells $(CELLS) \
-		--insh-registers $(CELLS) --copy-lef $(KIT_LEF) --out $@
+		--insh-registers $(REGISTER_CELLS) --copy-lef $(KIT_LEF) --out $@
 
 # the block runs on the committed LEF and Liberty, so it runs again once they are copied
 update: lef lib verilog datasheets

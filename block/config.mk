@@ -21,7 +21,8 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdl
     sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
     sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
     sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2
-export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_use.tcl
+export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/pre_floorplan.tcl
+export POST_FLOORPLAN_TCL = $(BLOCK_DIR)/post_floorplan.tcl
 
 export CORNERS = slow typ
 export TYP_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -37,6 +38,7 @@ export ADDITIONAL_LIBS = $(ROOT_DIR)/lib/insh__tt_025C_1v80.lib
 export DFF_LIB_FILE = $(ROOT_DIR)/lib/insh__tt_025C_1v80.lib
 export TYP_LIB_FILES += $(ROOT_DIR)/lib/insh__tt_025C_1v80.lib
 export SLOW_LIB_FILES += $(ROOT_DIR)/lib/insh__ss_100C_1v60.lib
+export VERILOG_DEFINES = -D INSH
 else ifeq ($(FLOW_VARIANT),copy)
 # the resizer would otherwise swap some registers for the larger drives of the same footprint
 export DONT_USE_CELLS += sky130_fd_sc_hd__dfxtp_2 sky130_fd_sc_hd__dfxtp_4

@@ -97,8 +97,13 @@ that part, and signoff/pending holds a row for it until the test exists.
      - moderate
      - The pulse generator uses non-inverting stages and one final inverter,
        with the fewest stages that meet the stated minimum at ss.
-     - pgen_pulse and the pgen_one_stage_less fault
-       (pending: plan:cell:insh_pgen_1, plan:fault:pgen_one_stage_less).
+     - The pgen_pulse rows pgen_pulse_ps_tt and pgen_pulse_ps_ss at both
+       corners on the extracted netlists, and the pgen_one_stage_less fault
+       (tests/faults/pgen_one_stage_less.patch), which removes stage 3 from
+       the schematic and the generator and must fail pgen_pulse_ps_ss by its
+       lower bound in signoff's faults check. scripts/pulse_range.py
+       (tests/test_pulse_range.py) holds the stated least width to 1.3 times
+       the least pulse that writes insh_plat_1.
    * - R9
      - The planned steps added up to 51 minutes on 8 cores and would pass 120
        minutes on 2 cores.
@@ -149,8 +154,13 @@ that part, and signoff/pending holds a row for it until the test exists.
      - Time borrowing is limited to the stated minimum pulse width less the
        latch's setup (set_max_time_borrow); the maximum width stays the hold
        edge.
-     - The block's SDC with the pulsed latches
-       (pending: plan:cell:insh_plat_1, plan:cell:insh_pgen_1).
+     - block/constraint.sdc: each pulse clock falls at the longest stated
+       width, and set_max_time_borrow is the least stated width less the
+       latch's largest setup within its D and P transition limits, at the
+       corner where that is least, and never below 0. scripts/pulse_range.py
+       derives both from the Liberty and the definition and fails when the
+       SDC differs (tests/test_pulse_range.py). With the stated range the
+       limit is 0, so no pulsed latch borrows.
    * - S2
      - Data just past the Razor main stage's capture boundary leaves Y
        partly discharged, so Q settles late while the shadow agrees and ERR

@@ -1,6 +1,7 @@
 """The reference page of a cell, from its definition, Liberty and LEF, beside the kit's equivalent cell."""
 
 import argparse
+import glob
 import json
 import os
 import re
@@ -14,6 +15,7 @@ from insh.char import liberty
 from insh.char.__main__ import lef_area
 from insh.char.flipflop import PULSE_LOAD_PF
 from insh.char.library import ENERGY_LOAD_PF
+from insh.char.stimulus import ramp_time
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 
@@ -28,11 +30,21 @@ CLOCK_LIMIT = ("The max_transition of CLK is the kit's table limit, 1.5 ns. The 
                "finds the transition at which capture first fails and so the margin above this limit, is not built "
                "yet.")
 
+# the pulse generator and the latches it drives
+PULSE_GENERATOR = "insh_pgen_1"
+LATCH = "insh_plat_1"
+STANDARD_PFET = "pfet_01v8"
+THRESHOLD_PFET = "pfet_01v8_hvt"
+BENCH_CITATION = ("Every `signoff run signoff/insh.toml` holds the pgen_pulse bench to this range on the extracted "
+                  "netlists; the widths of the run named there, and a second simulation of them, are in "
+                  "doc/characterisation.md.")
+
 DEFAULT_DEFINITION = "cells/{cell}/definition.json"
 DEFAULT_LIB = "build/lib/insh__{corner}.lib"
 DEFAULT_KIT = "build/kit/kit__{corner}.lib"
 DEFAULT_LEF = "build/lef/{cell}.lef"
 DEFAULT_KIT_LEF = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+DEFAULT_SCHEMATIC = "cells/{cell}/{cell}.spice"
 
 
 class DatasheetError(Exception):
@@ -52,6 +64,15 @@ def shown_path(path):
 
 def number(value):
     return f"{value:.4g}"
+
+
+def listed(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def counted(count):
+    words = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine")
+    return words[count] if 0 <= count < len(words) else str(count)
 
 
 # liberty
@@ -89,11 +110,46 @@ class Library:
         raise DatasheetError(f"{self.where} has no pin {name}")
 
     def timing(self, pin, timing_type, table, point):
+        return self.at_point(self.arc(pin, timing_type), table, point, f"{pin} {timing_type} {table}")
+
+    def arc(self, pin, timing_type):
         found = [group for group in self.pin(pin).get_groups("timing")
                  if unquoted(group.get("timing_type")) == timing_type]
         if len(found) != 1:
             raise DatasheetError(f"{self.where} pin {pin} has {len(found)} {timing_type} timing groups")
-        return self.at_point(found[0], table, point, f"{pin} {timing_type} {table}")
+        return found[0]
+
+    def along_load(self, pin, timing_type, table, slew):
+        """The table's values at one input transition, against every load of its index."""
+        arc = self.arc(pin, timing_type)
+        found = arc.get_groups(table)
+        if len(found) != 1:
+            raise DatasheetError(f"{self.where} {pin} {timing_type}: {len(found)} {table} tables")
+        try:
+            loads = [float(value) for value in found[0].get_array("index_2")[0]]
+        except Exception:
+            raise DatasheetError(f"{self.where} {pin} {timing_type} {table} has no index_2") from None
+        return [(load, self.at_point(arc, table, (slew, load), f"{pin} {timing_type} {table}")) for load in loads]
+
+    def indexes(self, pin, timing_type, table, axes):
+        found = self.arc(pin, timing_type).get_groups(table)
+        if len(found) != 1:
+            raise DatasheetError(f"{self.where} {pin} {timing_type}: {len(found)} {table} tables")
+        try:
+            return tuple(tuple(float(value) for value in found[0].get_array(f"index_{axis}")[0])
+                         for axis in range(1, axes + 1))
+        except Exception:
+            raise DatasheetError(f"{self.where} {pin} {timing_type} {table} lacks an index of {axes}") from None
+
+    def latch(self):
+        """The enable and data_in of the cell's latch group."""
+        found = self.cell.get_groups("latch")
+        if len(found) != 1:
+            raise DatasheetError(f"{self.where} has {len(found)} latch groups")
+        pins = [found[0].get(name) for name in ("enable", "data_in")]
+        if None in pins:
+            raise DatasheetError(f"{self.where} latch group lacks enable or data_in")
+        return [unquoted(pin) for pin in pins]
 
     def power(self, pin, edges, point):
         # the group without a `when` holds the mean over the states measured
@@ -157,8 +213,51 @@ def rows(clock, data, output):
     return lines
 
 
-def page(name, definition, corners, patterns, command):
-    cell = cells.parse(definition, patterns["definition"])
+def pin_lines(cell, ours, corners):
+    lines = [
+        "## Pins",
+        "",
+        "| Pin | Direction | Use | " + " | ".join(f"Capacitance at {corner} (fF)" for corner in corners) + " |",
+        "|---|---|---|" + "---|" * len(corners),
+    ]
+    for port in cell.ports:
+        capacitances = [number(1e3 * ours[corner].attribute("capacitance", port.name))
+                        if port.name in cell.inputs else "" for corner in corners]
+        lines.append(f"| {port.name} | {port.direction} | {port.use} | " + " | ".join(capacitances) + " |")
+    return lines + ["", "The capacitance is the mean of rise_capacitance and fall_capacitance in the Liberty below.",
+                    ""]
+
+
+def area_sentence(name, area, patterns, kit_name=None, kit_area=None):
+    lef = shown_path(patterns["lef"].format(cell=name))
+    if kit_name is None:
+        return f"{name} covers {area:.3f} um2 in {lef}. The kit has no equivalent cell to compare it with."
+    return (f"{name} covers {area:.3f} um2 in {lef}, which is {100 * area / kit_area:.1f}% of the "
+            f"{kit_area:.3f} um2 of {kit_name} in the kit's LEF ({shown_path(patterns['kit_lef'])}).")
+
+
+def sources(libraries, target, who):
+    runs = {}
+    for library in libraries.values():
+        runs.setdefault(library.command, []).append(library.path)
+    return " ".join(f"The figures of {who} are read from {' and '.join(paths)} (`make {target}`), whose "
+                    f"first line names the command `{run}`." for run, paths in runs.items())
+
+
+def states(libraries):
+    return " or ".join(map(str, sorted({len(library.leakage_states()) for library in libraries.values()})))
+
+
+def figure_lines(libraries, quantities):
+    """One table line for each quantity, with a figure from every library in turn."""
+    lines = []
+    for quantity, where, unit, read in quantities:
+        lines.append(f"| {quantity} | {where} | {unit} | " + " | ".join(number(read(library)) for library in libraries)
+                     + " |")
+    return lines
+
+
+def flip_flop_page(name, definition, cell, corners, patterns, command):
     clock, data, output = cell.clock, cell.data[0], cell.outputs[0]
     if cell.port(clock).max_transition_ns != CLOCK_LIMIT_NS:
         raise DatasheetError(f"{patterns['definition']}: {clock} has max_transition_ns "
@@ -193,36 +292,14 @@ def page(name, definition, corners, patterns, command):
         f"`clocked_on : \"{state['clocked_on']}\"` and `next_state : \"{state['next_state']}\"`. The nearest kit "
         f"cell is {kit_name}.",
         "",
-        "## Pins",
-        "",
-        "| Pin | Direction | Use | " + " | ".join(f"Capacitance at {corner} (fF)" for corner in corners) + " |",
-        "|---|---|---|" + "---|" * len(corners),
-    ]
-    for port in cell.ports:
-        capacitances = [number(1e3 * ours[corner].attribute("capacitance", port.name))
-                        if port.name in cell.inputs else "" for corner in corners]
-        lines.append(f"| {port.name} | {port.direction} | {port.use} | " + " | ".join(capacitances) + " |")
-
-    lef = shown_path(patterns["lef"].format(cell=name))
-    lines += [
-        "",
-        "The capacitance is the mean of rise_capacitance and fall_capacitance in the Liberty below.",
-        "",
+        *pin_lines(cell, ours, corners),
         "## Area",
         "",
-        f"{name} covers {area:.3f} um2 in {lef}, which is {100 * area / kit_area:.1f}% of the "
-        f"{kit_area:.3f} um2 of {kit_name} in the kit's LEF ({shown_path(patterns['kit_lef'])}).",
+        area_sentence(name, area, patterns, kit_name, kit_area),
         "",
         "## Timing and power",
         "",
     ]
-
-    def sources(libraries, target, who):
-        runs = {}
-        for library in libraries.values():
-            runs.setdefault(library.command, []).append(library.path)
-        return " ".join(f"The figures of {who} are read from {' and '.join(paths)} (`make {target}`), whose "
-                        f"first line names the command `{run}`." for run, paths in runs.items())
 
     short = kit_name.removeprefix("sky130_fd_sc_hd__")
     lines += [
@@ -234,20 +311,17 @@ def page(name, definition, corners, patterns, command):
                                                     for label in (name, short)) + " |",
         "|---|---|---|" + "---|" * (2 * len(corners)),
     ]
-    for quantity, where, unit, read in rows(clock, data, output):
-        figures = [number(read(library)) for corner in corners for library in (ours[corner], kits[corner])]
-        lines.append(f"| {quantity} | {where} | {unit} | " + " | ".join(figures) + " |")
+    lines += figure_lines([library for corner in corners for library in (ours[corner], kits[corner])],
+                          rows(clock, data, output))
 
     static = " and ".join(f"{pin} {'high' if level else 'low'}" for pin, level in cell.static.items())
     held = f" with {static}" if static else ""
-    our_states = {len(library.leakage_states()) for library in ours.values()}
-    kit_states = {len(library.leakage_states()) for library in kits.values()}
     longest = cell.long_phase_ns
     lines += [
         "",
         "Energies are the internal energies of the Liberty tables, so the charge drawn by the load itself is not "
-        f"included. The leakage of {name} is the mean of its {' or '.join(map(str, sorted(our_states)))} states"
-        f"{held}, and that of {short} the mean of its {' or '.join(map(str, sorted(kit_states)))} states.",
+        f"included. The leakage of {name} is the mean of its {states(ours)} states"
+        f"{held}, and that of {short} the mean of its {states(kits)} states.",
         "",
         CLOCK_LIMIT,
         "",
@@ -264,6 +338,326 @@ def page(name, definition, corners, patterns, command):
     return lines
 
 
+def latch_rows(cell, constraint_point, pulse_slews):
+    """Quantity, point, unit and reader of each line of the latch's table. The kit's latch names its enable
+    itself, so every reader takes the enable from the library's own latch group."""
+    enable, data, output = cell.clock, cell.data[0], cell.outputs[0]
+    delay = point((enable, DELAY_POINT[0], "ns"), (output, DELAY_POINT[1], "pF"))
+    through = point((data, DELAY_POINT[0], "ns"), (output, DELAY_POINT[1], "pF"))
+    constraint = point((enable, constraint_point[0], "ns"), (data, constraint_point[1], "ns"))
+    lines = []
+    for table, moving in (("cell_rise", "rising"), ("cell_fall", "falling")):
+        lines.append((f"{enable} to {output}, {output} {moving} ({table})", delay, "ps",
+                      lambda library, table=table: 1e3 * library.timing(output, "rising_edge", table, DELAY_POINT)))
+    for table, moving in (("cell_rise", "rising"), ("cell_fall", "falling")):
+        lines.append((f"{data} to {output}, {output} {moving} ({table})", through, "ps",
+                      lambda library, table=table: 1e3 * library.timing(output, "combinational", table, DELAY_POINT)))
+    for kind in ("setup", "hold"):
+        for edge, moving in (("rise", "rising"), ("fall", "falling")):
+            lines.append((f"{kind.capitalize()} to {enable} falling, {data} {moving} ({edge}_constraint)", constraint,
+                          "ps", lambda library, kind=kind, edge=edge: 1e3 * library.timing(
+                              data, f"{kind}_falling", f"{edge}_constraint", constraint_point)))
+    for slew in pulse_slews:
+        lines.append((f"Minimum {enable} high pulse (min_pulse_width)",
+                      point((enable, slew, "ns"), (output, PULSE_LOAD_PF, "pF")), "ps",
+                      lambda library, slew=slew: 1e3 * library.timing(library.enable, "min_pulse_width",
+                                                                      "rise_constraint", (slew,))))
+    lines += [
+        ("Leakage (cell_leakage_power)", "states below", "pW",
+         lambda library: 1e3 * library.attribute("cell_leakage_power")),
+        (f"{enable} max_transition", "", "ns", lambda library: library.attribute("max_transition", library.enable)),
+    ]
+    return lines
+
+
+def latch_page(name, definition, cell, corners, patterns, command):
+    enable, data, output = cell.clock, cell.data[0], cell.outputs[0]
+    stored, inverse = cell.state["variables"]
+    kit_name = cell.equivalent
+    if not kit_name:
+        raise DatasheetError(f"{patterns['definition']} names no equivalent kit cell")
+
+    ours = {corner: Library(patterns["lib"].format(corner=corner), name) for corner in corners}
+    kits = {corner: Library(patterns["kit"].format(corner=corner), kit_name) for corner in corners}
+    for library in [*ours.values(), *kits.values()]:
+        library.enable, library.data_in = library.latch()
+    for library in ours.values():
+        if [library.enable, library.data_in] != [enable, cell.state["data_in"]]:
+            raise DatasheetError(f"{library.where}: the latch has enable {library.enable} and data_in "
+                                 f"{library.data_in}, and the definition {enable} and {cell.state['data_in']}")
+
+    # the points are those of the cell's own tables, which the kit's tables must also hold
+    found = {library.indexes(data, f"{kind}_falling", f"{edge}_constraint", 2) for library in ours.values()
+             for kind in ("setup", "hold") for edge in ("rise", "fall")}
+    if len(found) != 1:
+        raise DatasheetError(f"the setup and hold tables of {name} have different indexes")
+    constraint_point = tuple(index[len(index) // 2] for index in found.pop())
+    found = {library.indexes(enable, "min_pulse_width", "rise_constraint", 1) for library in ours.values()}
+    if len(found) != 1:
+        raise DatasheetError(f"the min_pulse_width tables of {name} have different indexes")
+    pulse_slews = found.pop()[0]
+    kit_enables = {library.enable for library in kits.values()}
+    if len(kit_enables) != 1:
+        raise DatasheetError(f"the kit's {kit_name} has the enables {', '.join(sorted(kit_enables))} at its corners")
+    area = lef_area(patterns["lef"].format(cell=name), name)
+    kit_area = lef_area(patterns["kit_lef"], kit_name)
+
+    short = kit_name.removeprefix("sky130_fd_sc_hd__")
+    lines = [
+        f"<!-- generated by {command} -->",
+        f"# {name}",
+        "",
+        definition["description"],
+        "",
+        f"While {enable} is high the latch is transparent and the state {stored} follows {cell.state['data_in']}. "
+        f"When {enable} falls, {stored} keeps its value until the next pulse, and "
+        + ", ".join(f"{pin} is {function}" for pin, function in cell.function.items())
+        + f". In Liberty the state is `latch (\"{stored}\", \"{inverse}\")` with `enable : \"{enable}\"` and "
+        f"`data_in : \"{cell.state['data_in']}\"`. The nearest kit cell is {kit_name}, whose enable is "
+        f"{kit_enables.pop()}.",
+        "",
+        f"{enable} must be driven by {PULSE_GENERATOR}. Every latch makes the inverse of {enable} itself, so the "
+        "latches of a register share one pulse wire and no inverted pulse is routed.",
+        "",
+        *pin_lines(cell, ours, corners),
+        "## Area",
+        "",
+        area_sentence(name, area, patterns, kit_name, kit_area),
+        "",
+        "## Timing",
+        "",
+        sources(ours, "lib", name) + f" {sources(kits, 'kit', kit_name)} Both are runs of the same characteriser "
+        "with the same pass rules, and every figure of the kit's cell is read at the point of the figure beside it. "
+        f"The pin capacitances above come from the same files as the figures of {name}.",
+        "",
+        "| Quantity | Point | Unit | " + " | ".join(f"{label}, {corner}" for corner in corners
+                                                    for label in (name, short)) + " |",
+        "|---|---|---|" + "---|" * (2 * len(corners)),
+    ]
+    lines += figure_lines([library for corner in corners for library in (ours[corner], kits[corner])],
+                          latch_rows(cell, constraint_point, pulse_slews))
+
+    # a pulse is never drawn narrower than its own ramp, so a width at the ramp says nothing of the latch
+    at_ramp = {}
+    for corner in corners:
+        for label, library in ((name, ours[corner]), (short, kits[corner])):
+            for slew in pulse_slews:
+                width = 1e3 * library.timing(library.enable, "min_pulse_width", "rise_constraint", (slew,))
+                if abs(width - 1e3 * ramp_time(slew)) < 0.5:
+                    at_ramp.setdefault(f"{label} at {corner}", []).append(f"{slew:g}")
+    lines += [
+        "",
+        f"Setup and hold are taken at the falling edge of {enable}, where the latch closes. The least pulse width "
+        f"is the shortest high pulse on {enable} that still writes both levels, and it is given at every "
+        "transition of its table.",
+    ]
+    if at_ramp:
+        cases = [f"of {who} at {enable} {listed(slews)} ns" for who, slews in at_ramp.items()]
+        lines[-1] += (" A pulse is never narrower than its own 0 to 100% ramp, so a width equal to that ramp is set "
+                      f"by the ramp and not by the latch. The ramp sets the width {listed(cases)}.")
+    lines += [
+        "",
+        f"The leakage of {name} is the mean of its {states(ours)} states, and that of {short} the mean of its "
+        f"{states(kits)} states.",
+    ]
+    return lines
+
+
+# schematic
+
+def devices(path):
+    """The transistors of a schematic, each as its name, drain, gate, source, model and total width."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise DatasheetError(f"no schematic at {path}") from None
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    found = []
+    for line in lines:
+        words = line.split()
+        if words[0][0] not in "Xx" or len(words) < 6 or "fet" not in words[5]:
+            continue
+        options = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            width = float(options["w"]) * float(options.get("mult", options.get("m", 1)))
+        except (KeyError, ValueError):
+            raise DatasheetError(f"{path}: unreadable width of {words[0]}") from None
+        found.append({"name": words[0], "drain": words[1], "gate": words[2], "source": words[3],
+                      "model": words[5].removeprefix("sky130_fd_pr__"), "width": width})
+    if not found:
+        raise DatasheetError(f"{path} holds no transistors")
+    return found
+
+
+def inverters(found, power="VPWR", ground="VGND"):
+    """The output net of every inverter, by its input net. An inverter is a net that only pfets from the supply
+    and nfets to ground drive, all with one gate (fingers count as one)."""
+    by_net = {}
+    for device in found:
+        for net in {device["drain"], device["source"]} - {power, ground}:
+            by_net.setdefault(net, []).append(device)
+    result = {}
+    for net, driving in by_net.items():
+        gates = {device["gate"] for device in driving}
+        rails = {(device["model"].startswith("pfet"), ({device["drain"], device["source"]} - {net}).pop())
+                 for device in driving if device["drain"] != device["source"]}
+        if len(gates) == 1 and rails == {(True, power), (False, ground)}:
+            result.setdefault(gates.pop(), []).append(net)
+    return result
+
+
+def delay_stages(found, start):
+    """The non-inverting stages that follow the start net, before the chain's last inverter."""
+    chain = [start]
+    following = inverters(found)
+    while len(following.get(chain[-1], [])) == 1:
+        chain.append(following[chain[-1]][0])
+        if len(chain) > len(found):
+            break
+    inverting = len(chain) - 1
+    if inverting % 2 == 0:
+        raise DatasheetError(f"the chain from {start} has {inverting} inverters, so it does not end inverted")
+    return inverting // 2
+
+
+def pull_ups(own, others, output):
+    """The standard-threshold pfets of the cell, which must all pull the output up, and none in any other cell."""
+    standard = [device for device in own if device["model"] == STANDARD_PFET]
+    if not standard:
+        raise DatasheetError(f"no {STANDARD_PFET} in the schematic, so the page has no pull-up to state")
+    stray = [device["name"] for device in standard if output not in (device["drain"], device["source"])]
+    if stray:
+        raise DatasheetError(f"{STANDARD_PFET} {', '.join(stray)} does not drive {output}")
+    for path, found in others.items():
+        other = [device["name"] for device in found if device["model"] == STANDARD_PFET]
+        if other:
+            raise DatasheetError(f"{path} has the {STANDARD_PFET} {', '.join(other)}, so the pull-up of the page "
+                                 "is not the only one in the library")
+    for path, found in {"this schematic": own, **others}.items():
+        odd = sorted({device["model"] for device in found if device["model"].startswith("pfet")}
+                     - {STANDARD_PFET, THRESHOLD_PFET})
+        if odd:
+            raise DatasheetError(f"{path} has the PMOS devices {', '.join(odd)}")
+    return standard
+
+
+# pulse generator
+
+def pulse_page(name, definition, cell, corners, patterns, command):
+    source, output = cell.pulse["input"], cell.pulse["output"]
+    widths = cell.pulse.get("width_ps") or {}
+    for corner in corners:
+        stated = widths.get(corner)
+        if (not isinstance(stated, list) or len(stated) != 2
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in stated)
+                or not 0 < stated[0] <= stated[1]):
+            raise DatasheetError(f"{patterns['definition']}: width_ps of {corner} must be the least and the "
+                                 f"greatest width above 0 ps, not {stated!r}")
+    latches, wire = cell.pulse.get("latches"), cell.pulse.get("wire_um")
+    if not isinstance(latches, int) or latches < 1 or not isinstance(wire, dict) or not wire \
+            or not all(isinstance(length, (int, float)) and length > 0 for length in wire.values()):
+        raise DatasheetError(f"{patterns['definition']}: the pulse needs a count of latches and the wire_um of "
+                             "each layer it was stated for")
+
+    schematic = patterns["schematic"].format(cell=name)
+    own = devices(schematic)
+    others = {path: devices(path) for path in sorted(glob.glob(patterns["schematic"].format(cell="*")))
+              if Path(path).resolve() != Path(schematic).resolve()}
+    pull_up = pull_ups(own, others, output)
+    stages = delay_stages(own, source)
+
+    ours = {corner: Library(patterns["lib"].format(corner=corner), name) for corner in corners}
+    area = lef_area(patterns["lef"].format(cell=name), name)
+    layers = " and ".join(f"{length:g} um of {layer}" for layer, length in wire.items())
+
+    lines = [
+        f"<!-- generated by {command} -->",
+        f"# {name}",
+        "",
+        definition["description"],
+        "",
+        f"{output} rises after each rising edge of {source} and falls again once that edge has passed through the "
+        f"delay chain, so {output} is low whenever {source} is held at either level. The chain has "
+        f"{counted(stages)} non-inverting delay stages and one inverter, and {output} is the AND "
+        f"of {source} and the delayed inverse of {source}, buffered to drive the latches of a register. The kit has "
+        "no equivalent cell.",
+        "",
+        f"The pull-up of {output} is a standard-threshold {STANDARD_PFET} ({counted(len(pull_up))} fingers, "
+        f"{sum(device['width'] for device in pull_up):g} um in all), the only one in the library, and every other "
+        f"PMOS device is a {THRESHOLD_PFET}. The pulse must reach the rail at the farthest latch, and a "
+        f"high-threshold pull-up slows the rising edge of {output} by a quarter ({shown_path(schematic)}).",
+        "",
+        *pin_lines(cell, ours, corners),
+        "## Area",
+        "",
+        area_sentence(name, area, patterns),
+        "",
+        "## Pulse width",
+        "",
+        "| Corner | Least width (ps) | Greatest width (ps) |",
+        "|---|---|---|",
+        *(f"| {corner} | {widths[corner][0]:g} | {widths[corner][1]:g} |" for corner in corners),
+        "",
+        f"The range was stated for {latches} {LATCH} latches on {layers}. {BENCH_CITATION} Setup at every "
+        "latch must hold for the least width, and its hold check must include the greatest.",
+        "",
+        "## Timing",
+        "",
+        sources(ours, "lib", name),
+        "",
+        "| Quantity | Point | Unit | " + " | ".join(corners) + " |",
+        "|---|---|---|" + "---|" * len(corners),
+    ]
+    delay = point((source, DELAY_POINT[0], "ns"), (output, DELAY_POINT[1], "pF"))
+    lines += figure_lines([ours[corner] for corner in corners], [
+        (f"{source} to {output}, {output} rising (cell_rise)", delay, "ps",
+         lambda library: 1e3 * library.timing(output, "combinational_rise", "cell_rise", DELAY_POINT)),
+        (f"{output} rising transition (rise_transition)", delay, "ps",
+         lambda library: 1e3 * library.timing(output, "combinational_rise", "rise_transition", DELAY_POINT)),
+        ("Leakage (cell_leakage_power)", "states below", "nW", lambda library: library.attribute("cell_leakage_power")),
+        (f"{source} max_transition", "", "ns", lambda library: library.attribute("max_transition", source)),
+        (f"{output} max_capacitance", "", "fF", lambda library: 1e3 * library.attribute("max_capacitance", output)),
+        (f"{output} max_transition", "", "ns", lambda library: library.attribute("max_transition", output)),
+    ])
+
+    edges, loads = [], set()
+    for table, quantity in (("cell_rise", f"{source} to {output}, {output} rising (cell_rise)"),
+                            ("rise_transition", f"{output} rising transition (rise_transition)")):
+        for corner in corners:
+            found = ours[corner].along_load(output, "combinational_rise", table, DELAY_POINT[0])
+            loads.add((found[0][0], found[-1][0]))
+            edges.append(f"| {quantity} | {corner} | {number(1e3 * found[0][1])} | {number(1e3 * found[-1][1])} |")
+    if len(loads) != 1:
+        raise DatasheetError(f"the load indexes of {name} differ between its tables")
+    first, last = loads.pop()
+    whens = sorted({when for library in ours.values() for when in library.leakage_states()})
+    lines += [
+        "",
+        f"The leakage is the mean of the states {listed([f'`{when}`' for when in whens])} of the Liberty.",
+        "",
+        f"The Liberty times only the rising edge of {output}, as a combinational_rise arc from {source}, and "
+        f"{output} has no function. The table below gives that edge at the least and the greatest load of the "
+        f"index, at a {source} transition of {DELAY_POINT[0]:g} ns. The falling edge is not tabulated, so the "
+        "tables do not give the width itself at any load.",
+        "",
+        f"| Quantity | Corner | {output} {first:.7g} pF (ps) | {output} {last:.7g} pF (ps) |",
+        "|---|---|---|---|",
+        *edges,
+    ]
+    return lines
+
+
+def page(name, definition, corners, patterns, command):
+    cell = cells.parse(definition, patterns["definition"])
+    build = {"ff": flip_flop_page, "latch": latch_page, "pulse": pulse_page}[cell.kind]
+    return build(name, definition, cell, corners, patterns, command)
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python scripts/datasheet.py", description=__doc__.splitlines()[0])
     parser.add_argument("cell")
@@ -273,6 +667,8 @@ def arguments(argv):
     parser.add_argument("--kit", default=DEFAULT_KIT, help="the characteriser's Liberty of the kit cell, with {corner}")
     parser.add_argument("--lef", default=DEFAULT_LEF, help="with {cell}")
     parser.add_argument("--kit-lef", default=DEFAULT_KIT_LEF)
+    parser.add_argument("--schematic", default=DEFAULT_SCHEMATIC,
+                        help="with {cell}; a pulse generator's, and with * for {cell} every cell's")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="a corner; both when none is given")
     return parser.parse_args(argv)
 
@@ -282,7 +678,8 @@ def main(argv=None):
     options = arguments(argv)
     command = "python scripts/datasheet.py " + " ".join(shlex.quote(word) for word in argv)
     patterns = {"definition": options.definition.format(cell=options.cell), "lib": options.lib, "kit": options.kit,
-                "lef": options.lef, "kit_lef": os.path.expandvars(options.kit_lef)}
+                "lef": options.lef, "kit_lef": os.path.expandvars(options.kit_lef),
+                "schematic": options.schematic}
     try:
         if "$PDK_ROOT" in patterns["kit_lef"]:
             raise DatasheetError("PDK_ROOT must name the folder that holds sky130A")

@@ -18,6 +18,9 @@ ROOT = Path(__file__).resolve().parents[1]
 TRANSITION_NS = 0.1
 LOAD_FF = 3.4
 
+# a pulse generator's model gives the pulse of this corner
+TYPICAL_CORNER = "tt_025C_1v80"
+
 TIME_UNITS_NS = {"1ns": 1.0, "100ps": 0.1, "10ps": 0.01, "1ps": 0.001}
 LOAD_UNITS_FF = {"pf": 1000.0, "ff": 1.0}
 TRANSITIONS = {"input_net_transition", "related_pin_transition", "constrained_pin_transition"}
@@ -86,13 +89,15 @@ class Library:
 
         self.templates = {text(template.args[0]): template for template in self.group.get_groups("lu_table_template")}
 
-    def arc(self, pin, related, kind):
+    def arc(self, pin, related, kind, sense=None):
         for group in self.cell.get_groups("pin"):
             if text(group.args[0]) != pin:
                 continue
             for timing in group.get_groups("timing"):
-                if text(timing.get("timing_type", "")) == kind and text(timing.get("related_pin", "")) == related:
+                if text(timing.get("timing_type", "")) == kind and text(timing.get("related_pin", "")) == related \
+                        and (sense is None or text(timing.get("timing_sense", "")) == sense):
                     return timing
+        kind = f"{sense} {kind}" if sense else kind
         raise ModelError(f"{self.path}: {self.cell_name} has no {kind} arc of {pin} from {related}")
 
     def value(self, timing, table, where):
@@ -153,30 +158,7 @@ def ports_of(definition):
     return lines
 
 
-def model(definition, paths, command):
-    name = definition["name"]
-    ports = {port["name"]: port for port in definition["ports"]}
-    inputs = [port for port, found in ports.items() if found["direction"] == "input" and found["use"] not in SUPPLIES]
-    outputs = [port for port, found in ports.items() if found["direction"] == "output"]
-
-    # state
-    state = definition.get("state") or {}
-    kind = state.get("kind")
-    if kind != "ff":
-        raise ModelError(f"{name}: state kind {kind} is not modelled, only ff")
-    extra = set(state) - {"kind", "variables", "clocked_on", "next_state"}
-    if extra:
-        raise ModelError(f"{name}: an ff with {', '.join(sorted(extra))} is not modelled")
-    if len(state.get("variables", [])) != 2:
-        raise ModelError(f"{name}: an ff state has two variables, the stored value and its inverse")
-    stored, inverse = state["variables"]
-    clock = state["clocked_on"]
-    if clock not in inputs:
-        raise ModelError(f"{name}: clocked_on must name one input port, not {clock!r}")
-    next_state = expression(state["next_state"], inputs, f"{name} next_state")
-    data = [port for port in inputs if port != clock and re.search(rf"\b{port}\b", next_state)]
-
-    # outputs
+def outputs_of_state(name, definition, inputs, outputs, stored, inverse):
     functions = definition.get("function", {})
     if set(functions) != set(outputs):
         raise ModelError(f"{name}: the functions are of {sorted(functions)}, and the outputs are {sorted(outputs)}")
@@ -185,11 +167,47 @@ def model(definition, paths, command):
     for port, assigned in assigns.items():
         if not re.search(rf"\b({stored}|{inverse})\b", assigned):
             raise ModelError(f"{name}: {port} does not follow the state, and combinational paths are not modelled")
+    return assigns
 
-    # specify numbers, checked at every corner and taken from the first
+
+def variables_of(name, state, kind):
+    if len(state.get("variables", [])) != 2:
+        raise ModelError(f"{name}: {kind} state has two variables, the stored value and its inverse")
+    return state["variables"]
+
+
+def state_lines(stored, inverse, assigns, storing):
+    lines = [f"    reg {stored};", ""]
+    if any(re.search(rf"\b{inverse}\b", assigned) for assigned in assigns.values()):
+        lines += [f"    wire {inverse} = ~{stored};", ""]
+    lines += storing + [""]
+    lines += [f"    assign {port} = {assigned};" for port, assigned in assigns.items()]
+    return lines
+
+
+def at_corners(paths, name, read):
+    """The specify numbers of every library, so that each corner is checked, with the corner of each."""
     corners = []
     for path in paths:
         library = Library(path, name)
+        corners.append((library.corner, read(library)))
+    return corners
+
+
+def flip_flop(name, definition, inputs, outputs, paths):
+    state = definition["state"]
+    extra = set(state) - {"kind", "variables", "clocked_on", "next_state"}
+    if extra:
+        raise ModelError(f"{name}: an ff with {', '.join(sorted(extra))} is not modelled")
+    stored, inverse = variables_of(name, state, "an ff")
+    clock = state.get("clocked_on")
+    if clock not in inputs:
+        raise ModelError(f"{name}: clocked_on must name one input port, not {clock!r}")
+    next_state = expression(state.get("next_state", ""), inputs, f"{name} next_state")
+    data = [port for port in inputs if port != clock and re.search(rf"\b{port}\b", next_state)]
+    assigns = outputs_of_state(name, definition, inputs, outputs, stored, inverse)
+
+    def read(library):
         found = {"delays": {}, "setup": {}, "hold": {}}
         for port in outputs:
             arc = library.arc(port, clock, "rising_edge")
@@ -203,30 +221,153 @@ def model(definition, paths, command):
         arc = library.arc(clock, clock, "min_pulse_width")
         where = f"{name} {clock} min_pulse_width"
         found["width"] = [library.value(arc, table, where) for table in ("rise_constraint", "fall_constraint")]
-        corners.append((library.corner, found))
-    corner, found = corners[0]
+        return found
+
+    corner, found = at_corners(paths, name, read)[0]
+    body = state_lines(stored, inverse, assigns,
+                       [f"    always @(posedge {clock})", f"        {stored} <= {next_state};"])
+
+    specify = []
+    for port, (rise, fall) in found["delays"].items():
+        specify.append(f"        (posedge {clock} => ({port} : {next_state})) = ({rise!r}, {fall!r});")
+    for port in data:
+        for edge, setup, hold in zip(("posedge", "negedge"), found["setup"][port], found["hold"][port]):
+            specify.append(f"        $setuphold(posedge {clock}, {edge} {port}, {setup!r}, {hold!r});")
+    high, low = found["width"]
+    specify += [f"        $width(posedge {clock}, {high!r});", f"        $width(negedge {clock}, {low!r});"]
+    return corner, body, [], specify
+
+
+def latch(name, definition, inputs, outputs, paths):
+    state = definition["state"]
+    extra = set(state) - {"kind", "variables", "enable", "data_in"}
+    if extra:
+        raise ModelError(f"{name}: a latch with {', '.join(sorted(extra))} is not modelled")
+    stored, inverse = variables_of(name, state, "a latch")
+    enable = state.get("enable")
+    if enable not in inputs:
+        raise ModelError(f"{name}: enable must name one input port, not {enable!r}")
+    data_in = expression(state.get("data_in", ""), inputs, f"{name} data_in")
+    data = [port for port in inputs if port != enable and re.search(rf"\b{port}\b", data_in)]
+    assigns = outputs_of_state(name, definition, inputs, outputs, stored, inverse)
+
+    def read(library):
+        found = {"enable": {}, "data": {}, "setup": {}, "hold": {}}
+        for port in outputs:
+            arc = library.arc(port, enable, "rising_edge")
+            where = f"{name} {port} rising_edge"
+            found["enable"][port] = [library.value(arc, table, where) for table in ("cell_rise", "cell_fall")]
+            for source in data:
+                arc = library.arc(port, source, "combinational", "positive_unate")
+                where = f"{name} {port} combinational from {source}"
+                found["data"][source, port] = [library.value(arc, table, where) for table in ("cell_rise", "cell_fall")]
+        for port in data:
+            for check in ("setup", "hold"):
+                arc = library.arc(port, enable, f"{check}_falling")
+                where = f"{name} {port} {check}_falling"
+                found[check][port] = [library.value(arc, table, where)
+                                      for table in ("rise_constraint", "fall_constraint")]
+        arc = library.arc(enable, enable, "min_pulse_width")
+        found["width"] = library.value(arc, "rise_constraint", f"{name} {enable} min_pulse_width")
+        return found
+
+    corner, found = at_corners(paths, name, read)[0]
+    body = state_lines(stored, inverse, assigns,
+                       ["    always @*", f"        if ({enable})", f"            {stored} <= {data_in};"])
+
+    specify = []
+    for port, (rise, fall) in found["enable"].items():
+        specify.append(f"        (posedge {enable} => ({port} : {data_in})) = ({rise!r}, {fall!r});")
+    for (source, port), (rise, fall) in found["data"].items():
+        specify.append(f"        ({source} => {port}) = ({rise!r}, {fall!r});")
+    for port in data:
+        for edge, setup, hold in zip(("posedge", "negedge"), found["setup"][port], found["hold"][port]):
+            specify.append(f"        $setuphold(negedge {enable}, {edge} {port}, {setup!r}, {hold!r});")
+    specify.append(f"        $width(posedge {enable}, {found['width']!r});")
+    return corner, body, [], specify
+
+
+def widths_of(name, pulse):
+    """The stated pulse range of each corner, in ps."""
+    widths = pulse.get("width_ps")
+    if not isinstance(widths, dict) or not widths:
+        raise ModelError(f"{name}: the pulse states no width_ps for any corner")
+    for corner, stated in widths.items():
+        if (not isinstance(stated, list) or len(stated) != 2
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in stated)
+                or not 0 < stated[0] <= stated[1]):
+            raise ModelError(f"{name}: width_ps of {corner} must be the least and the greatest width, "
+                             f"both above 0 ps, not {stated!r}")
+    return widths
+
+
+def pulse_generator(name, definition, inputs, outputs, paths):
+    pulse = definition["pulse"]
+    source, output = pulse.get("input"), pulse.get("output")
+    if inputs != [source]:
+        raise ModelError(f"{name}: the pulse input must be the one input port, not {source!r}")
+    if outputs != [output]:
+        raise ModelError(f"{name}: the pulse output must be the one output port, not {output!r}")
+    if definition.get("function"):
+        raise ModelError(f"{name}: a pulse generator has no function of its output")
+    widths = widths_of(name, pulse)
+    if TYPICAL_CORNER not in widths:
+        raise ModelError(f"{name}: width_ps states no width at {TYPICAL_CORNER}")
+
+    def read(library):
+        arc = library.arc(output, source, "combinational_rise")
+        return library.value(arc, "cell_rise", f"{name} {output} combinational_rise")
+
+    corners = dict(at_corners(paths, name, read))
+    if TYPICAL_CORNER not in corners:
+        raise ModelError(f"{name}: the pulse is modelled at {TYPICAL_CORNER}, and no Liberty file is of that corner")
+    rise = corners[TYPICAL_CORNER]
+    width = max(widths[TYPICAL_CORNER]) / 1e3
+
+    # a path delay holds an output edge back only to the delay after the input's edge, so the timer runs the
+    # width past the rise delay; without timing the pulse is that delay wider
+    timer = round(width + rise, 7)
+    body = ["    reg pulse = 1'b0;", "",
+            f"    // the pulse ends on its own timer, so {output} is low whenever {source} is held",
+            f"    always @(posedge {source}) begin",
+            "        pulse <= 1'b1;",
+            f"        pulse <= #{timer!r} 1'b0;",
+            "    end", "",
+            f"    assign {output} = pulse;"]
+    # the timer sets the width, so both edges of the output take the rise delay, the only one in the Liberty
+    note = [f"    // {output} falls the longest stated width after it rises; the Liberty times only the rise"]
+    specify = [f"        (posedge {source} => ({output} +: {source})) = ({rise!r}, {rise!r});"]
+    return TYPICAL_CORNER, body, note, specify
+
+
+KINDS = {"ff": flip_flop, "latch": latch}
+
+
+def model(definition, paths, command):
+    name = definition["name"]
+    ports = {port["name"]: port for port in definition["ports"]}
+    inputs = [port for port, found in ports.items() if found["direction"] == "input" and found["use"] not in SUPPLIES]
+    outputs = [port for port, found in ports.items() if found["direction"] == "output"]
+
+    state = definition.get("state")
+    if state is None and "pulse" in definition:
+        build = pulse_generator
+    else:
+        kind = (state or {}).get("kind")
+        if kind not in KINDS:
+            raise ModelError(f"{name}: state kind {kind} is not modelled, only ff and latch")
+        build = KINDS[kind]
+    corner, body, note, specify = build(name, definition, inputs, outputs, paths)
 
     lines = [f"// generated by {command}", "", "`timescale 1ns / 1ps", "`default_nettype none", "",
              "`celldefine", f"module {name} (", *ports_of(definition), ");", ""]
-
-    lines += [f"    reg {stored};", ""]
-    if any(re.search(rf"\b{inverse}\b", assigned) for assigned in assigns.values()):
-        lines += [f"    wire {inverse} = ~{stored};", ""]
-    lines += [f"    always @(posedge {clock})", f"        {stored} <= {next_state};", ""]
-    lines += [f"    assign {port} = {assigned};" for port, assigned in assigns.items()]
-
-    # specify block
+    lines += body
     lines += ["",
               f"    // {corner} values at the transition index nearest {TRANSITION_NS:g} ns "
               f"and the load index nearest {LOAD_FF:g} fF of each table",
-              "    specify"]
-    for port, (rise, fall) in found["delays"].items():
-        lines.append(f"        (posedge {clock} => ({port} : {next_state})) = ({rise!r}, {fall!r});")
-    for port in data:
-        for edge, setup, hold in zip(("posedge", "negedge"), found["setup"][port], found["hold"][port]):
-            lines.append(f"        $setuphold(posedge {clock}, {edge} {port}, {setup!r}, {hold!r});")
-    high, low = found["width"]
-    lines += [f"        $width(posedge {clock}, {high!r});", f"        $width(negedge {clock}, {low!r});",
+              *note,
+              "    specify",
+              *specify,
               "    endspecify", "", "endmodule", "`endcelldefine", "", "`default_nettype wire"]
     return "\n".join(lines) + "\n"
 

@@ -86,7 +86,7 @@ def test_no_characterisation():
     assert cell.long_phase_ns == 0.0
 
 
-@pytest.mark.parametrize("key", ["name", "description", "ports", "function", "state"])
+@pytest.mark.parametrize("key", ["name", "description", "ports", "function"])
 def test_missing_key(key):
     data = definition()
     del data[key]
@@ -136,8 +136,8 @@ def test_settled_rail(rail):
 
 
 def test_state_kind():
-    with pytest.raises(DefinitionError, match="state kind 'latch'"):
-        cells.parse(definition(state={**DEFINITION["state"], "kind": "latch"}))
+    with pytest.raises(DefinitionError, match="state kind 'flop'"):
+        cells.parse(definition(state={**DEFINITION["state"], "kind": "flop"}))
     data = definition()
     del data["state"]["kind"]
     with pytest.raises(DefinitionError, match="state kind None"):
@@ -227,3 +227,147 @@ def test_constraint_slews():
     assert cell.constraint_slews("D") == (0.01, 0.2, 0.6)
     assert cell.constraint_slews("CLK") == CONSTRAINT_SLEWS_NS
     assert cells.parse(with_port(0, max_transition_ns=1.5)).constraint_slews("D") == CONSTRAINT_SLEWS_NS
+
+
+# latches and pulse generators
+
+CASES = cells.ROOT / "tests" / "cases" / "char"
+LATCH = json.loads((CASES / "insh_test_latch.json").read_text())
+GENERATOR = json.loads((CASES / "insh_test_pgen.json").read_text())
+
+
+def latch_definition(**changes):
+    data = copy.deepcopy(LATCH)
+    data.update(changes)
+    return data
+
+
+def generator_definition(**pulse):
+    data = copy.deepcopy(GENERATOR)
+    data["pulse"].update(pulse)
+    return data
+
+
+def test_kinds():
+    assert cells.parse(definition()).kind == "ff"
+    assert cells.parse(latch_definition()).kind == "latch"
+    assert cells.parse(generator_definition()).kind == "pulse"
+
+
+def test_parse_latch():
+    cell = cells.parse(latch_definition())
+    assert (cell.clock, cell.data, cell.inputs, cell.outputs) == ("P", ["D"], ["D", "P"], ["Q"])
+    assert cell.state["enable"] == "P"
+    assert cell.pulse is None
+    assert cell.pulse_slews("P") == (0.01, 0.05, 0.1, 0.15)
+    assert cell.slews("P") == (0.01, 0.0230506, 0.0531329, 0.122474, 0.15)
+    assert cell.loads() == cells.LOADS_PF
+
+
+def test_latch_pulse_slews_default_to_the_constraint_index():
+    data = latch_definition()
+    del data["characterisation"]["pulse_slews_ns"]
+    cell = cells.parse(data)
+    assert cell.pulse_slews_ns is None
+    assert cell.pulse_slews("P") == cell.constraint_slews("P") == (0.01, 0.05, 0.15)
+
+
+def test_parse_generator():
+    cell = cells.parse(generator_definition())
+    assert (cell.clock, cell.data, cell.inputs, cell.outputs) == ("CLK", [], ["CLK"], ["P"])
+    assert cell.state is None
+    assert cell.function == {}
+    assert cell.slews("CLK") == (0.01, 0.0230506, 0.0531329, 0.122474, 0.2)
+
+
+def test_generator_loads_stop_at_the_largest_load():
+    assert cells.parse(generator_definition()).loads() == (0.0005, 0.0013104, 0.0034346, 0.0090016, 0.0235923, 0.03)
+    assert cells.parse(generator_definition(max_load_pf=0.0090016)).loads() == cells.LOADS_PF[:4]
+    assert cells.parse(generator_definition(max_load_pf=0.1620583)).loads() == cells.LOADS_PF
+    assert cells.parse(generator_definition(max_load_pf=0.0006)).loads() == (0.0005, 0.0006)
+    data = generator_definition()
+    del data["pulse"]["max_load_pf"]
+    assert cells.parse(data).loads() == cells.LOADS_PF
+
+
+@pytest.mark.parametrize("key", ["variables", "enable", "data_in"])
+def test_latch_without_a_state_key(key):
+    data = latch_definition()
+    del data["state"][key]
+    with pytest.raises(DefinitionError, match=f"state has no '{key}'"):
+        cells.parse(data)
+
+
+def test_latch_enable_not_an_input():
+    with pytest.raises(DefinitionError, match="clock Q is no input"):
+        cells.parse(latch_definition(state={**LATCH["state"], "enable": "Q"}))
+
+
+def test_state_and_pulse():
+    with pytest.raises(DefinitionError, match="definition must have either a state or a pulse"):
+        cells.parse(latch_definition(pulse=GENERATOR["pulse"]))
+    data = latch_definition()
+    del data["state"]
+    with pytest.raises(DefinitionError, match="definition must have either a state or a pulse"):
+        cells.parse(data)
+
+
+@pytest.mark.parametrize("key", ["input", "output"])
+def test_pulse_without_a_key(key):
+    data = generator_definition()
+    del data["pulse"][key]
+    with pytest.raises(DefinitionError, match=f"pulse has no '{key}'"):
+        cells.parse(data)
+
+
+def test_pulse_pins():
+    with pytest.raises(DefinitionError, match="clock P is no input"):
+        cells.parse(generator_definition(input="P"))
+    with pytest.raises(DefinitionError, match="pulse output CLK is no output"):
+        cells.parse(generator_definition(output="CLK"))
+
+
+@pytest.mark.parametrize("limit", [0.0005, 0.0004, 0, -0.03, 0.1620584, 0.2])
+def test_max_load_outside_the_grid(limit):
+    with pytest.raises(DefinitionError, match=f"max_load_pf {limit} is outside the grid"):
+        cells.parse(generator_definition(max_load_pf=limit))
+
+
+@pytest.mark.parametrize("points", [
+    [0.01, 0.05, 0.1],
+    [0.01, 0.05, 0.15, 0.2],
+    [0.05, 0.01, 0.15],
+    [0.01, 0.01, 0.15],
+    [0, 0.05, 0.15],
+])
+def test_pulse_slews_must_rise_to_the_limit(points):
+    data = latch_definition()
+    data["characterisation"]["pulse_slews_ns"] = points
+    with pytest.raises(DefinitionError, match=r"pulse_slews_ns .* must rise and end at the clock's limit 0.15"):
+        cells.parse(data)
+
+
+def test_pulse_slews_without_a_clock_limit():
+    data = latch_definition()
+    del data["ports"][1]["max_transition_ns"]
+    data["characterisation"]["pulse_slews_ns"] = [0.01, 0.5, 1.5]
+    assert cells.parse(data).pulse_slews("P") == (0.01, 0.5, 1.5)
+    data["characterisation"]["pulse_slews_ns"] = [0.01, 0.5]
+    with pytest.raises(DefinitionError, match="end at the clock's limit 1.5"):
+        cells.parse(data)
+
+
+def test_empty_pulse_slews():
+    data = latch_definition()
+    data["characterisation"]["pulse_slews_ns"] = []
+    with pytest.raises(DefinitionError, match="pulse_slews_ns"):
+        cells.parse(data)
+
+
+def test_real_latch_and_generator():
+    latch = cells.load("insh_plat_1")
+    assert (latch.kind, latch.clock, latch.data, latch.outputs) == ("latch", "P", ["D"], ["Q"])
+    assert latch.pulse_slews("P")[-1] == latch.port("P").max_transition_ns
+    generator = cells.load("insh_pgen_1")
+    assert (generator.kind, generator.clock, generator.data, generator.outputs) == ("pulse", "CLK", [], ["P"])
+    assert generator.loads()[-1] == generator.pulse["max_load_pf"]

@@ -263,13 +263,20 @@ def test_leakage_not_measured_once(count):
 
 
 @pytest.mark.parametrize("limits", [(0.5, 1.0), (1.0, 0.5)])
-def test_output_limit_is_the_greatest_input_limit(limits):
+def test_output_limit_is_its_own_or_the_default(limits):
+    # the inputs' limits, in either order, do not set the output's
     data = copy.deepcopy(DEFINITION)
     data["ports"][0]["max_transition_ns"], data["ports"][1]["max_transition_ns"] = limits
     limited = cells.parse(data)
     lines, _ = library.cell_lines(limited, CORNER, gathered(planned=limited), 15.0144)
     output = lines.index('        pin ("Q") {')
-    assert "            max_transition : 1.0000000000;" in lines[output:]
+    assert "            max_transition : 1.5000000000;" in lines[output:]
+    own = copy.deepcopy(data)
+    next(port for port in own["ports"] if port["name"] == "Q")["max_transition_ns"] = 0.75
+    limited = cells.parse(own)
+    lines, _ = library.cell_lines(limited, CORNER, gathered(planned=limited), 15.0144)
+    output = lines.index('        pin ("Q") {')
+    assert "            max_transition : 0.7500000000;" in lines[output:]
 
 
 def test_missing_delay_point():
@@ -638,7 +645,7 @@ def test_worker_bad_json(tmp_path):
     ({"corner": "nokit_025C_1v80"},
      "NgspiceError: unknown corner 'nokit_025C_1v80'; known: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95"),
     ({"definition": {key: value for key, value in DEFINITION.items() if key != "state"}},
-     "DefinitionError: insh_test_dff has no 'state'"),
+     "DefinitionError: insh_test_dff must have either a state or a pulse"),
 ])
 def test_worker_garbled_job(tmp_path, change, message):
     done, error = worker(tmp_path, json.dumps(dict(job("tables"), **change)))
@@ -682,3 +689,265 @@ def test_worker_unforeseen_error_has_a_traceback(tmp_path):
     assert lines[:2] == ["TypeError: 'NoneType' object is not iterable", "Traceback (most recent call last):"]
     assert lines[-1] == "TypeError: 'NoneType' object is not iterable"
     assert f"{tmp_path / 'job.json'}: TypeError" in done.stderr
+
+
+# latches and pulse generators
+
+LATCH_DEFINITION = json.loads((CASES / "insh_test_latch.json").read_text())
+LATCH = cells.parse(LATCH_DEFINITION)
+GENERATOR_DEFINITION = json.loads((CASES / "insh_test_pgen.json").read_text())
+GENERATOR = cells.parse(GENERATOR_DEFINITION)
+# the six states of enable, data and output that a latch can hold, in the order walked
+LATCH_WALK = [(0, 0, 0), (0, 1, 0), (1, 1, 1), (0, 1, 1), (0, 0, 1), (1, 0, 0)]
+
+
+def read_cell(tmp_path, lines, sizes, name):
+    path = tmp_path / f"{name}.lib"
+    path.write_text("\n".join(liberty.header("insh_test", CORNER, "pytest") + liberty.templates(sizes) + lines
+                              + ["}", ""]))
+    return liberty.find_cell(liberty.read(path), name)
+
+
+def timings(group):
+    return {str(entry["timing_type"]).strip('"'): entry for entry in group.get_groups("timing")}
+
+
+def related(group):
+    return str(group["related_pin"]).strip('"')
+
+
+def latch_results(leakage=1.0):
+    """Task results of the test latch on its planned grid: the delays and energies of gathered(), and a
+    data-to-output arc 0.16 ns faster than the enable's."""
+    clock_slews, data_slews = LATCH.slews("P"), LATCH.slews("D")
+    constraint_clock, constraint_data = LATCH.constraint_slews("P"), LATCH.constraint_slews("D")
+
+    def arc(base, slew, load):
+        return {"cell_rise": (base + 0.1 * slew + 2 * load) * NS, "rise_transition": (0.03 + 5 * load) * NS,
+                "cell_fall": (base - 0.05 + 0.1 * slew + 2 * load) * NS, "fall_transition": (0.02 + 5 * load) * NS}
+
+    constraints = {kind: [item(kind, {"value": (base + 0.1 * slew_clock - 0.05 * slew_data) * NS, "runs": 9},
+                               direction=direction, slew_clock=slew_clock, slew_data=slew_data)
+                          for direction, base in (("rise", offset), ("fall", offset + 0.02))
+                          for slew_clock in constraint_clock for slew_data in constraint_data]
+                   for kind, offset in (("setup", 0.04), ("hold", -0.02))}
+    walk = [{"clock": clock, "data": data, "stored": stored,
+             "power": leakage * (10 + 4 * clock + 2 * data + stored) * 1e-9, "kept": True}
+            for clock, data, stored in LATCH_WALK]
+    return {
+        "delay": [item("delay", {"q": arc(0.3, slew, load), "energy": energy(20e-15, 15e-15)}, slew=slew, load=load)
+                  for slew in clock_slews for load in LOADS_PF],
+        "transparent": [item("transparent", {"q": arc(0.14, slew, load), "energy": energy(25e-15, 18e-15)},
+                             slew=slew, load=load) for slew in data_slews for load in LOADS_PF],
+        "clock_energy": [item("clock_energy", {"0": energy(10e-15, 12e-15), "1": energy(14e-15, 16e-15)},
+                              slew=slew) for slew in clock_slews],
+        "data_energy": [item("data_energy", {"clock_low": energy(6e-15, 7e-15)}, slew=slew) for slew in data_slews],
+        "capacitance": [item("capacitance", {"rise": 1.6e-15, "fall": 1.8e-15}, pin="D"),
+                        item("capacitance", {"rise": 2.0e-15, "fall": 2.2e-15}, pin="P")],
+        "leakage_walk": [item("leakage_walk", [])],
+        **constraints,
+        "pulse": [item("pulse", {"value": (0.2 + slew) * NS, "runs": 7}, level="high", slew=slew)
+                  for slew in LATCH.pulse_slews("P")],
+        "leakage": [item("leakage", walk)],
+    }
+
+
+def generator_results():
+    """Task results of the test pulse generator on its planned grid. P's rise and fall take 0.02 ns and 5 ns
+    for each pF, so they reach P's limit of 0.15 ns at 0.026 pF."""
+    delays = [item("delay", {"p": {"cell_rise": (0.09 + 0.1 * slew + 2 * load) * NS,
+                                   "rise_transition": (0.02 + 5 * load) * NS,
+                                   "pulse_end": (0.29 + 0.1 * slew + 2 * load) * NS,
+                                   "fall_transition": (0.02 + 5 * load) * NS, "width": 0.2 * NS},
+                             "energy": energy(40e-15, 9e-15)}, slew=slew, load=load)
+              for slew in GENERATOR.slews("CLK") for load in GENERATOR.loads()]
+    walk = [{"clock": 0, "stored": 0, "power": 5e-9, "kept": True}, {"clock": 1, "stored": 0, "power": 7e-9,
+                                                                      "kept": True}]
+    return {"delay": delays, "capacitance": [item("capacitance", {"rise": 2.0e-15, "fall": 2.2e-15}, pin="CLK")],
+            "leakage_walk": [item("leakage_walk", [])], "leakage": [item("leakage", walk)]}
+
+
+def test_plan_latch():
+    jobs = library.plan(LATCH, CORNER, NETLIST, LATCH_DEFINITION)
+    assert [job["name"] for job in jobs] == ["tables", "setup_rise", "setup_fall", "hold_rise", "hold_fall",
+                                             "pulse", "leakage"]
+    assert [job.get("after") for job in jobs] == [None, None, None, None, None, None, "tables"]
+    tables = jobs[0]["tasks"]
+    assert [(task["slew"], task["load"]) for task in tables if task["kind"] == "transparent"] == \
+        [(slew, load) for slew in LATCH.slews("D") for load in LOADS_PF]
+    assert [(task["slew"], task["load"]) for task in tables if task["kind"] == "delay"] == \
+        [(slew, load) for slew in (0.01, 0.0230506, 0.0531329, 0.122474, 0.15) for load in LOADS_PF]
+    assert [task["slew"] for task in tables if task["kind"] == "clock_energy"] == list(LATCH.slews("P"))
+    assert [task["pin"] for task in tables if task["kind"] == "capacitance"] == ["D", "P"]
+    assert tables[-1] == {"kind": "leakage_walk"}
+
+    # without a long phase each constraint point is searched once, with no confirm
+    for job, (kind, direction) in zip(jobs[1:5], [("setup", "rise"), ("setup", "fall"), ("hold", "rise"),
+                                                  ("hold", "fall")]):
+        assert [(task["kind"], task["direction"]) for task in job["tasks"]] == [(kind, direction)] * 9
+        assert [(task["slew_clock"], task["slew_data"]) for task in job["tasks"]] == \
+            library.serpentine((0.01, 0.05, 0.15), (0.01, 0.1667, 0.5))
+    assert [(task["kind"], task["level"], task["slew"]) for task in jobs[5]["tasks"]] == \
+        [("pulse", "high", slew) for slew in (0.01, 0.05, 0.1, 0.15)]
+
+
+def test_plan_latch_pulse_slews_without_their_own_points():
+    data = copy.deepcopy(LATCH_DEFINITION)
+    del data["characterisation"]["pulse_slews_ns"]
+    jobs = library.plan(cells.parse(data), CORNER, NETLIST, data)
+    assert [(task["level"], task["slew"]) for task in jobs[5]["tasks"]] == [("high", 0.01), ("high", 0.05),
+                                                                            ("high", 0.15)]
+
+
+def test_plan_generator():
+    jobs = library.plan(GENERATOR, CORNER, NETLIST, GENERATOR_DEFINITION)
+    assert [(job["name"], job.get("after")) for job in jobs] == [("tables", None), ("leakage", "tables")]
+    assert all((job["cell"], job["definition"]) == ("insh_test_pgen", GENERATOR_DEFINITION) for job in jobs)
+    tables = jobs[0]["tasks"]
+    assert {task["kind"] for task in tables} == {"delay", "capacitance", "leakage_walk"}
+    delays = [(task["slew"], task["load"]) for task in tables if task["kind"] == "delay"]
+    assert delays == [(slew, load) for slew in (0.01, 0.0230506, 0.0531329, 0.122474, 0.2)
+                      for load in (0.0005, 0.0013104, 0.0034346, 0.0090016, 0.0235923, 0.03)]
+    assert tables[-2:] == [{"kind": "capacitance", "pin": "CLK"}, {"kind": "leakage_walk"}]
+    assert jobs[1]["tasks"] == [{"kind": "leakage", "walk": None}]
+
+
+def test_latch_cell_lines_read_back(tmp_path):
+    lines, sizes = library.cell_lines(LATCH, CORNER, latch_results(), 15.0144)
+    assert sizes == {("delay", (5, 7)), ("delay", (6, 7)), ("power_output", (5, 7)), ("power_output", (6, 7)),
+                     ("power_input", (5,)), ("power_input", (6,)), ("constraint", (3, 3)), ("pulse", (4,))}
+    group = read_cell(tmp_path, lines, sizes, "insh_test_latch")
+    assert group.get_groups("ff") == []
+    state = group.get_group("latch")
+    assert [str(name).strip('"') for name in state.args] == ["IQ", "IQN"]
+    assert (str(state["data_in"]).strip('"'), str(state["enable"]).strip('"')) == ("D", "P")
+    assert len(whens(group)) == 6
+    assert whens(group)["P&D&Q"] == pytest.approx(17)
+    assert group["cell_leakage_power"] == pytest.approx(77 / 6)
+
+    enable = pin(group, "P")
+    assert str(enable["clock"]).strip('"') == "true"
+    pulse = timings(enable)["min_pulse_width"]
+    assert pulse.get_groups("fall_constraint") == []
+    assert pulse.get_group("rise_constraint").get_array("index_1")[0] == pytest.approx([0.01, 0.05, 0.1, 0.15])
+    assert pulse.get_group("rise_constraint").get_array("values")[0] == pytest.approx([0.21, 0.25, 0.3, 0.35])
+
+    data = pin(group, "D")
+    constraints = timings(data)
+    assert set(constraints) == {"setup_falling", "hold_falling"}
+    assert {related(entry) for entry in constraints.values()} == {"P"}
+    assert constraints["setup_falling"].get_group("rise_constraint").get_array("values")[0] == \
+        pytest.approx([0.0405, 0.032665, 0.016])
+    assert constraints["hold_falling"].get_group("fall_constraint").get_array("index_1")[0] == \
+        pytest.approx([0.01, 0.05, 0.15])
+    # with the enable high the data's energy belongs to the data-to-output arc
+    assert [str(entry["when"]).strip('"') for entry in data.get_groups("internal_power")] == ["!P"]
+
+    output = pin(group, "Q")
+    arcs = timings(output)
+    assert set(arcs) == {"rising_edge", "combinational"}
+    assert related(arcs["rising_edge"]) == "P"
+    assert related(arcs["combinational"]) == "D"
+    assert str(arcs["combinational"]["timing_sense"]).strip('"') == "positive_unate"
+    transparent = arcs["combinational"].get_group("cell_rise")
+    assert transparent.get_array("index_1")[0] == pytest.approx([0.01, 0.0230506, 0.0531329, 0.122474, 0.282311,
+                                                                 0.5])
+    assert transparent.get_array("values")[0][0] == pytest.approx(0.142)
+    assert arcs["rising_edge"].get_group("cell_rise").get_array("values")[0][0] == pytest.approx(0.302)
+    assert sorted(related(entry) for entry in output.get_groups("internal_power")) == ["D", "P"]
+
+
+def test_latch_transparent_energy_by_hand(tmp_path):
+    # D to Q at a slew of 0.0531329 ns and a load of 9.0016 fF, under 1283.33 nW of static leakage:
+    #   event      rise 60 fJ, fall 30 fJ, window 2.5 ns, so leakage 3.208333 fJ
+    #   own        rise 6 fJ and fall 7 fJ with the enable low, over 1.8 ns, less 2.31 fJ of leakage
+    #   load       9.0016 fF * 1.8 V * 1.8 V = 29.165184 fJ, on the rise only
+    #   rise       60 - 3.208333 - 3.69 - 29.165184 = 23.936483 fJ
+    #   fall       30 - 3.208333 - 4.69 = 22.101667 fJ
+    results = latch_results(leakage=100.0)
+    point = next(entry for entry in results["transparent"] if entry["task"] == {
+        "kind": "transparent", "slew": 0.0531329, "load": 0.0090016})
+    point["result"]["energy"] = energy(60e-15, 30e-15, 2.5 * NS)
+    lines, sizes = library.cell_lines(LATCH, CORNER, results, 15.0144)
+    output = pin(read_cell(tmp_path, lines, sizes, "insh_test_latch"), "Q")
+    power = next(entry for entry in output.get_groups("internal_power") if related(entry) == "D")
+    assert power.get_group("rise_power").get_array("values")[2][3] == pytest.approx(0.0239365, abs=1e-7)
+    assert power.get_group("fall_power").get_array("values")[2][3] == pytest.approx(0.0221017, abs=1e-7)
+
+
+def test_latch_without_data_to_output_points():
+    results = latch_results()
+    del results["transparent"]
+    with pytest.raises(CharacterisationError, match="no data-to-output points"):
+        library.cell_lines(LATCH, CORNER, results, 15.0144)
+
+
+def test_latch_without_a_high_pulse_width():
+    results = latch_results()
+    del results["pulse"]
+    with pytest.raises(CharacterisationError, match="no high pulse width"):
+        library.cell_lines(LATCH, CORNER, results, 15.0144)
+
+
+def test_generator_cell_lines_read_back(tmp_path):
+    lines, sizes = library.cell_lines(GENERATOR, CORNER, generator_results(), 9.3840)
+    assert sizes == {("delay", (5, 6)), ("power_output", (5, 6)), ("power_input", (5,))}
+    group = read_cell(tmp_path, lines, sizes, "insh_test_pgen")
+    assert group.get_groups("ff") == [] and group.get_groups("latch") == []
+    assert whens(group) == {"!CLK": pytest.approx(5), "CLK": pytest.approx(7)}
+    assert group["cell_leakage_power"] == pytest.approx(6)
+
+    clock = pin(group, "CLK")
+    assert str(clock["clock"]).strip('"') == "true"
+    assert clock["capacitance"] == pytest.approx(0.0021)
+    assert clock["max_transition"] == pytest.approx(0.2)
+    assert clock.get_groups("timing") == []
+    assert clock.get_group("internal_power").get_groups("rise_power") == []
+
+    output = pin(group, "P")
+    assert output.get("function") is None
+    assert output["max_transition"] == pytest.approx(0.15)
+    assert output["max_capacitance"] == pytest.approx(0.026)
+    arc = output.get_group("timing")
+    assert str(arc["timing_type"]).strip('"') == "combinational_rise"
+    assert str(arc["timing_sense"]).strip('"') == "positive_unate"
+    assert related(arc) == "CLK"
+    assert arc.get_groups("cell_fall") == [] and arc.get_groups("fall_transition") == []
+    cell_rise = arc.get_group("cell_rise")
+    assert cell_rise.get_array("index_1")[0] == pytest.approx([0.01, 0.0230506, 0.0531329, 0.122474, 0.2])
+    assert cell_rise.get_array("index_2")[0] == pytest.approx([0.0005, 0.0013104, 0.0034346, 0.0090016, 0.0235923,
+                                                               0.03])
+    assert cell_rise.get_array("values")[4][5] == pytest.approx(0.17)
+    assert output.get_group("internal_power").get_groups("fall_power") == []
+
+
+def test_generator_energy_by_hand(tmp_path):
+    # under 6 nW of leakage, a 2.5 ns window loses 0.015 fJ and a 1.8 ns one 0.0108 fJ:
+    #   P rise   60 fJ at 9.0016 fF, less 29.165184 fJ of load, so 60 - 0.015 - 29.165184 = 30.819816 fJ
+    #   CLK fall 12 fJ at the lightest load, so 11.985 fJ; the 30 fJ at 9.0016 fF is not read
+    #   CLK fall 9 fJ over 1.8 ns at the other slews, so 8.9892 fJ
+    results = generator_results()
+    points = {(entry["task"]["slew"], entry["task"]["load"]): entry for entry in results["delay"]}
+    points[(0.0531329, 0.0090016)]["result"]["energy"] = energy(60e-15, 30e-15, 2.5 * NS)
+    points[(0.0531329, 0.0005)]["result"]["energy"] = energy(40e-15, 12e-15, 2.5 * NS)
+    lines, sizes = library.cell_lines(GENERATOR, CORNER, results, 9.3840)
+    group = read_cell(tmp_path, lines, sizes, "insh_test_pgen")
+    rise = pin(group, "P").get_group("internal_power").get_group("rise_power").get_array("values")
+    assert rise[2][3] == pytest.approx(0.0308198, abs=1e-7)
+    fall = pin(group, "CLK").get_group("internal_power").get_group("fall_power").get_array("values")[0]
+    assert fall[2] == pytest.approx(0.011985, abs=1e-7)
+    assert fall[0] == pytest.approx(0.0089892, abs=1e-7)
+
+
+def test_generator_missing_delay_point():
+    results = generator_results()
+    results["delay"] = without(results["delay"], slew=0.2, load=0.03)
+    with pytest.raises(CharacterisationError, match=r"table lacks points \[\(0.2, 0.03\)\]"):
+        library.cell_lines(GENERATOR, CORNER, results, 9.3840)
+
+
+def test_generator_point_past_the_largest_load():
+    results = generator_results()
+    results["delay"].append(item("delay", results["delay"][0]["result"], slew=0.01, load=0.0618331))
+    with pytest.raises(CharacterisationError, match=re.escape("unplanned points [(0.01, 0.0618331)]")):
+        library.cell_lines(GENERATOR, CORNER, results, 9.3840)

@@ -149,7 +149,7 @@ def test_garbled_liberty_file_fails(tmp_path):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("kind", ["latch", "statetable", None])
+@pytest.mark.parametrize("kind", ["statetable", None])
 def test_state_other_than_ff_fails(kind):
     definition = json.loads(DEFINITION.read_text())
     definition["state"]["kind"] = kind

@@ -35,6 +35,8 @@ class Cell:
     settled: dict
     static: dict
     long_phase_ns: float
+    pulse: dict = None
+    pulse_slews_ns: tuple = None
 
     @property
     def inputs(self):
@@ -45,8 +47,17 @@ class Cell:
         return [port.name for port in self.ports if port.direction == "output"]
 
     @property
+    def kind(self):
+        return self.state.get("kind", "pulse") if self.state else "pulse"
+
+    @property
     def clock(self):
-        return self.state["clocked_on"]
+        """The pin whose edge stores or launches: a flip-flop's clock, a latch's enable, a generator's input."""
+        if self.kind == "ff":
+            return self.state["clocked_on"]
+        if self.kind == "latch":
+            return self.state["enable"]
+        return self.pulse["input"]
 
     @property
     def data(self):
@@ -65,6 +76,18 @@ class Cell:
             return SLEWS_NS
         index = tuple(slew for slew in SLEWS_NS if slew < limit - 1e-9)
         return index + (limit,)
+
+    def pulse_slews(self, pin):
+        """Transition index of the least pulse width: the constraint index, or the definition's own points where
+        the width bends sharply (where the ramp itself becomes the least width)."""
+        return self.pulse_slews_ns or self.constraint_slews(pin)
+
+    def loads(self):
+        """The kit's load index, stopped at a pulse output's largest load, which ends the index."""
+        limit = (self.pulse or {}).get("max_load_pf")
+        if limit is None:
+            return LOADS_PF
+        return tuple(load for load in LOADS_PF if load < limit - 1e-9) + (limit,)
 
     def constraint_slews(self, pin):
         limit = self.port(pin).max_transition_ns or CONSTRAINT_SLEWS_NS[-1]
@@ -114,9 +137,22 @@ def parse(data, where="definition"):
             raise DefinitionError(f"{where}: max_transition_ns {limit} of {entry['name']} is outside the grid")
         ports.append(Port(_require(entry, "name", f"{where} port"), direction,
                           _require(entry, "use", f"{where} port"), limit))
-    state = _require(data, "state", where)
-    if state.get("kind") != "ff":
-        raise DefinitionError(f"{where}: state kind {state.get('kind')!r} is not characterised yet")
+    state = data.get("state")
+    pulse = data.get("pulse")
+    if (state is None) == (pulse is None):
+        raise DefinitionError(f"{where} must have either a state or a pulse")
+    if state is not None:
+        needed = {"ff": ("variables", "clocked_on", "next_state"), "latch": ("variables", "enable", "data_in")}
+        if state.get("kind") not in needed:
+            raise DefinitionError(f"{where}: state kind {state.get('kind')!r} is not characterised yet")
+        for key in needed[state["kind"]]:
+            _require(state, key, f"{where} state")
+    else:
+        for key in ("input", "output"):
+            _require(pulse, key, f"{where} pulse")
+        limit = pulse.get("max_load_pf")
+        if limit is not None and not LOADS_PF[0] < limit <= LOADS_PF[-1]:
+            raise DefinitionError(f"{where}: max_load_pf {limit} is outside the grid")
     characterisation = data.get("characterisation", {})
     cell = Cell(
         name=name,
@@ -128,6 +164,8 @@ def parse(data, where="definition"):
         settled=_settled(characterisation.get("settled", {}), where),
         static=dict(characterisation.get("static", {})),
         long_phase_ns=float(characterisation.get("long_phase_ns", 0)),
+        pulse=pulse,
+        pulse_slews_ns=tuple(characterisation["pulse_slews_ns"]) if "pulse_slews_ns" in characterisation else None,
     )
     for pin, level in cell.static.items():
         if pin not in cell.inputs or level not in (0, 1):
@@ -137,4 +175,11 @@ def parse(data, where="definition"):
             raise DefinitionError(f"{where}: function of {pin}, which is no output")
     if cell.clock not in cell.inputs:
         raise DefinitionError(f"{where}: clock {cell.clock} is no input")
+    if cell.pulse_slews_ns is not None:
+        limit = cell.port(cell.clock).max_transition_ns or SLEWS_NS[-1]
+        points = list(cell.pulse_slews_ns)
+        if not points or points != sorted(set(points)) or points[0] <= 0 or abs(points[-1] - limit) > 1e-9:
+            raise DefinitionError(f"{where}: pulse_slews_ns {points} must rise and end at the clock's limit {limit}")
+    if pulse is not None and pulse["output"] not in cell.outputs:
+        raise DefinitionError(f"{where}: pulse output {pulse['output']} is no output")
     return cell

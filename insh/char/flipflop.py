@@ -87,9 +87,12 @@ class Run:
 class FlipFlop:
     """A fixture around one flip-flop in a held ngspice session."""
 
+    KIND = "ff"
+    WHAT = "flip-flop"
+
     def __init__(self, session, cell, vdd):
-        if cell.state.get("kind") != "ff" or len(cell.data) != 1:
-            raise MeasureError(f"{cell.name} is not a flip-flop with one data pin")
+        if cell.kind != self.KIND or len(cell.data) != 1:
+            raise MeasureError(f"{cell.name} is not a {self.WHAT} with one data pin")
         for output, function in cell.function.items():
             if function != cell.state["variables"][0]:
                 raise MeasureError(f"{cell.name}: output {output} = {function} is not the state")
@@ -193,12 +196,17 @@ class FlipFlop:
     # clock and data energy with the output still
 
     def clock_energy(self, slew, load):
-        """Supply energy of each clock edge that leaves the output unchanged, with 0 and then 1 stored."""
+        """Supply energy of each clock edge that leaves the output unchanged, with 0 and then 1 stored.
+
+        The data moves in a low phase of its own between the two measured pairs of edges, so that neither
+        window holds its energy.
+        """
         span = phase(slew, load)
         ramp = ramp_time(slew)
-        rises = [START + ramp / 2 + 2 * span * index for index in range(4)]
+        rises = [START + ramp / 2 + 2 * span * index for index in range(2)]
+        rises += [rise + 4 * span + SETTLE for rise in rises]
         clock = self._clock(rises, span, slew)
-        data = (0, [Edge(rises[1] + span / 2, 1, DATA_SLEW)])
+        data = (0, [Edge(rises[1] + 2 * span + SETTLE / 2 - ramp / 2, 1, DATA_SLEW)])
         stop = rises[3] + 2 * span - ramp / 2
         run = self._run(stop, clock, data, load)
         self._done(run, rises[2] - ramp / 2, 0, "stored 0")
@@ -474,7 +482,7 @@ def leakage_states(session, cell, netlist, corner, walk):
     """
     vdd = corner.vdd
     outputs = [pin.lower() for pin in cell.outputs]
-    levels = [{cell.clock: state["clock"], cell.data[0]: state["data"]} for state in walk]
+    levels = [{cell.clock: state["clock"]} | ({cell.data[0]: state["data"]} if cell.data else {}) for state in walk]
     session.load(stimulus.states(cell.name, netlist, corner, cell.inputs, cell.outputs, levels,
                                  [state["nodes"] for state in walk]))
     session.command(f"option gmin={LEAKAGE_GMIN:g}")
@@ -487,6 +495,6 @@ def leakage_states(session, cell, netlist, corner, walk):
         power = -vdd * values[f"i(v.x{index}.vpwr)"]
         power -= sum(level[pin] * vdd * values[f"i(v.x{index}.v{pin.lower()})"] for pin in cell.inputs)
         kept = all(round(values[f"x{index}.{pin}"] / vdd) == state["stored"] for pin in outputs)
-        result.append({"clock": state["clock"], "data": state["data"], "stored": state["stored"],
-                       "power": power, "kept": kept})
+        result.append({key: state[key] for key in ("clock", "data", "stored") if key in state}
+                      | {"power": power, "kept": kept})
     return result

@@ -22,6 +22,10 @@ SETUP_SEED_NS = 0.0
 HOLD_SEED_NS = 0.0
 PULSE_SEED_NS = 0.1
 ENERGY_LOAD_PF = LOADS_PF[0]
+# a latch is written by a high pulse on its enable; a low one only holds it
+PULSE_LEVELS = {"ff": ("high", "low"), "latch": ("high",)}
+# constraint timing types by the edge that stores
+CONSTRAINT_TYPES = {"ff": ("setup_rising", "hold_rising"), "latch": ("setup_falling", "hold_falling")}
 # a worker that runs this long has hung; its job fails
 WORKER_TIMEOUT_SECONDS = 3600
 
@@ -40,7 +44,24 @@ def serpentine(rows, columns):
 
 
 def plan(cell, corner, netlist, definition):
-    """The jobs of one flip-flop at one corner, each a list of tasks for one ngspice."""
+    """The jobs of one cell at one corner, each a list of tasks for one ngspice."""
+    jobs = _pulse_jobs(cell) if cell.kind == "pulse" else _register_jobs(cell)
+    planned = [{"name": name, "cell": cell.name, "corner": corner.name, "netlist": str(Path(netlist).resolve()),
+                "definition": definition, "tasks": tasks} | ({"after": "tables"} if name == "leakage" else {})
+               for name, tasks in jobs.items()]
+    return planned
+
+
+def _pulse_jobs(cell):
+    """A pulse generator: the pulse at every clock slew and load, the clock's capacitance and the leakage."""
+    tables = [{"kind": "delay", "slew": slew, "load": load} for slew in cell.slews(cell.clock)
+              for load in cell.loads()]
+    tables += [{"kind": "capacitance", "pin": cell.clock}, {"kind": "leakage_walk"}]
+    return {"tables": tables, "leakage": [{"kind": "leakage", "walk": None}]}
+
+
+def _register_jobs(cell):
+    """A flip-flop or a latch: delay and energy tables, each constraint table, the pulse widths and leakage."""
     clock, data = cell.clock, cell.data[0]
     slews = cell.slews(clock)
     jobs = {
@@ -51,6 +72,9 @@ def plan(cell, corner, netlist, definition):
         "hold_fall": [],
         "pulse": [],
     }
+    if cell.kind == "latch":
+        jobs["tables"] += [{"kind": "transparent", "slew": slew, "load": load} for slew in cell.slews(data)
+                           for load in LOADS_PF]
     jobs["tables"] += [{"kind": "clock_energy", "slew": slew, "load": ENERGY_LOAD_PF} for slew in slews]
     jobs["tables"] += [{"kind": "data_energy", "slew": slew, "load": ENERGY_LOAD_PF} for slew in cell.slews(data)]
     jobs["tables"] += [{"kind": "capacitance", "pin": pin} for pin in cell.inputs]
@@ -63,21 +87,18 @@ def plan(cell, corner, netlist, definition):
                 job.append({"kind": kind, "direction": direction, "slew_clock": slew_clock,
                             "slew_data": slew_data, "load": CONSTRAINT_LOAD_PF, "seed": seed})
                 # each value found is confirmed by one run through the long high phase (finding R12)
-                if cell.long_phase_ns:
+                if cell.long_phase_ns and cell.kind == "ff":
                     job.append({"kind": "confirm", "of": kind, "direction": direction, "slew_clock": slew_clock,
                                 "slew_data": slew_data, "load": CONSTRAINT_LOAD_PF})
     # the pulse-width searches run at the heaviest load, the slowest runs of the tables, so they have a job
-    for level in ("high", "low"):
-        for slew in cell.constraint_slews(clock):
+    for level in PULSE_LEVELS[cell.kind]:
+        for slew in cell.pulse_slews(clock):
             jobs["pulse"].append({"kind": "pulse", "level": level, "slew": slew, "load": PULSE_LOAD_PF,
                                    "seed": PULSE_SEED_NS})
     jobs["tables"].append({"kind": "leakage_walk"})
     # the operating points of the walked states run in a job of their own, after the walk
     jobs["leakage"] = [{"kind": "leakage", "walk": None}]
-    planned = [{"name": name, "cell": cell.name, "corner": corner.name, "netlist": str(Path(netlist).resolve()),
-                "definition": definition, "tasks": tasks} | ({"after": "tables"} if name == "leakage" else {})
-               for name, tasks in jobs.items()]
-    return planned
+    return jobs
 
 
 def _walk(result):
@@ -205,43 +226,65 @@ def max_capacitance(loads, transitions, limit):
     return loads[index - 1] + fraction * (loads[index] - loads[index - 1])
 
 
-def cell_lines(cell, corner, gathered, area):
-    """The Liberty cell group of a flip-flop, and the templates it uses."""
-    vdd = corner.vdd
-    clock, data = cell.clock, cell.data[0]
-    sizes = set()
-    # leakage is stated where every node is driven; elsewhere a node floats for at most the long phase
-    names = {"clock": clock, "data": data}
+def _leakage_lines(cell, gathered, names):
+    """Leakage groups of the states where every node is driven, and their mean power; elsewhere a node floats
+    for at most the long phase. names maps a state's keys to the pins that its `when` names."""
     leakage = [state for state in _leakage(gathered)
-               if all(state[key] == cell.static.get(pin, state[key]) for key, pin in names.items())]
+               if all(state[key] == cell.static.get(pin, state[key]) for key, pin in names.items()
+                      if key != "stored")]
     lost = [state for state in leakage if not state["kept"]]
     if not leakage or lost:
         raise CharacterisationError(f"no static leakage state, or states lost at DC: {lost}")
     mean_power = sum(state["power"] for state in leakage) / len(leakage)
-
-    lines = [f'    cell ("{cell.name}") {{', f"        area : {area:.10f};"]
+    lines = []
     for state in leakage:
-        when = "&".join(f"{'' if state[key] else '!'}{pin}"
-                        for key, pin in (("clock", clock), ("data", data), ("stored", cell.outputs[0])))
+        when = "&".join(f"{'' if state[key] else '!'}{pin}" for key, pin in names.items())
         lines += ["        leakage_power () {", f"            value : {state['power'] / NW:.10f};",
                   f'            when : "{when}";', "        }"]
     lines.append(f"        cell_leakage_power : {mean_power / NW:.10f};")
-    variables = cell.state["variables"]
-    lines += [f'        ff ("{variables[0]}", "{variables[1]}") {{',
-              f'            clocked_on : "{cell.state["clocked_on"]}";',
-              f'            next_state : "{cell.state["next_state"]}";', "        }"]
+    return lines, mean_power
+
+
+def _pg_lines():
+    lines = []
     for name, pg_type, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None),
                                 ("VPWR", "primary_power", "VPB")):
         lines += [f'        pg_pin ("{name}") {{', f'            pg_type : "{pg_type}";']
         lines += [f'            related_bias_pin : "{bias}";'] if bias else \
             ['            physical_connection : "device_layer";']
         lines += [f'            voltage_name : "{name}";', "        }"]
+    return lines
 
+
+def _capacitance(gathered, pin):
     capacitance = {item["task"]["pin"]: item["result"] for item in gathered.get("capacitance", [])}
+    if pin not in capacitance:
+        raise CharacterisationError(f"no capacitance of {pin}")
+    return capacitance[pin]["rise"] / PF, capacitance[pin]["fall"] / PF
+
+
+def cell_lines(cell, corner, gathered, area):
+    """The Liberty cell group of a flip-flop, a latch or a pulse generator, and the templates it uses."""
+    if cell.kind == "pulse":
+        return _pulse_cell_lines(cell, corner, gathered, area)
+    vdd = corner.vdd
+    clock, data = cell.clock, cell.data[0]
+    sizes = set()
+    names = {"clock": clock, "data": data, "stored": cell.outputs[0]}
+    leakage_lines, mean_power = _leakage_lines(cell, gathered, names)
+    lines = [f'    cell ("{cell.name}") {{', f"        area : {area:.10f};"] + leakage_lines
+    variables = cell.state["variables"]
+    lines.append(f'        {cell.kind} ("{variables[0]}", "{variables[1]}") {{')
+    if cell.kind == "ff":
+        lines += [f'            clocked_on : "{cell.state["clocked_on"]}";',
+                  f'            next_state : "{cell.state["next_state"]}";', "        }"]
+    else:
+        lines += [f'            data_in : "{cell.state["data_in"]}";',
+                  f'            enable : "{cell.state["enable"]}";', "        }"]
+    lines += _pg_lines()
+
     for pin in cell.inputs:
-        if pin not in capacitance:
-            raise CharacterisationError(f"no capacitance of {pin}")
-        rise, fall = capacitance[pin]["rise"] / PF, capacitance[pin]["fall"] / PF
+        rise, fall = _capacitance(gathered, pin)
         lines += [f'        pin ("{pin}") {{', f"            capacitance : {(rise + fall) / 2:.10f};",
                   f'            clock : "{"true" if pin == clock else "false"}";', '            direction : "input";',
                   f"            fall_capacitance : {fall:.10f};"]
@@ -286,7 +329,8 @@ def _input_power(cell, pin, gathered, mean_power, sizes):
     sizes.add(("power_input", (len(cell.slews(pin)),)))
     lines = []
     separate = [[state] for state in states] if pin != cell.clock else []
-    for chosen in separate + [states]:
+    groups = separate if len(separate) == 1 else separate + [states]
+    for chosen in groups:
         slews, rises = _line(items, "slew", lambda item: energy(item, "rise", chosen), cell.slews(pin))
         _, falls = _line(items, "slew", lambda item: energy(item, "fall", chosen), cell.slews(pin))
         lines.append("            internal_power () {")
@@ -302,7 +346,7 @@ def _constraint_lines(cell, gathered, sizes):
     clock, data = cell.clock, cell.data[0]
     rows, columns = cell.constraint_slews(clock), cell.constraint_slews(data)
     lines = []
-    for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+    for kind, timing_type in zip(("setup", "hold"), CONSTRAINT_TYPES[cell.kind]):
         items = gathered.get(kind, [])
         tables = {}
         for direction in ("rise", "fall"):
@@ -326,15 +370,16 @@ def _pulse_lines(cell, gathered, sizes):
     items = gathered.get("pulse", [])
     lines = ["            timing () {"]
     widths = {}
-    for level in ("high", "low"):
+    for level in PULSE_LEVELS[cell.kind]:
         chosen = [item for item in items if item["task"]["level"] == level]
         if not chosen:
             raise CharacterisationError(f"no {level} pulse width")
-        widths[level] = _line(chosen, "slew", lambda item: item["result"]["value"] / NS, cell.constraint_slews(clock))
+        widths[level] = _line(chosen, "slew", lambda item: item["result"]["value"] / NS, cell.pulse_slews(clock))
     slews = widths["high"][0]
     sizes.add(("pulse", (len(slews),)))
     template = f"pulse_{len(slews)}"
-    lines += liberty.table_lines(16, "fall_constraint", template, slews, widths["low"][1])
+    if "low" in widths:
+        lines += liberty.table_lines(16, "fall_constraint", template, slews, widths["low"][1])
     lines.append(f'                related_pin : "{clock}";')
     lines += liberty.table_lines(16, "rise_constraint", template, slews, widths["high"][1])
     lines += ['                timing_type : "min_pulse_width";', "            }"]
@@ -374,19 +419,30 @@ def _output_lines(cell, pin, gathered, mean_power, vdd, sizes):
     sizes.add(("power_output", (len(slews), len(loads))))
     delay_template = f"delay_{len(slews)}x{len(loads)}"
     power_template = f"power_output_{len(slews)}x{len(loads)}"
-    limit = max(cell.port(name).max_transition_ns or 1.5 for name in cell.inputs)
+    # an output's own limit, or the library's default
+    limit = cell.port(pin).max_transition_ns or 1.5
     capacitance = max_capacitance(loads, tables["rise_transition"][2] + tables["fall_transition"][2], limit)
+
+    transparent = _transparent_arc(cell, pin, gathered, mean_power, vdd, sizes) if cell.kind == "latch" else None
+    if transparent:
+        transitions = transparent["tables"]["rise_transition"][2] + transparent["tables"]["fall_transition"][2]
+        capacitance = min(capacitance, max_capacitance(loads, transitions, limit))
 
     lines = [f'        pin ("{pin}") {{', '            direction : "output";',
              f'            function : "{cell.function[pin]}";', "            internal_power () {"]
     lines += liberty.table_lines(16, "fall_power", power_template, slews, falls, loads)
     lines.append(f'                related_pin : "{cell.clock}";')
     lines += liberty.table_lines(16, "rise_power", power_template, slews, rises, loads)
-    lines += ["            }", f"            max_capacitance : {capacitance:.10f};",
+    lines.append("            }")
+    if transparent:
+        lines += transparent["power"]
+    lines += [f"            max_capacitance : {capacitance:.10f};",
               f"            max_transition : {limit:.10f};",
               '            power_down_function : "(!VPWR + VGND)";',
-              '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";',
-              "            timing () {"]
+              '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";']
+    if transparent:
+        lines += transparent["timing"]
+    lines.append("            timing () {")
     for name in ("cell_fall", "cell_rise", "fall_transition"):
         lines += liberty.table_lines(16, name, delay_template, slews, tables[name][2], loads)
     lines.append(f'                related_pin : "{cell.clock}";')
@@ -394,3 +450,110 @@ def _output_lines(cell, pin, gathered, mean_power, vdd, sizes):
     lines += ['                timing_sense : "non_unate";', '                timing_type : "rising_edge";',
               "            }", "        }"]
     return lines
+
+
+def _transparent_arc(cell, pin, gathered, mean_power, vdd, sizes):
+    """A latch's data-to-output arc with the enable high: its tables, timing group and internal power. The
+    data pin's own energy with the enable low is taken out, because it is counted at every data edge."""
+    key = pin.lower()
+    data = cell.data[0]
+    items = gathered.get("transparent", [])
+    if not items:
+        raise CharacterisationError("no data-to-output points")
+    index = (cell.slews(data), LOADS_PF)
+    tables = {name: _grid(items, "slew", "load", lambda item, name=name: item["result"][key][name] / NS, *index)
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    own = {}
+    for entry in gathered.get("data_energy", []):
+        state = entry["result"]["clock_low"]
+        own[entry["task"]["slew"]] = {edge: state[edge] - mean_power * state["window"] for edge in ("rise", "fall")}
+    missing = sorted(set(index[0]) - set(own))
+    if missing:
+        raise CharacterisationError(f"no data energy at slews {missing}")
+
+    def energy(item, edge):
+        spent = item["result"]["energy"][edge] - mean_power * item["result"]["energy"]["window"]
+        spent -= own[item["task"]["slew"]][edge]
+        if edge == "rise":
+            spent -= item["task"]["load"] * PF * vdd * vdd
+        return spent / PJ
+
+    slews, loads, _ = tables["cell_rise"]
+    rises = _grid(items, "slew", "load", lambda item: energy(item, "rise"), *index)[2]
+    falls = _grid(items, "slew", "load", lambda item: energy(item, "fall"), *index)[2]
+    sizes.add(("delay", (len(slews), len(loads))))
+    sizes.add(("power_output", (len(slews), len(loads))))
+    delay_template = f"delay_{len(slews)}x{len(loads)}"
+    power_template = f"power_output_{len(slews)}x{len(loads)}"
+    power = ["            internal_power () {"]
+    power += liberty.table_lines(16, "fall_power", power_template, slews, falls, loads)
+    power.append(f'                related_pin : "{data}";')
+    power += liberty.table_lines(16, "rise_power", power_template, slews, rises, loads)
+    power.append("            }")
+    timing = ["            timing () {"]
+    for name in ("cell_fall", "cell_rise", "fall_transition"):
+        timing += liberty.table_lines(16, name, delay_template, slews, tables[name][2], loads)
+    timing.append(f'                related_pin : "{data}";')
+    timing += liberty.table_lines(16, "rise_transition", delay_template, slews, tables["rise_transition"][2], loads)
+    timing += ['                timing_sense : "positive_unate";', '                timing_type : "combinational";',
+               "            }"]
+    return {"tables": tables, "power": power, "timing": timing}
+
+
+def _pulse_cell_lines(cell, corner, gathered, area):
+    """The Liberty cell group of a pulse generator. Its output is low whenever the clock is held, so it has no
+    function; its one arc is the clock's rise to the pulse's rise."""
+    vdd = corner.vdd
+    clock, pin = cell.clock, cell.outputs[0]
+    sizes = set()
+    leakage_lines, mean_power = _leakage_lines(cell, gathered, {"clock": clock})
+    lines = [f'    cell ("{cell.name}") {{', f"        area : {area:.10f};"] + leakage_lines + _pg_lines()
+
+    items = gathered.get("delay", [])
+    if not items:
+        raise CharacterisationError("no pulse points")
+    key = pin.lower()
+    index = (cell.slews(clock), cell.loads())
+    tables = {name: _grid(items, "slew", "load", lambda item, name=name: item["result"][key][name] / NS, *index)
+              for name in ("cell_rise", "rise_transition", "fall_transition")}
+    slews, loads, _ = tables["cell_rise"]
+
+    def energy(item, edge):
+        spent = item["result"]["energy"][edge] - mean_power * item["result"]["energy"]["window"]
+        if edge == "rise":
+            spent -= item["task"]["load"] * PF * vdd * vdd
+        return spent / PJ
+
+    # the clock's fall moves only the delay stages; its rise also sends the pulse, counted at the output
+    falls = _line([item for item in items if item["task"]["load"] == loads[0]], "slew",
+                  lambda item: energy(item, "fall"), slews)[1]
+    rises = _grid(items, "slew", "load", lambda item: energy(item, "rise"), *index)[2]
+    rise, fall = _capacitance(gathered, clock)
+    limit = cell.port(clock).max_transition_ns or 1.5
+    output_limit = cell.port(pin).max_transition_ns or limit
+    sizes |= {("power_input", (len(slews),)), ("delay", (len(slews), len(loads))),
+              ("power_output", (len(slews), len(loads)))}
+    delay_template = f"delay_{len(slews)}x{len(loads)}"
+    power_template = f"power_output_{len(slews)}x{len(loads)}"
+    lines += [f'        pin ("{clock}") {{', f"            capacitance : {(rise + fall) / 2:.10f};",
+              '            clock : "true";', '            direction : "input";',
+              f"            fall_capacitance : {fall:.10f};", "            internal_power () {"]
+    lines += liberty.table_lines(16, "fall_power", f"power_input_{len(slews)}", slews, falls)
+    lines += ["            }", f"            max_transition : {limit:.10f};",
+              '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";',
+              f"            rise_capacitance : {rise:.10f};", "        }"]
+    capacitance = max_capacitance(loads, tables["rise_transition"][2] + tables["fall_transition"][2], output_limit)
+    lines += [f'        pin ("{pin}") {{', '            direction : "output";', "            internal_power () {",
+              f'                related_pin : "{clock}";']
+    lines += liberty.table_lines(16, "rise_power", power_template, slews, rises, loads)
+    lines += ["            }", f"            max_capacitance : {capacitance:.10f};",
+              f"            max_transition : {output_limit:.10f};",
+              '            power_down_function : "(!VPWR + VGND)";',
+              '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";',
+              "            timing () {"]
+    lines += liberty.table_lines(16, "cell_rise", delay_template, slews, tables["cell_rise"][2], loads)
+    lines.append(f'                related_pin : "{clock}";')
+    lines += liberty.table_lines(16, "rise_transition", delay_template, slews, tables["rise_transition"][2], loads)
+    lines += ['                timing_sense : "positive_unate";', '                timing_type : "combinational_rise";',
+              "            }", "        }", "    }"]
+    return lines, sizes

@@ -13,6 +13,8 @@ from pathlib import Path
 from insh import ngspice
 from insh.char import cell as cells
 from insh.char.flipflop import LONG_PHASE_GUARD, NS, PF, FlipFlop, leakage_states
+from insh.char.latch import Latch
+from insh.char.pulse import PulseGenerator
 from insh.char.search import SearchError
 from insh.char.session import Session
 from insh.char.stimulus import fixture, ramp_time
@@ -21,6 +23,10 @@ from insh.char.stimulus import fixture, ramp_time
 def _delay(flop, task, memory):
     point = flop.delay_point(task["slew"] * NS, task["load"] * PF)
     return point
+
+
+def _transparent(flop, task, memory):
+    return flop.transparent_point(task["slew"] * NS, task["load"] * PF)
 
 
 def _clock_energy(flop, task, memory):
@@ -140,6 +146,7 @@ def _pulse(flop, task, memory):
 
 TASKS = {
     "delay": _delay,
+    "transparent": _transparent,
     "clock_energy": _clock_energy,
     "data_energy": _data_energy,
     "capacitance": _capacitance,
@@ -150,6 +157,9 @@ TASKS = {
     "confirm": _confirm,
     "capture": _capture,
 }
+
+
+FIXTURES = {"ff": FlipFlop, "latch": Latch, "pulse": PulseGenerator}
 
 
 def run(job_path):
@@ -174,7 +184,7 @@ def run(job_path):
         return summary
     session.load(fixture(cell.name, job["netlist"], corner, cell.inputs, cell.outputs))
     loaded = time.monotonic()
-    flop = FlipFlop(session, cell, corner.vdd)
+    flop = FIXTURES[cell.kind](session, cell, corner.vdd)
 
     memory = {}
     results = []

@@ -9,8 +9,10 @@ Every view is built from the sources in this repository. The layout is generated
 | Cell | Function | Ports | Nearest kit cell |
 |---|---|---|---|
 | insh_tspc_dff_1 | positive-edge TSPC D flip-flop with a conditional keeper | D, CLK, Q, VPWR, VGND, VPB, VNB | sky130_fd_sc_hd__dfxtp_1 |
+| insh_plat_1 | static latch written by a positive pulse on P | D, P, Q, VPWR, VGND, VPB, VNB | sky130_fd_sc_hd__dlxtp_1 |
+| insh_pgen_1 | pulse generator that drives the P pins of up to eight insh_plat_1 | CLK, P, VPWR, VGND, VPB, VNB | none |
 
-insh_tspc_dff_1 is 14 sites wide (17.517 um2, against 20.019 um2 for dfxtp_1, as `signoff run signoff/insh.toml` measured it on commit a881e3b). It is wired on poly and li1 only, and each signal pin is an li1 area of 0.52 by 0.51 um that spans two met1 rows clear of the rails. Its timing, energy and leakage at tt_025C_1v80 and ss_100C_1v60 are in doc/datasheets/insh_tspc_dff_1.md, beside dfxtp_1 measured by the same runs. insh_tspc_dff_1 is the only cell built so far. insh_plat_1, insh_pgen_1 and insh_razor_tspc_1 complete the first release, and insh_tspc_dff_2, insh_tspc_dffrn_1, insh_plat_2, insh_razor_plat_1 and insh_cdly_1 follow. Pin directions and uses are taken from each cell's definition.json.
+insh_tspc_dff_1 is 14 sites wide (17.517 um2, against 20.019 um2 for dfxtp_1, as `signoff run signoff/insh.toml` measured it on commit a881e3b). It is wired on poly and li1 only, and each signal pin is an li1 area of 0.52 by 0.51 um that spans two met1 rows clear of the rails. Its timing, energy and leakage at tt_025C_1v80 and ss_100C_1v60 are in doc/datasheets/insh_tspc_dff_1.md, beside dfxtp_1 measured by the same runs. insh_plat_1 (11 sites, 13.763 um2 against 15.014 um2 for dlxtp_1) is transparent while P is high and makes the inverse of P inside, so a register of pulsed latches needs one pulse wire, driven by an insh_pgen_1 placed among its latches. The pulse widths that insh_pgen_1 delivers at each corner, the number of latches and the wire they were stated for are in doc/datasheets/insh_pgen_1.md. insh_razor_tspc_1 completes the first release, and insh_tspc_dff_2, insh_tspc_dffrn_1, insh_plat_2, insh_razor_plat_1 and insh_cdly_1 follow. Pin directions and uses are taken from each cell's definition.json.
 
 ## Building and testing
 
@@ -30,7 +32,7 @@ make test
 | make lef | writes build/lef/CELL.lef from the GDS with Magic and scripts/lef_write.tcl |
 | make extract | runs `signoff extract signoff/insh.toml`, which writes build/extracted/CELL.spice |
 | make lib | characterises every cell at both corners and writes build/lib/insh__CORNER.lib |
-| make kit | extracts sky130_fd_sc_hd__dfxtp_1 the same way (signoff/kit.toml) and characterises it, into build/kit/kit__CORNER.lib |
+| make kit | extracts sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dlxtp_1 the same way (signoff/kit.toml) and characterises them, into build/kit/kit__CORNER.lib |
 | make verilog | writes build/verilog/CELL.v, the model with a specify block from the Liberty files |
 | make datasheets | writes build/datasheets/CELL.md and build/doc/characterisation.md, the comparison with the kit |
 | make block | counts the pin access points of every cell, runs the multiply-accumulate block and its dfxtp_1 copy through OpenROAD-flow-scripts (block/flow.sh) with the layouts as built and the committed LEF and Liberty, and writes build/block/report.md |
@@ -70,9 +72,9 @@ The `signoff` command belongs to the machine and is not part of this repository.
 | lib/ | the committed Liberty files, copied from build/lib |
 | kit/ | the ports and state of the kit cells that are characterised for comparison |
 | scripts/ | the Magic LEF writer, the Verilog, datasheet and comparison generators, and studies |
-| benches/ | the ngspice decks of signoff's specification rows (tspc_glitch so far) |
+| benches/ | the ngspice decks of signoff's specification rows (tspc_glitch and pgen_pulse so far) |
 | block/ | the multiply-accumulate block: RTL, SDC, the flow configuration of both variants, the flow script and the committed report |
-| signoff/ | insh.toml, the locked insh.limits.toml, kit.toml (extraction of the kit's dfxtp_1 only) and the pending list |
+| signoff/ | insh.toml, the locked insh.limits.toml, kit.toml (extraction of the kit's dfxtp_1 and dlxtp_1 only) and the pending list |
 | doc/ | the design review table (design_review.rst), the CI time budget (budget.md), the characterisation report and the datasheets |
 | tests/ | pytest tests, with project-written inputs in tests/cases and outside files in tests/fixtures |
 | build/ | everything built, never committed |

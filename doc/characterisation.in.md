@@ -11,6 +11,8 @@ lctime, the LibreCell characteriser, is not served by the package registry that 
 | insh/char/session.py | holds one ngspice in the process through libngspice, checks every printed line for errors, runs transients and operating points |
 | insh/char/stimulus.py | straight input ramps as PWL sources, the fixture deck around a cell, the deck of leakage states |
 | insh/char/flipflop.py | the measurements of a flip-flop: delay and slew points, energies, capacitance, leakage walk, setup, hold and pulse-width searches |
+| insh/char/latch.py | the measurements of a latch that differ from a flip-flop's: the data-to-output arc, the constraints at the closing edge, six leakage states |
+| insh/char/pulse.py | the measurements of a pulse generator: the pulse at each clock slew and load, the clock's capacitance, two leakage states |
 | insh/char/search.py | the bracket-and-bisect search for the least passing value |
 | insh/char/worker.py | one job: a list of tasks in one ngspice, run as its own process |
 | insh/char/library.py | the jobs of a cell at a corner, the pool that runs them, and the Liberty cell group |
@@ -60,6 +62,36 @@ Each cell gives whether the stored 1 holds through 0.8 us with CLK high, and Y a
 | ss_100C_1v60 | 0.5 | -335 | lost, 0.450 V | lost, 0.490 V | lost, 0.412 V | lost, 0.242 V |
 
 Run by `python scripts/study_long_step.py insh_tspc_dff_1 CORNER CLOCK_SLEW_NS HOLD_NS ...` on the RC netlist, with the D slew of 10 ps. An earlier run of the same study on the capacitance-only netlist through 1 us agreed between 10 and 100 ps at all nine of its points.
+
+## Latches and pulse generators
+
+A latch (insh_plat_1, and the kit's dlxtp_1 beside it) is characterised by the same jobs as a flip-flop, with the enable in place of the clock. Its tables job also measures the data-to-output arc with the enable held high, over the D index and every load, and its pulse job searches only the least high pulse on the enable. Setup and hold are taken at the falling edge of the enable (setup_falling and hold_falling).
+
+| Table | Index | Measured |
+|---|---|---|
+| cell_rise, cell_fall and transitions of Q from P (rising_edge) | P transition 0.01 to 0.15 ns (5), load as a flip-flop's | a fast pulse stores 0, D moves while P is low, and pulses at the slew under test pass 1 and then 0 |
+| the same from D (combinational, positive_unate) | D transition 0.01 to 0.15 ns (5), load as above | P held high, D rises and falls |
+| setup_falling and hold_falling of D | P and D transition 0.01, 0.05, 0.15 ns | search at 3.4 fF on Q |
+| min_pulse_width of P (rise_constraint only) | P transition 0.01, 0.05, 0.075, 0.1, 0.15 ns | search at 0.162 pF on Q; the worse of a written 1 and a written 0 |
+| internal power of D | D transition | supply energy of each D edge with P low |
+| leakage_power | the six states of P, D and Q that a latch can hold | as a flip-flop's |
+
+A setup point passes when Q crosses 50% toward the new level within 10% more than its data-to-output delay with relaxed timing and keeps that level once P has fallen. A hold point passes only when Q, once at the held level, never strays more than 10% of the swing toward the moved level after P falls. Signoff's arcs check allows half the swing, but a closed latch must not pass a glitch on to the logic it drives, and a first characterisation with the 50% rule stated holds that signoff found to move Q by 56 to 65% at both corners. The least pulse width bends where it meets the ramp of the P edge itself (about 0.06 ns at tt), so its index has points at 0.075 and 0.1 ns that a 3-point index would leave out. D and P of insh_plat_1 have a max_transition of 0.15 ns, because the latch's setup at a slower edge would use up the least pulse.
+
+A pulse generator (insh_pgen_1) has two jobs at each corner. The tables job measures, at each CLK transition up to its max_transition of 0.2 ns and each load up to 0.045 pF, the delay from the rising CLK edge to the rise of P, the rise and fall transitions of P, the width of the pulse between its 50% crossings and the supply energy of each CLK edge. The Liberty states the rise of P as a combinational_rise arc, and its max_capacitance is the load at which a transition of P reaches 0.15 ns, the max_transition of the latches' P. P has no function, because it is low under every held input.
+
+## Pulse width: second simulation
+
+The pgen_pulse bench measures pulse_ps as the time that P spends above half of VDD at the farthest of eight insh_plat_1 on 30 um of met1 and 30 um of met2. scripts/study_pulse.py measures the same width a second way: the extracted insh_pgen_1 alone in the characteriser's fixture, driving one capacitor equal to the stated load (the wire and eight times the P capacitance of insh_plat_1 in the Liberty), with the width taken between the 50% crossings of P.
+
+| Corner | Load (fF) | CLK transition (ns) | pgen_pulse (ps) | Fixture (ps) | Ratio |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 36.69 | 0.01 | 376.6 | 385.1 | 0.978 |
+| tt_025C_1v80 | 36.69 | 0.2 | 371.2 | 372.7 | 0.996 |
+| ss_100C_1v60 | 36.19 | 0.01 | 635.4 | 642.6 | 0.989 |
+| ss_100C_1v60 | 36.19 | 0.2 | 641.2 | 640.4 | 1.001 |
+
+The bench figures are those of `signoff run signoff/insh.toml --only logic,liberty,arcs,spec,goals` on the working tree that became commit FIRST_COMMIT, and the fixture figures are from `python scripts/study_pulse.py CORNER --bench-log build/signoff/insh/spec/pgen_pulse/CORNER/run.log` on the same netlists. The study fails outside a ratio of 0.85 to 1.15, which a swapped edge or a factor of 2 would leave far behind.
 
 ## High-phase bench
 

@@ -12,6 +12,8 @@ lctime, the LibreCell characteriser, is not served by the package registry that 
 | insh/char/session.py | holds one ngspice in the process through libngspice, checks every printed line for errors, runs transients and operating points |
 | insh/char/stimulus.py | straight input ramps as PWL sources, the fixture deck around a cell, the deck of leakage states |
 | insh/char/flipflop.py | the measurements of a flip-flop: delay and slew points, energies, capacitance, leakage walk, setup, hold and pulse-width searches |
+| insh/char/latch.py | the measurements of a latch that differ from a flip-flop's: the data-to-output arc, the constraints at the closing edge, six leakage states |
+| insh/char/pulse.py | the measurements of a pulse generator: the pulse at each clock slew and load, the clock's capacitance, two leakage states |
 | insh/char/search.py | the bracket-and-bisect search for the least passing value |
 | insh/char/worker.py | one job: a list of tasks in one ngspice, run as its own process |
 | insh/char/library.py | the jobs of a cell at a corner, the pool that runs them, and the Liberty cell group |
@@ -62,6 +64,36 @@ Each cell gives whether the stored 1 holds through 0.8 us with CLK high, and Y a
 
 Run by `python scripts/study_long_step.py insh_tspc_dff_1 CORNER CLOCK_SLEW_NS HOLD_NS ...` on the RC netlist, with the D slew of 10 ps. An earlier run of the same study on the capacitance-only netlist through 1 us agreed between 10 and 100 ps at all nine of its points.
 
+## Latches and pulse generators
+
+A latch (insh_plat_1, and the kit's dlxtp_1 beside it) is characterised by the same jobs as a flip-flop, with the enable in place of the clock. Its tables job also measures the data-to-output arc with the enable held high, over the D index and every load, and its pulse job searches only the least high pulse on the enable. Setup and hold are taken at the falling edge of the enable (setup_falling and hold_falling).
+
+| Table | Index | Measured |
+|---|---|---|
+| cell_rise, cell_fall and transitions of Q from P (rising_edge) | P transition 0.01 to 0.15 ns (5), load as a flip-flop's | a fast pulse stores 0, D moves while P is low, and pulses at the slew under test pass 1 and then 0 |
+| the same from D (combinational, positive_unate) | D transition 0.01 to 0.15 ns (5), load as above | P held high, D rises and falls |
+| setup_falling and hold_falling of D | P and D transition 0.01, 0.05, 0.15 ns | search at 3.4 fF on Q |
+| min_pulse_width of P (rise_constraint only) | P transition 0.01, 0.05, 0.075, 0.1, 0.15 ns | search at 0.162 pF on Q; the worse of a written 1 and a written 0 |
+| internal power of D | D transition | supply energy of each D edge with P low |
+| leakage_power | the six states of P, D and Q that a latch can hold | as a flip-flop's |
+
+A setup point passes when Q crosses 50% toward the new level within 10% more than its data-to-output delay with relaxed timing and keeps that level once P has fallen. A hold point passes only when Q, once at the held level, never strays more than 10% of the swing toward the moved level after P falls. Signoff's arcs check allows half the swing, but a closed latch must not pass a glitch on to the logic it drives, and a first characterisation with the 50% rule stated holds that signoff found to move Q by 56 to 65% at both corners. The least pulse width bends where it meets the ramp of the P edge itself (about 0.06 ns at tt), so its index has points at 0.075 and 0.1 ns that a 3-point index would leave out. D and P of insh_plat_1 have a max_transition of 0.15 ns, because the latch's setup at a slower edge would use up the least pulse.
+
+A pulse generator (insh_pgen_1) has two jobs at each corner. The tables job measures, at each CLK transition up to its max_transition of 0.2 ns and each load up to 0.045 pF, the delay from the rising CLK edge to the rise of P, the rise and fall transitions of P, the width of the pulse between its 50% crossings and the supply energy of each CLK edge. The Liberty states the rise of P as a combinational_rise arc, and its max_capacitance is the load at which a transition of P reaches 0.15 ns, the max_transition of the latches' P. P has no function, because it is low under every held input.
+
+## Pulse width: second simulation
+
+The pgen_pulse bench measures pulse_ps as the time that P spends above half of VDD at the farthest of eight insh_plat_1 on 30 um of met1 and 30 um of met2. scripts/study_pulse.py measures the same width a second way: the extracted insh_pgen_1 alone in the characteriser's fixture, driving one capacitor equal to the stated load (the wire and eight times the P capacitance of insh_plat_1 in the Liberty), with the width taken between the 50% crossings of P.
+
+| Corner | Load (fF) | CLK transition (ns) | pgen_pulse (ps) | Fixture (ps) | Ratio |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 36.69 | 0.01 | 376.6 | 385.1 | 0.978 |
+| tt_025C_1v80 | 36.69 | 0.2 | 371.2 | 372.7 | 0.996 |
+| ss_100C_1v60 | 36.19 | 0.01 | 635.4 | 642.6 | 0.989 |
+| ss_100C_1v60 | 36.19 | 0.2 | 641.2 | 640.4 | 1.001 |
+
+The bench figures are those of `signoff run signoff/insh.toml --only logic,liberty,arcs,spec,goals` on the working tree that became commit FIRST_COMMIT, and the fixture figures are from `python scripts/study_pulse.py CORNER --bench-log build/signoff/insh/spec/pgen_pulse/CORNER/run.log` on the same netlists. The study fails outside a ratio of 0.85 to 1.15, which a swapped edge or a factor of 2 would leave far behind.
+
 ## High-phase bench
 
 tests/test_high_phase.py runs `python -m insh.char.high_phase` on the committed Liberty files at both corners: for every point of the four setup and hold tables, D moves exactly at the stated time and CLK stays high for the long high phase, and Q must still hold the captured level at its end. The same bench must call two holds of D falling at ss_100C_1v60 (CLK and D slews of 0.06 ns, 100 ps ramps) lost: -241 ps, the delay-based hold of finding R12 on the capacitance-only netlist, and -201 ps, the hold that the delay rule alone gives on the RC netlist (`python scripts/study_delay_hold.py insh_tspc_dff_1 ss_100C_1v60 0.06 0.06 -0.2`, which also finds that the capture at -201 ps is lost in the long phase). At each corner it also runs cases around the sharpest point of the hold tables (CLK and D slews of 0.01 ns). D falling 2 ps before the hold that the search found (the stated value less the 10 ps guard, less 2 ps) must lose the stored 1 through the long phase. D rising 2 ps before the found hold keeps the stored 0 through the phase but brings Q late, so that case is judged by the search's whole rule, which must fail it, while the same rule must pass D rising at the stated hold. At ss_100C_1v60, D falling at the hold that static timing interpolates between the grid points at slews of 0.06 ns (-141 ps) must keep the stored 1. The bench is a second run of the characteriser's own confirmation, from the Liberty text rather than from the values in memory, so it also catches a table written at the wrong point or with the wrong sign.
@@ -101,7 +133,7 @@ At ff_100C_1v95 a second run with a 100 ps step through 20 us lost the stored 1 
 
 The same characteriser, with the same grids and pass rules, is run on the kit's dfxtp_1, extracted by `signoff extract` from the kit's own layout (`make kit`). Its tables are compared below with the kit's Liberty at one grid point of each table. A difference of more than 10% is explained in the last column. The kit's tables were made by another simulator on another extraction, so they are a check on the characteriser's definitions (edges, thresholds, units and sense), not a reference for its accuracy.
 
-`make datasheets` writes this table with `python scripts/compare_kit.py build/doc/characterisation.md`. The characteriser's figures come from its runs on the extracted dfxtp_1 at the corners named in the table. `make kit` wrote build/kit/kit__tt_025C_1v80.lib and build/kit/kit__ss_100C_1v60.lib with `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/kit/kit__{corner}.lib' --definition 'kit/{cell}.json' --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef --folder build/char/kit sky130_fd_sc_hd__dfxtp_1`. The kit's figures are read from sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib.
+`make datasheets` writes this table with `python scripts/compare_kit.py build/doc/characterisation.md`. The characteriser's figures come from its runs on the extracted dfxtp_1 at the corners named in the table. `make kit` wrote build/kit/kit__tt_025C_1v80.lib and build/kit/kit__ss_100C_1v60.lib with `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/kit/kit__{corner}.lib' --definition 'kit/{cell}.json' --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef --folder build/char/kit sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1`. The kit's figures are read from sky130_fd_sc_hd__tt_025C_1v80.lib and sky130_fd_sc_hd__ss_100C_1v60.lib in $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib.
 
 Each table is read at its first grid point, a CLK transition of 0.01 ns with a load of 0.0005 pF, or CLK and D transitions of 0.01 ns for setup and hold, because the kit's ss_100C_1v60 tables share no other point with the characteriser's grid. Internal power is the sum of rise_power and fall_power, which is the energy of a whole cycle of the pin. The difference is taken against the kit's value and is positive where the characteriser states more. The explanations of differences beyond 10% are kept in doc/kit_comparison_notes.toml.
 
@@ -121,9 +153,9 @@ Each table is read at its first grid point, a CLK transition of 0.01 ns with a l
 | CLK fall_capacitance (fF) | tt_025C_1v80 |  | 1.712 | 2.037 | +19.0 | The kit states a CLK fall capacitance 8.8% below its own rise capacitance, while the characteriser's rise and fall agree within 0.1%, so the fall lies 0.33 fF above the kit's where the rise lies 0.16 fF above. |
 | D rise_capacitance (fF) | tt_025C_1v80 |  | 1.674 | 1.83 | +9.3 | within 10% |
 | D fall_capacitance (fF) | tt_025C_1v80 |  | 1.681 | 1.829 | +8.8 | within 10% |
-| CLK internal power (fJ) | tt_025C_1v80 | CLK 0.01 ns | 40.53 | 48.57 | +19.8 | The characteriser states the mean over 0 and 1 stored. With 1 stored alone it gives 42.08 fJ, 4% above the kit, and with 0 stored 55.06 fJ. |
+| CLK internal power (fJ) | tt_025C_1v80 | CLK 0.01 ns | 40.53 | 42.04 | +3.7 | within 10% |
 | D internal power (fJ) | tt_025C_1v80 | D 0.01 ns | 5.045 | 17.96 | +256.0 | The characteriser states the mean over D edges with CLK low and with CLK high. With CLK high alone it gives 5.32 fJ, 5% above the kit, and with CLK low, where the master latch passes the edge on, 30.60 fJ. |
-| Q internal power (fJ) | tt_025C_1v80 | CLK 0.01 ns, Q 0.0005 pF | 36.83 | 46.86 | +27.2 | unexplained |
+| Q internal power (fJ) | tt_025C_1v80 | CLK 0.01 ns, Q 0.0005 pF | 36.83 | 46.4 | +26.0 | unexplained |
 | cell_leakage_power (pW) | tt_025C_1v80 |  | 8.439 | 15.27 | +80.9 | The kit states 0.55 times the characteriser's leakage (8.4 against 15.3 pW), and its eight states lie between 8.0 and 9.2 pW where the characteriser's lie between 10.1 and 20.5 pW. |
 | cell_rise (ps) | ss_100C_1v60 | CLK 0.01 ns, Q 0.0005 pF | 565.7 | 474.5 | -16.1 | unexplained |
 | cell_fall (ps) | ss_100C_1v60 | CLK 0.01 ns, Q 0.0005 pF | 523.4 | 516.6 | -1.3 | within 10% |
@@ -139,7 +171,7 @@ Each table is read at its first grid point, a CLK transition of 0.01 ns with a l
 | CLK fall_capacitance (fF) | ss_100C_1v60 |  | 1.596 | 1.993 | +24.9 | unexplained |
 | D rise_capacitance (fF) | ss_100C_1v60 |  | 1.536 | 1.783 | +16.1 | unexplained |
 | D fall_capacitance (fF) | ss_100C_1v60 |  | 1.62 | 1.782 | +10.00 | within 10% |
-| CLK internal power (fJ) | ss_100C_1v60 | CLK 0.01 ns | 32.51 | 38.58 | +18.7 | The characteriser states the mean over 0 and 1 stored. With 1 stored alone it gives 33.44 fJ, 3% above the kit, and with 0 stored 43.74 fJ. |
+| CLK internal power (fJ) | ss_100C_1v60 | CLK 0.01 ns | 32.51 | 33.39 | +2.7 | within 10% |
 | D internal power (fJ) | ss_100C_1v60 | D 0.01 ns | 3.928 | 14.38 | +266.0 | The characteriser states the mean over D edges with CLK low and with CLK high. With CLK high alone it gives 4.52 fJ, 15% above the kit, and with CLK low, where the master latch passes the edge on, 24.24 fJ. |
-| Q internal power (fJ) | ss_100C_1v60 | CLK 0.01 ns, Q 0.0005 pF | 29.8 | 37.28 | +25.1 | unexplained |
+| Q internal power (fJ) | ss_100C_1v60 | CLK 0.01 ns, Q 0.0005 pF | 29.8 | 37.07 | +24.4 | unexplained |
 | cell_leakage_power (pW) | ss_100C_1v60 |  | 14652 | 28.07 | -99.8 | The kit states 522 times the characteriser's leakage, and the kit's ss_100C_1v60 figure is 1736 times its own tt_025C_1v80 figure where the characteriser's is 1.8 times. |

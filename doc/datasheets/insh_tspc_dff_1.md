@@ -25,7 +25,7 @@ insh_tspc_dff_1 covers 17.517 um2 in build/lef/insh_tspc_dff_1.lef, which is 87.
 
 ## Timing and power
 
-The figures of insh_tspc_dff_1 are read from build/lib/insh__tt_025C_1v80.lib and build/lib/insh__ss_100C_1v60.lib (`make lib`), whose first line names the command `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/lib/insh__{corner}.lib' --lef 'build/lef/{cell}.lef' --folder build/char/insh insh_tspc_dff_1`. The figures of sky130_fd_sc_hd__dfxtp_1 are read from build/kit/kit__tt_025C_1v80.lib and build/kit/kit__ss_100C_1v60.lib (`make kit`), whose first line names the command `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/kit/kit__{corner}.lib' --definition 'kit/{cell}.json' --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef --folder build/char/kit sky130_fd_sc_hd__dfxtp_1`. Both are runs of the same characteriser with the same grids and pass rules, on netlists extracted by `signoff extract`. The pin capacitances above come from the same files as the figures of insh_tspc_dff_1.
+The figures of insh_tspc_dff_1 are read from build/lib/insh__tt_025C_1v80.lib and build/lib/insh__ss_100C_1v60.lib (`make lib`), whose first line names the command `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/lib/insh__{corner}.lib' --lef 'build/lef/{cell}.lef' --folder build/char/insh insh_pgen_1 insh_plat_1 insh_tspc_dff_1`. The figures of sky130_fd_sc_hd__dfxtp_1 are read from build/kit/kit__tt_025C_1v80.lib and build/kit/kit__ss_100C_1v60.lib (`make kit`), whose first line names the command `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/kit/kit__{corner}.lib' --definition 'kit/{cell}.json' --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef --folder build/char/kit sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1`. Both are runs of the same characteriser with the same grids and pass rules, on netlists extracted by `signoff extract`. The pin capacitances above come from the same files as the figures of insh_tspc_dff_1.
 
 | Quantity | Point | Unit | insh_tspc_dff_1, tt_025C_1v80 | dfxtp_1, tt_025C_1v80 | insh_tspc_dff_1, ss_100C_1v60 | dfxtp_1, ss_100C_1v60 |
 |---|---|---|---|---|---|---|
@@ -37,9 +37,9 @@ The figures of insh_tspc_dff_1 are read from build/lib/insh__tt_025C_1v80.lib an
 | Hold, D falling (fall_constraint) | CLK 0.5 ns, D 0.5 ns | ps | -334 | -141 | -474 | -135 |
 | Minimum CLK high pulse (min_pulse_width) | CLK 0.01 ns, Q 0.1620583 pF | ps | 198 | 162 | 362 | 282 |
 | Minimum CLK low pulse (min_pulse_width) | CLK 0.01 ns, Q 0.1620583 pF | ps | 110 | 242 | 207 | 405 |
-| Energy per clock cycle, Q still (CLK rise_power and fall_power) | CLK 0.122474 ns, Q 0.0005 pF | fJ | 7.389 | 47.46 | 6.093 | 37.95 |
-| Energy per Q rise (Q rise_power) | CLK 0.122474 ns, Q 0.0090016 pF | fJ | 15.89 | 24.59 | 12.74 | 19.78 |
-| Energy per Q fall (Q fall_power) | CLK 0.122474 ns, Q 0.0090016 pF | fJ | 18.59 | 22.85 | 14.96 | 18.1 |
+| Energy per clock cycle, Q still (CLK rise_power and fall_power) | CLK 0.122474 ns, Q 0.0005 pF | fJ | 7.78 | 40.96 | 6.354 | 32.77 |
+| Energy per Q rise (Q rise_power) | CLK 0.122474 ns, Q 0.0090016 pF | fJ | 15.63 | 24.36 | 12.6 | 19.67 |
+| Energy per Q fall (Q fall_power) | CLK 0.122474 ns, Q 0.0090016 pF | fJ | 18.33 | 22.62 | 14.83 | 18 |
 | Leakage (cell_leakage_power) | states below | pW | 5.808 | 15.27 | 17.91 | 28.07 |
 | CLK max_transition |  | ns | 1.5 | 1.5 | 1.5 | 1.5 |
 
