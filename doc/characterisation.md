@@ -92,7 +92,7 @@ The pgen_pulse bench measures pulse_ps as the time that P spends above half of V
 | ss_100C_1v60 | 36.19 | 0.01 | 635.4 | 642.6 | 0.989 |
 | ss_100C_1v60 | 36.19 | 0.2 | 641.2 | 640.4 | 1.001 |
 
-The bench figures are those of `signoff run signoff/insh.toml --only logic,liberty,arcs,spec,goals` on the working tree that became commit FIRST_COMMIT, and the fixture figures are from `python scripts/study_pulse.py CORNER --bench-log build/signoff/insh/spec/pgen_pulse/CORNER/run.log` on the same netlists. The study fails outside a ratio of 0.85 to 1.15, which a swapped edge or a factor of 2 would leave far behind.
+The bench figures are those of `signoff run signoff/insh.toml --only logic,liberty,arcs,spec,goals` on the working tree committed as 8c85361, and the fixture figures are from `python scripts/study_pulse.py CORNER --bench-log build/signoff/insh/spec/pgen_pulse/CORNER/run.log` on the same netlists. The study fails outside a ratio of 0.85 to 1.15, which a swapped edge or a factor of 2 would leave far behind.
 
 ## High-phase bench
 
