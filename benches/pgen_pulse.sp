@@ -8,7 +8,7 @@
 * The latches store 0, then 1 and then 0 again. D moves only while P is low, and every Q is read 4.5 ns after
 * its pulse. write_failures counts the latches that miss either level. pulse_ps is the time that P spends
 * above half of VDD at the farthest latch, taken from an integral so that it has a value even for a pulse
-* that never reaches half of VDD.
+* that never reaches half of VDD. p_slew_ps is the 20-80% rise of that pulse at the farthest latch.
 
 .subckt byte clk d q1 q2 q3 q4 q5 q6 q7 q8 far vpwr
 xgen clk 0 0 vpwr vpwr p0 insh_pgen_1
@@ -61,6 +61,10 @@ rhw hw 0 1meg
 
 .meas tran width_sharp integ v(hs) from=5.9n to=8.4n
 .meas tran width_slow integ v(hw) from=5.9n to=8.4n
+.meas tran low_sharp when v(fars)='0.2 * vdd_bench' rise=1 td=5.9n
+.meas tran high_sharp when v(fars)='0.8 * vdd_bench' rise=1 td=5.9n
+.meas tran low_slow when v(farw)='0.2 * vdd_bench' rise=1 td=5.9n
+.meas tran high_slow when v(farw)='0.8 * vdd_bench' rise=1 td=5.9n
 
 * 1 at 10.5 ns, written by the pulse at 6 ns; 0 at 15.5 ns, written by the pulse at 11 ns
 .meas tran s1a find v(qs1) at=10.5n
@@ -111,6 +115,8 @@ rhw hw 0 1meg
 .meas tran write_failures param='misses_sharp + misses_slow'
 .meas tran pulse_ps param='width_sharp * 1e12'
 .meas tran pulse_ps param='width_slow * 1e12'
+.meas tran p_slew_ps param='(high_sharp - low_sharp) * 1e12'
+.meas tran p_slew_ps param='(high_slow - low_slow) * 1e12'
 
 .tran 10p 16n 0 10p
 .end

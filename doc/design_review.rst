@@ -5,7 +5,8 @@ The library plan was reviewed once before design work began, and eleven
 findings were raised (R1 to R11). Six more were found after the first cell
 was drawn (R12 and S1 to S5). Eight came from a review of the changes that
 brought RC extraction, the long-phase guard, the high-phase and glitch
-benches and the routed block (T1 to T8). Each finding is kept here with its failing
+benches and the routed block (T1 to T8), and six from a review of the pulsed latch
+and its pulse generator (U1 to U6). Each finding is kept here with its failing
 case, its severity, the fix that the design carries, and the test or run that
 covers it. A finding whose test belongs to a later part of the library names
 that part, and signoff/pending holds a row for it until the test exists.
@@ -99,11 +100,11 @@ that part, and signoff/pending holds a row for it until the test exists.
        with the fewest stages that meet the stated minimum at ss.
      - The pgen_pulse rows pgen_pulse_ps_tt and pgen_pulse_ps_ss at both
        corners on the extracted netlists, and the pgen_one_stage_less fault
-       (tests/faults/pgen_one_stage_less.patch), which removes stage 3 from
-       the schematic and the generator and must fail pgen_pulse_ps_ss by its
-       lower bound in signoff's faults check. scripts/pulse_range.py
-       (tests/test_pulse_range.py) holds the stated least width to 1.3 times
-       the least pulse that writes insh_plat_1.
+       (tests/faults/pgen_one_stage_less.patch), which removes stage 2 of the
+       two from the schematic and the generator and must fail
+       pgen_pulse_ps_ss by its lower bound in signoff's faults check.
+       scripts/pulse_range.py (tests/test_pulse_range.py) holds the stated
+       least width to 1.3 times the least pulse that writes insh_plat_1.
    * - R9
      - The planned steps added up to 51 minutes on 8 cores and would pass 120
        minutes on 2 cores.
@@ -154,13 +155,13 @@ that part, and signoff/pending holds a row for it until the test exists.
      - Time borrowing is limited to the stated minimum pulse width less the
        latch's setup (set_max_time_borrow); the maximum width stays the hold
        edge.
-     - block/constraint.sdc: each pulse clock falls at the longest stated
-       width, and set_max_time_borrow is the least stated width less the
-       latch's largest setup within its D and P transition limits, at the
-       corner where that is least, and never below 0. scripts/pulse_range.py
-       derives both from the Liberty and the definition and fails when the
-       SDC differs (tests/test_pulse_range.py). With the stated range the
-       limit is 0, so no pulsed latch borrows.
+     - block/constraint.sdc: each pulse clock closes at the pulse end of
+       the generator's Liberty, moved later to the greatest stated width, and
+       set_max_time_borrow is the least stated width less the latch's largest
+       setup at the stated P edge, at the corner where that is least.
+       scripts/pulse_range.py derives both numbers from the Liberty and the
+       definition, fails when the SDC differs, and fails when the least
+       width is shorter than the setup (tests/test_pulse_range.py).
    * - S2
      - Data just past the Razor main stage's capture boundary leaves Y
        partly discharged, so Q settles late while the shadow agrees and ERR
@@ -294,3 +295,61 @@ that part, and signoff/pending holds a row for it until the test exists.
        stated longest high phase.
      - Pending: plan:spec:tspc_retention_long_phase,
        insh:spec:tspc_retention_failures.
+   * - U1
+     - The generator's Liberty timed only the rise of P, so the generated
+       pulse clock closed the latches with no latency: in the routed block at
+       ss, P opened at 0.59 ns and closed at 0.70 ns, while the pulse really
+       ends near 1.23 ns, and hold at the latches was checked about 0.5 ns
+       early.
+     - serious
+     - The rising CLK edge also ends the pulse, so the Liberty has a second,
+       negative-unate arc (combinational_fall) whose cell_fall is the pulse
+       end, and the SDC moves the closing edge later by the greatest stated
+       width less the characterised one.
+     - library.py (tests/test_char_library.py), scripts/pulse_range.py
+       (tests/test_pulse_range.py) and the block's STA.
+   * - U2
+     - Eight latches load P harder than their Liberty capacitance says: on
+       the bench P rose in 138 ps at tt and 153 ps at ss, against 115 and
+       144 ps from the generator's tables at the same load, and at ss past
+       the latch's P limit of 150 ps. The least write width was read at the
+       faster edge. Routed pulse nets carry 34.5 and 36.1 fF, which nothing
+       checks.
+     - moderate
+     - pgen_pulse prints p_slew_ps at the farthest latch, held by the rows
+       pgen_p_slew_tt and pgen_p_slew_ss; the definition states that edge and
+       scripts/pulse_range.py reads the least write width there. The P limit
+       of insh_plat_1 is 0.2 ns. A block check of the routed pulse nets'
+       capacitance is not built yet.
+     - The pgen_p_slew rows; tests/test_pulse_range.py; pending:
+       plan:case:U2.
+   * - U3
+     - The standard-threshold pull-up of P raised the generator's leakage 37
+       times at tt and 256 times at ss, while five 1.0 um hvt fingers give
+       about the same edge.
+     - moderate
+     - Five hvt pull-up fingers, and no hole in hvtp; every PMOS device of
+       the library is pfet_01v8_hvt.
+     - signoff's lvs on the schematic; the datasheet generator fails on any
+       other PMOS device (tests/test_datasheet.py).
+   * - U4
+     - pulse_range.py clamped a negative borrow limit to 0, so a least width
+       shorter than the latch's setup still passed.
+     - minor
+     - The script fails when the least stated width is shorter than the
+       setup.
+     - tests/test_pulse_range.py.
+   * - U5
+     - insh_pgen_1 stated no minimum pulse width on CLK, so STA could not see
+       a clock phase short enough to cut or narrow the pulse.
+     - minor
+     - The Liberty's min_pulse_width of CLK, high and low, is the pulse end
+       at the largest load of each CLK row.
+     - tests/test_char_library.py.
+   * - U6
+     - The review table and the SDC's comment disagreed with the tree (the
+       stage the fault removes, the borrow limit, and the hold against the
+       longest pulse).
+     - minor
+     - Corrected with U1.
+     - This table and block/constraint.sdc.

@@ -97,6 +97,31 @@ class CellLayout:
                 [(snap(x + a), snap(x + b)) for a, b in gates],
                 [None if column is None else snap(x + column) for column in columns])
 
+    def chain(self, kind, devices, names, start, gates, contacts, extend, n_bottom, p_top):
+        """One diffusion strip of the named devices, whose gates sit at the given left edges: the nfets from
+        n_bottom up, the pfets from p_top down. Returns the centre of each contact column, None where a region
+        has none."""
+        widths = {devices[name].w for name in names}
+        lengths = {devices[name].l for name in names}
+        if len(widths) != 1 or len(lengths) != 1:
+            raise ValueError(f"{self.name}: devices {names} in one diffusion differ in size")
+        w, l = widths.pop(), lengths.pop()
+        edges = [start] + [edge for gate in gates for edge in (gate, gate + l)]
+        regions = []
+        for index in range(len(gates) + 1):
+            left = edges[2 * index]
+            right = gates[index] if index < len(gates) else None
+            regions.append(round(right - left, 4) if right is not None else 0.0)
+        y = n_bottom if kind == "nfet" else p_top - w
+        key = "extend_top" if kind == "nfet" else "extend_bottom"
+        _, placed, columns = self.fet(kind, start, y, w=w, l=l, fingers=len(gates), contacts=contacts,
+                                      regions=[str(value) for value in regions],
+                                      **{key: [str(round(value, 4)) for value in extend]})
+        for (left, _), gate in zip(placed, gates):
+            if abs(left - gate) > 1e-6:
+                raise ValueError(f"{self.name}: gate placed at {left}, wanted {gate}")
+        return columns
+
     def poly_contact(self, x, y, poly_long="x", li1_long="y"):
         pcells.place(self.layout, self.cell, "poly_contact", x, y,
                      poly_long=poly_long, li1_long=li1_long)

@@ -33,7 +33,6 @@ CLOCK_LIMIT = ("The max_transition of CLK is the kit's table limit, 1.5 ns. The 
 # the pulse generator and the latches it drives
 PULSE_GENERATOR = "insh_pgen_1"
 LATCH = "insh_plat_1"
-STANDARD_PFET = "pfet_01v8"
 THRESHOLD_PFET = "pfet_01v8_hvt"
 BENCH_CITATION = ("Every `signoff run signoff/insh.toml` holds the pgen_pulse bench to this range on the extracted "
                   "netlists; the widths of the run named there, and a second simulation of them, are in "
@@ -525,25 +524,19 @@ def delay_stages(found, start):
     return inverting // 2
 
 
-def pull_ups(own, others, output):
-    """The standard-threshold pfets of the cell, which must all pull the output up, and none in any other cell."""
-    standard = [device for device in own if device["model"] == STANDARD_PFET]
-    if not standard:
-        raise DatasheetError(f"no {STANDARD_PFET} in the schematic, so the page has no pull-up to state")
-    stray = [device["name"] for device in standard if output not in (device["drain"], device["source"])]
-    if stray:
-        raise DatasheetError(f"{STANDARD_PFET} {', '.join(stray)} does not drive {output}")
-    for path, found in others.items():
-        other = [device["name"] for device in found if device["model"] == STANDARD_PFET]
-        if other:
-            raise DatasheetError(f"{path} has the {STANDARD_PFET} {', '.join(other)}, so the pull-up of the page "
-                                 "is not the only one in the library")
+def output_stage(own, others, output):
+    """The pull-up and pull-down fingers that drive the output. Every PMOS device of the library's schematics
+    must be a pfet_01v8_hvt, because the page states so."""
     for path, found in {"this schematic": own, **others}.items():
-        odd = sorted({device["model"] for device in found if device["model"].startswith("pfet")}
-                     - {STANDARD_PFET, THRESHOLD_PFET})
+        odd = sorted({device["model"] for device in found if device["model"].startswith("pfet")} - {THRESHOLD_PFET})
         if odd:
             raise DatasheetError(f"{path} has the PMOS devices {', '.join(odd)}")
-    return standard
+    drivers = [device for device in own if output in (device["drain"], device["source"])]
+    ups = [device for device in drivers if device["model"].startswith("pfet")]
+    downs = [device for device in drivers if device["model"].startswith("nfet")]
+    if not ups or not downs:
+        raise DatasheetError(f"nothing in the schematic both pulls {output} up and pulls it down")
+    return ups, downs
 
 
 # pulse generator
@@ -568,7 +561,7 @@ def pulse_page(name, definition, cell, corners, patterns, command):
     own = devices(schematic)
     others = {path: devices(path) for path in sorted(glob.glob(patterns["schematic"].format(cell="*")))
               if Path(path).resolve() != Path(schematic).resolve()}
-    pull_up = pull_ups(own, others, output)
+    ups, downs = output_stage(own, others, output)
     stages = delay_stages(own, source)
 
     ours = {corner: Library(patterns["lib"].format(corner=corner), name) for corner in corners}
@@ -587,10 +580,9 @@ def pulse_page(name, definition, cell, corners, patterns, command):
         f"of {source} and the delayed inverse of {source}, buffered to drive the latches of a register. The kit has "
         "no equivalent cell.",
         "",
-        f"The pull-up of {output} is a standard-threshold {STANDARD_PFET} ({counted(len(pull_up))} fingers, "
-        f"{sum(device['width'] for device in pull_up):g} um in all), the only one in the library, and every other "
-        f"PMOS device is a {THRESHOLD_PFET}. The pulse must reach the rail at the farthest latch, and a "
-        f"high-threshold pull-up slows the rising edge of {output} by a quarter ({shown_path(schematic)}).",
+        f"{output} is driven by {counted(len(ups))} pull-up fingers ({sum(device['width'] for device in ups):g} um "
+        f"in all) and {counted(len(downs))} pull-down fingers ({sum(device['width'] for device in downs):g} um), "
+        f"and every PMOS device of the cell is a {THRESHOLD_PFET} ({shown_path(schematic)}).",
         "",
         *pin_lines(cell, ours, corners),
         "## Area",

@@ -3,12 +3,12 @@
     python scripts/pulse_range.py [--definition FILE] [--lib PATTERN] [--config FILE] [--sdc FILE]
 
 At each corner the stated least width must be at least MARGIN times the least pulse width that writes
-insh_plat_1, read from its Liberty at the P edge that the generator delivers to the stated load (the stated
-latches and wire) with its slowest CLK edge, and that load must lie within the generator's max_capacitance.
-The spec rows of pulse_ps in signoff/insh.toml must
-state the same range, and the block's SDC must end each pulse clock at the longest stated width and limit
-borrowing to the least stated width less the latch's setup, taken at the corner where that is least and never
-below 0. Prints each figure, and exits 1 with the reasons otherwise.
+insh_plat_1, read from its Liberty at the stated P transition, which the pgen_pulse bench holds at the farthest
+latch, and the stated load (the stated latches and wire) must lie within the generator's max_capacitance. The
+spec rows of pulse_ps and p_slew_ps in signoff/insh.toml must state the same figures. The block's SDC must
+extend each pulse clock past the pulse end of the Liberty so that it closes no earlier than the greatest
+stated width, and limit borrowing to the least stated width less the latch's setup, taken at the corner where
+that is least. Prints each figure, and exits 1 with the reasons otherwise.
 """
 
 import argparse
@@ -91,9 +91,17 @@ def total_load(pulse, library, latch=LATCH):
     return wire + latches * capacitance
 
 
-def delivered_slew(library, generator, load):
-    """Rise of P under a load with the slowest CLK edge: the generator's rise_transition on its last CLK row,
-    interpolated at the load, which must lie within its max_capacitance."""
+def _table_at_load(timing, name, load):
+    """One value for each CLK row of a table, interpolated at a load."""
+    tables = timing.get_groups(name)
+    if len(tables) != 1:
+        raise RangeError(f"no single {name} table")
+    return [interpolate(_index(tables[0], 2), row, load) for row in _values(tables[0])]
+
+
+def generator_width(library, generator, load):
+    """Least pulse width of the generator's Liberty under a load, over its CLK rows: the pulse end less the
+    rise. The load must lie within the max_capacitance of P."""
     cell = liberty.find_cell(library, generator)
     pin = _pin(cell, "P")
     try:
@@ -103,10 +111,9 @@ def delivered_slew(library, generator, load):
     if load > limit + 1e-12:
         raise RangeError(f"the stated load of {load * 1e3:.2f} fF passes the max_capacitance of {generator}'s P, "
                          f"{limit * 1e3:.2f} fF")
-    tables = _timing(pin, "combinational_rise", "CLK").get_groups("rise_transition")
-    if len(tables) != 1:
-        raise RangeError(f"{generator} has no single rise_transition of P")
-    return interpolate(_index(tables[0], 2), _values(tables[0])[-1], load)
+    rises = _table_at_load(_timing(pin, "combinational_rise", "CLK"), "cell_rise", load)
+    ends = _table_at_load(_timing(pin, "combinational_fall", "CLK"), "cell_fall", load)
+    return min(end - rise for rise, end in zip(rises, ends))
 
 
 def least_write(library, latch, slew):
@@ -137,28 +144,35 @@ def latch_setup(library, latch, slew):
     return worst
 
 
+def _pair(value):
+    return (isinstance(value, list) and len(value) == 2 and all(isinstance(number, (int, float)) for number in value)
+            and 0 < value[0] < value[1])
+
+
 def stated(definition):
-    """The stated range of each corner, in ps, and the definition's pulse object."""
+    """The stated range and P transition of each corner, in ps, and the definition's pulse object."""
     try:
         data = json.loads(Path(definition).read_text())
         widths = data["pulse"]["width_ps"]
+        edges = data["pulse"]["p_transition_ps"]
     except FileNotFoundError:
         raise RangeError(f"no definition at {definition}") from None
     except (json.JSONDecodeError, KeyError, TypeError):
-        raise RangeError(f"{definition} states no pulse width_ps") from None
+        raise RangeError(f"{definition} states no pulse width_ps and p_transition_ps") from None
+    if not widths or set(widths) != set(edges):
+        raise RangeError(f"{definition}: width_ps and p_transition_ps must name the same corners")
     ranges = {}
     for corner, pair in widths.items():
-        if (not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(value, (int, float)) for value in pair)
-                or not 0 < pair[0] < pair[1]):
-            raise RangeError(f"{definition}: the range {pair!r} of {corner} is not a least and a greatest width")
-        ranges[corner] = tuple(float(value) for value in pair)
-    if not ranges:
-        raise RangeError(f"{definition} states no corner")
+        edge = edges[corner]
+        if not _pair(pair) or not isinstance(edge, (int, float)) or edge <= 0:
+            raise RangeError(f"{definition}: {corner} states {pair!r} and {edge!r}, not a least and a greatest "
+                             "width and a P transition")
+        ranges[corner] = (float(pair[0]), float(pair[1]), float(edge))
     return ranges, data["pulse"]
 
 
 def spec_rows(config):
-    """The least and greatest pulse_ps of each corner from the spec rows of pgen_pulse."""
+    """The least and greatest pulse_ps and the greatest p_slew_ps of each corner, from the pgen_pulse rows."""
     try:
         data = tomllib.loads(Path(config).read_text())
     except FileNotFoundError:
@@ -167,15 +181,19 @@ def spec_rows(config):
         raise RangeError(f"{config} is not TOML: {error}") from None
     rows = {}
     for row in data.get("spec", []):
-        if row.get("figure") != "pgen_pulse.pulse_ps":
+        figure = row.get("figure")
+        if figure not in ("pgen_pulse.pulse_ps", "pgen_pulse.p_slew_ps"):
             continue
         corners = row.get("corners")
-        if not corners or len(corners) != 1 or "min" not in row or "max" not in row:
-            raise RangeError(f"{config}: row {row.get('name')} must name one corner and give min and max")
-        if corners[0] in rows:
-            raise RangeError(f"{config}: two rows of pulse_ps at {corners[0]}")
-        rows[corners[0]] = (float(row["min"]), float(row["max"]))
-    return rows
+        keys = ("min", "max") if figure == "pgen_pulse.pulse_ps" else ("max",)
+        if not corners or len(corners) != 1 or any(key not in row for key in keys):
+            raise RangeError(f"{config}: row {row.get('name')} must name one corner and give {' and '.join(keys)}")
+        entry = rows.setdefault(corners[0], {})
+        if figure in entry:
+            raise RangeError(f"{config}: two rows of {figure} at {corners[0]}")
+        entry[figure] = tuple(float(row[key]) for key in keys)
+    return {corner: (entry.get("pgen_pulse.pulse_ps", (None, None)) + entry.get("pgen_pulse.p_slew_ps", (None,)))
+            for corner, entry in rows.items()}
 
 
 def sdc_values(sdc):
@@ -184,7 +202,7 @@ def sdc_values(sdc):
     except FileNotFoundError:
         raise RangeError(f"no SDC at {sdc}") from None
     found = {}
-    for name in ("pulse_longest", "borrow_limit"):
+    for name in ("pulse_margin", "borrow_limit"):
         matches = re.findall(rf"^\s*set\s+{name}\s+(\S+)\s*$", text, re.MULTILINE)
         if len(matches) != 1:
             raise RangeError(f"{sdc} sets {name} {len(matches)} times, not once")
@@ -197,33 +215,40 @@ def sdc_values(sdc):
 
 def check(pulse, ranges, rows, sdc, libraries, generator=GENERATOR, latch=LATCH):
     """Figures of each corner and the reasons the range fails, if any."""
-    reasons, figures, borrows = [], {}, []
+    reasons, figures, borrows, margins = [], {}, [], []
     if set(rows) != set(ranges):
         reasons.append(f"spec rows cover {sorted(rows)}, the definition {sorted(ranges)}")
-    for corner, (least, greatest) in sorted(ranges.items()):
+    for corner, (least, greatest, edge) in sorted(ranges.items()):
         if corner not in libraries:
             raise RangeError(f"no Liberty of {corner}")
         library = libraries[corner]
         load = total_load(pulse, library, latch)
-        slew = delivered_slew(library, generator, load)
-        write = least_write(library, latch, slew) * 1e3
-        setup = latch_setup(library, latch, slew) * 1e3
-        figures[corner] = {"load_ff": load * 1e3, "p_slew_ps": slew * 1e3, "least_write_ps": write, "setup_ps": setup,
-                           "least_ps": least, "greatest_ps": greatest}
+        width = generator_width(library, generator, load) * 1e3
+        write = least_write(library, latch, edge / 1e3) * 1e3
+        setup = latch_setup(library, latch, edge / 1e3) * 1e3
+        figures[corner] = {"load_ff": load * 1e3, "liberty_width_ps": width, "p_slew_ps": edge,
+                           "least_write_ps": write, "setup_ps": setup, "least_ps": least, "greatest_ps": greatest}
         if least < MARGIN * write - 1e-6:
             reasons.append(f"{corner}: the least stated width {least:g} ps is below {MARGIN} times the "
-                           f"{write:.1f} ps that writes {latch} at a P transition of {slew * 1e3:.1f} ps")
-        if corner in rows and rows[corner] != (least, greatest):
-            reasons.append(f"{corner}: the spec row states {rows[corner]}, the definition {(least, greatest)}")
+                           f"{write:.1f} ps that writes {latch} at a P transition of {edge:g} ps")
+        if corner in rows and rows[corner] != (least, greatest, edge):
+            reasons.append(f"{corner}: the spec rows state {rows[corner]}, the definition {(least, greatest, edge)}")
+        if least < setup:
+            reasons.append(f"{corner}: the least stated width {least:g} ps is shorter than the latch's setup of "
+                           f"{setup:.1f} ps, so data at the opening edge is lost")
+        if width > greatest:
+            reasons.append(f"{corner}: the Liberty's pulse of {width:.1f} ps at the stated load passes the greatest "
+                           f"stated width {greatest:g} ps")
         borrows.append(least - setup)
-    longest = max(greatest for _, greatest in ranges.values()) / 1e3
-    borrow = max(0.0, min(borrows)) / 1e3
-    if not math.isclose(sdc["pulse_longest"], longest, abs_tol=SDC_RESOLUTION_NS / 2):
-        reasons.append(f"the SDC ends the pulse clocks at {sdc['pulse_longest']} ns, not at the longest stated "
-                       f"width {longest:.3f} ns")
-    if abs(sdc["borrow_limit"] - math.floor(borrow / SDC_RESOLUTION_NS) * SDC_RESOLUTION_NS) > 1e-9:
-        reasons.append(f"the SDC limits borrowing to {sdc['borrow_limit']} ns, not to {borrow:.4f} ns rounded down "
-                       f"to the picosecond")
+        margins.append(greatest - width)
+    margin = math.ceil(max(margins) / 1e3 / SDC_RESOLUTION_NS - 1e-9) * SDC_RESOLUTION_NS
+    borrow = math.floor(max(0.0, min(borrows)) / 1e3 / SDC_RESOLUTION_NS + 1e-9) * SDC_RESOLUTION_NS
+    if abs(sdc["pulse_margin"] - margin) > 1e-9:
+        reasons.append(f"the SDC extends the pulse clocks by {sdc['pulse_margin']} ns, not by {margin:.3f} ns, the "
+                       "greatest stated width less the Liberty's pulse, rounded up to the picosecond")
+    if abs(sdc["borrow_limit"] - borrow) > 1e-9:
+        reasons.append(f"the SDC limits borrowing to {sdc['borrow_limit']} ns, not to {borrow:.3f} ns, the least "
+                       "stated width less the setup, rounded down to the picosecond")
     return figures, reasons
 
 

@@ -315,28 +315,29 @@ def pulse_generator(name, definition, inputs, outputs, paths):
         raise ModelError(f"{name}: width_ps states no width at {TYPICAL_CORNER}")
 
     def read(library):
-        arc = library.arc(output, source, "combinational_rise")
-        return library.value(arc, "cell_rise", f"{name} {output} combinational_rise")
+        rise = library.arc(output, source, "combinational_rise")
+        fall = library.arc(output, source, "combinational_fall")
+        return (library.value(rise, "cell_rise", f"{name} {output} combinational_rise"),
+                library.value(fall, "cell_fall", f"{name} {output} combinational_fall"))
 
     corners = dict(at_corners(paths, name, read))
     if TYPICAL_CORNER not in corners:
         raise ModelError(f"{name}: the pulse is modelled at {TYPICAL_CORNER}, and no Liberty file is of that corner")
-    rise = corners[TYPICAL_CORNER]
-    width = max(widths[TYPICAL_CORNER]) / 1e3
+    rise, fall = corners[TYPICAL_CORNER]
+    if not 0 < rise < fall:
+        raise ModelError(f"{name}: the pulse ends {fall} ns after {source} rises, not after it begins at {rise} ns")
 
-    # a path delay holds an output edge back only to the delay after the input's edge, so the timer runs the
-    # width past the rise delay; without timing the pulse is that delay wider
-    timer = round(width + rise, 7)
+    # a path delay holds an output edge back only to the delay after the input's edge, so the timer runs to the
+    # end of the pulse; without timing the pulse begins at the edge and is the rise delay wider
     body = ["    reg pulse = 1'b0;", "",
             f"    // the pulse ends on its own timer, so {output} is low whenever {source} is held",
             f"    always @(posedge {source}) begin",
             "        pulse <= 1'b1;",
-            f"        pulse <= #{timer!r} 1'b0;",
+            f"        pulse <= #{fall!r} 1'b0;",
             "    end", "",
             f"    assign {output} = pulse;"]
-    # the timer sets the width, so both edges of the output take the rise delay, the only one in the Liberty
-    note = [f"    // {output} falls the longest stated width after it rises; the Liberty times only the rise"]
-    specify = [f"        (posedge {source} => ({output} +: {source})) = ({rise!r}, {rise!r});"]
+    note = [f"    // {output} rises after the rise of {source} and falls at the end of the pulse, both from the Liberty"]
+    specify = [f"        (posedge {source} => ({output} +: {source})) = ({rise!r}, {fall!r});"]
     return TYPICAL_CORNER, body, note, specify
 
 

@@ -891,7 +891,7 @@ def test_latch_without_a_high_pulse_width():
 
 def test_generator_cell_lines_read_back(tmp_path):
     lines, sizes = library.cell_lines(GENERATOR, CORNER, generator_results(), 9.3840)
-    assert sizes == {("delay", (5, 6)), ("power_output", (5, 6)), ("power_input", (5,))}
+    assert sizes == {("delay", (5, 6)), ("power_output", (5, 6)), ("power_input", (5,)), ("pulse", (5,))}
     group = read_cell(tmp_path, lines, sizes, "insh_test_pgen")
     assert group.get_groups("ff") == [] and group.get_groups("latch") == []
     assert whens(group) == {"!CLK": pytest.approx(5), "CLK": pytest.approx(7)}
@@ -901,14 +901,26 @@ def test_generator_cell_lines_read_back(tmp_path):
     assert str(clock["clock"]).strip('"') == "true"
     assert clock["capacitance"] == pytest.approx(0.0021)
     assert clock["max_transition"] == pytest.approx(0.2)
-    assert clock.get_groups("timing") == []
+    # each phase of CLK outlasts the pulse at the largest load: 0.29 + 0.1 * slew + 2 * 0.03 ns
+    phases = clock.get_group("timing")
+    assert str(phases["timing_type"]).strip('"') == "min_pulse_width"
+    for name in ("rise_constraint", "fall_constraint"):
+        assert phases.get_group(name).get_array("values")[0] == pytest.approx(
+            [0.35 + 0.1 * slew for slew in (0.01, 0.0230506, 0.0531329, 0.122474, 0.2)])
     assert clock.get_group("internal_power").get_groups("rise_power") == []
 
     output = pin(group, "P")
     assert output.get("function") is None
     assert output["max_transition"] == pytest.approx(0.15)
     assert output["max_capacitance"] == pytest.approx(0.026)
-    arc = output.get_group("timing")
+    arcs = {str(entry["timing_type"]).strip('"'): entry for entry in output.get_groups("timing")}
+    assert sorted(arcs) == ["combinational_fall", "combinational_rise"]
+    end = arcs["combinational_fall"]
+    assert str(end["timing_sense"]).strip('"') == "negative_unate" and related(end) == "CLK"
+    assert end.get_groups("cell_rise") == [] and end.get_groups("rise_transition") == []
+    assert end.get_group("cell_fall").get_array("values")[4][5] == pytest.approx(0.37)
+    assert end.get_group("fall_transition").get_array("values")[4][5] == pytest.approx(0.17)
+    arc = arcs["combinational_rise"]
     assert str(arc["timing_type"]).strip('"') == "combinational_rise"
     assert str(arc["timing_sense"]).strip('"') == "positive_unate"
     assert related(arc) == "CLK"

@@ -241,8 +241,8 @@ def test_pulse_page_of_the_cases(tmp_path):
     assert "so P is low whenever CLK is held at either level" in page
     assert "The chain has two non-inverting delay stages and one inverter" in page
     assert "The kit has no equivalent cell." in page
-    assert ("The pull-up of P is a standard-threshold pfet_01v8 (two fingers, 2 um in all), the only one in the "
-            "library, and every other PMOS device is a pfet_01v8_hvt.") in page
+    assert ("P is driven by two pull-up fingers (2 um in all) and two pull-down fingers (1.3 um), and every PMOS "
+            "device of the cell is a pfet_01v8_hvt") in page
     assert "17.517 um2" in page and "The kit has no equivalent cell to compare it with." in page
 
     assert "| tt_025C_1v80 | 150 | 260 |" in lines and "| ss_100C_1v60 | 230 | 400 |" in lines
@@ -280,11 +280,12 @@ def schematics(folder, pgen=None, plat=None):
 @pytest.mark.parametrize("pgen, plat, message", [
     (None, lambda text: text.replace("XP7 Q S VPWR VPB sky130_fd_pr__pfet_01v8_hvt",
                                      "XP7 Q S VPWR VPB sky130_fd_pr__pfet_01v8"),
-     "insh_plat_1.spice has the pfet_01v8 XP7, so the pull-up of the page is not the only one"),
+     "insh_plat_1.spice has the PMOS devices pfet_01v8"),
     (lambda text: text.replace("XP6 PN CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt",
-                               "XP6 PN CLK VPWR VPB sky130_fd_pr__pfet_01v8"), None, "pfet_01v8 XP6 does not drive P"),
-    (lambda text: text.replace("pfet_01v8 ", "pfet_01v8_hvt ").replace("pfet_01v8\n", "pfet_01v8_hvt\n"), None,
-     "no pfet_01v8 in the schematic"),
+                               "XP6 PN CLK VPWR VPB sky130_fd_pr__pfet_01v8"), None,
+     "this schematic has the PMOS devices pfet_01v8"),
+    (lambda text: text.replace("XP8A P PN", "XP8A Q9 PN").replace("XP8B P PN", "XP8B Q9 PN"), None,
+     "nothing in the schematic both pulls P up and pulls it down"),
     (None, lambda text: text.replace("pfet_01v8_hvt w=0.84", "pfet_01v8_lvt w=0.84"),
      "has the PMOS devices pfet_01v8_lvt"),
     # a third inverter in the chain leaves it uninverted

@@ -13,15 +13,14 @@ SPEC = importlib.util.spec_from_file_location("pulse_range", ROOT / "scripts" / 
 pulse_range = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(pulse_range)
 
+PULSE = {"latches": 10, "wire_um": {}}
+
 
 def libraries(**corners):
     return {corner: liberty.read(CASES / f"lib_{name}.lib") for corner, name in corners.items()}
 
 
 # reading the hand-written tables
-
-PULSE = {"latches": 10, "wire_um": {}}
-
 
 def test_total_load_by_hand():
     # ten latches of 2 fF, and 30 um of met1 and of met2 (5.17 and 4.09 fF)
@@ -36,16 +35,16 @@ def test_total_load_of_an_unknown_layer_fails():
         pulse_range.total_load({"latches": 10, "wire_um": {"met9": 30}}, libraries(tt="tt")["tt"])
 
 
-def test_delivered_slew_on_the_slowest_clock_row_at_the_load():
-    # 0.05 ns at 10 fF and 0.15 ns at 30 fF on the last row
-    assert pulse_range.delivered_slew(libraries(tt="tt")["tt"], "insh_pgen_1", 0.02) == pytest.approx(0.1)
+def test_generator_width_is_the_least_over_the_clock_rows():
+    # at 20 fF: rows 0.11 to 0.38 ns and 0.13 to 0.39 ns, so 0.27 and 0.26 ns
+    assert pulse_range.generator_width(libraries(tt="tt")["tt"], "insh_pgen_1", 0.02) == pytest.approx(0.26)
 
 
 def test_load_at_and_just_past_the_max_capacitance():
     library = libraries(tt="tt")["tt"]
-    assert pulse_range.delivered_slew(library, "insh_pgen_1", 0.03) == pytest.approx(0.15)
+    assert pulse_range.generator_width(library, "insh_pgen_1", 0.03) == pytest.approx(0.27)
     with pytest.raises(pulse_range.RangeError, match="max_capacitance"):
-        pulse_range.delivered_slew(library, "insh_pgen_1", 0.0301)
+        pulse_range.generator_width(library, "insh_pgen_1", 0.0301)
 
 
 def test_least_write_by_hand():
@@ -68,43 +67,63 @@ def test_interpolation_refuses_a_point_outside_the_index():
 
 # the checks
 
-def sdc(longest=0.3, borrow=0.09):
-    return {"pulse_longest": longest, "borrow_limit": borrow}
+def sdc(margin=0.04, borrow=0.09):
+    return {"pulse_margin": margin, "borrow_limit": borrow}
+
+
+def check(ranges, rows=None, margin=0.04, borrow=0.09, **corners):
+    return pulse_range.check(PULSE, ranges, dict(ranges) if rows is None else rows, sdc(margin, borrow),
+                             libraries(**(corners or {"tt": "tt"})))
 
 
 def test_the_hand_case_passes():
-    figures, reasons = pulse_range.check(PULSE, {"tt": (200.0, 300.0)}, {"tt": (200.0, 300.0)}, sdc(), libraries(tt="tt"))
+    figures, reasons = check({"tt": (200.0, 300.0, 100.0)})
     assert reasons == []
     assert figures["tt"]["least_write_ps"] == pytest.approx(150.0)
     assert figures["tt"]["setup_ps"] == pytest.approx(110.0)
+    assert figures["tt"]["liberty_width_ps"] == pytest.approx(260.0)
 
 
 def test_least_width_at_and_just_below_the_margin():
     # 1.3 times 150 ps is 195 ps; the borrow is then 195 - 110 = 85 ps
-    _, reasons = pulse_range.check(PULSE, {"tt": (195.0, 300.0)}, {"tt": (195.0, 300.0)}, sdc(borrow=0.085),
-                                   libraries(tt="tt"))
+    _, reasons = check({"tt": (195.0, 300.0, 100.0)}, borrow=0.085)
     assert reasons == []
-    _, reasons = pulse_range.check(PULSE, {"tt": (194.0, 300.0)}, {"tt": (194.0, 300.0)}, sdc(borrow=0.084),
-                                   libraries(tt="tt"))
+    _, reasons = check({"tt": (194.0, 300.0, 100.0)}, borrow=0.084)
     assert len(reasons) == 1 and "below 1.3 times" in reasons[0]
 
 
-def test_spec_rows_must_state_the_same_range():
-    _, reasons = pulse_range.check(PULSE, {"tt": (200.0, 300.0)}, {"tt": (200.0, 301.0)}, sdc(), libraries(tt="tt"))
-    assert len(reasons) == 1 and "spec row" in reasons[0]
-    _, reasons = pulse_range.check(PULSE, {"tt": (200.0, 300.0)}, {}, sdc(), libraries(tt="tt"))
+def test_a_slower_stated_edge_asks_for_a_wider_pulse():
+    # at a P edge of 0.12 ns the least write is 170 ps and 1.3 times that 221 ps; the setup is 114 ps
+    _, reasons = check({"tt": (221.0, 300.0, 120.0)}, borrow=0.107)
+    assert reasons == []
+    _, reasons = check({"tt": (220.0, 300.0, 120.0)}, borrow=0.106)
+    assert len(reasons) == 1 and "below 1.3 times" in reasons[0]
+
+
+def test_spec_rows_must_state_the_same_figures():
+    _, reasons = check({"tt": (200.0, 300.0, 100.0)}, rows={"tt": (200.0, 301.0, 100.0)})
+    assert len(reasons) == 1 and "spec rows" in reasons[0]
+    _, reasons = check({"tt": (200.0, 300.0, 100.0)}, rows={"tt": (200.0, 300.0, 110.0)})
+    assert len(reasons) == 1 and "spec rows" in reasons[0]
+    _, reasons = check({"tt": (200.0, 300.0, 100.0)}, rows={})
     assert any("cover" in reason for reason in reasons)
 
 
-def test_sdc_must_end_the_pulse_at_the_longest_width():
-    _, reasons = pulse_range.check(PULSE, {"tt": (200.0, 300.0)}, {"tt": (200.0, 300.0)}, sdc(longest=0.301),
-                                   libraries(tt="tt"))
-    assert len(reasons) == 1 and "longest" in reasons[0]
+def test_sdc_margin_at_and_just_past_the_greatest_width():
+    # the greatest 300 ps less the Liberty's 260 ps
+    _, reasons = check({"tt": (200.0, 300.0, 100.0)}, margin=0.041)
+    assert len(reasons) == 1 and "extends the pulse clocks" in reasons[0]
+    _, reasons = check({"tt": (200.0, 300.0, 100.0)}, margin=0.039)
+    assert len(reasons) == 1 and "extends the pulse clocks" in reasons[0]
+
+
+def test_a_liberty_pulse_past_the_greatest_width_fails():
+    _, reasons = check({"tt": (200.0, 259.0, 100.0)}, margin=-0.001)
+    assert any("passes the greatest stated width" in reason for reason in reasons)
 
 
 def test_borrow_just_past_the_limit_fails():
-    _, reasons = pulse_range.check(PULSE, {"tt": (200.0, 300.0)}, {"tt": (200.0, 300.0)}, sdc(borrow=0.091),
-                                   libraries(tt="tt"))
+    _, reasons = check({"tt": (200.0, 300.0, 100.0)}, borrow=0.091)
     assert len(reasons) == 1 and "borrowing" in reasons[0]
 
 
@@ -112,25 +131,24 @@ def test_borrow_just_past_the_limit_fails():
                                                         (200.0, 320.0, 0.09)])
 def test_borrow_is_taken_where_the_difference_is_least_in_either_order(least_tt, least_ss, borrow):
     # tt: least - 110 ps; ss: least - 190 ps
-    ranges = {"tt": (least_tt, 400.0), "ss": (least_ss, 400.0)}
-    _, reasons = pulse_range.check(PULSE, ranges, dict(ranges), sdc(longest=0.4, borrow=borrow),
-                                   libraries(tt="tt", ss="ss"))
+    _, reasons = check({"tt": (least_tt, 400.0, 100.0), "ss": (least_ss, 400.0, 100.0)}, margin=0.14,
+                       borrow=borrow, tt="tt", ss="ss")
     assert reasons == []
 
 
-def test_borrow_is_never_below_zero():
-    # 150 ps less a setup of 190 ps; the margin fails, the borrow of 0 stands
-    ranges = {"ss": (150.0, 300.0)}
-    _, reasons = pulse_range.check(PULSE, ranges, dict(ranges), sdc(borrow=0.0), libraries(ss="ss"))
-    assert len(reasons) == 1 and "below 1.3 times" in reasons[0]
+@pytest.mark.parametrize("greatest_tt, greatest_ss", [(300.0, 400.0), (400.0, 300.0)])
+def test_margin_is_the_greatest_over_corners_in_either_order(greatest_tt, greatest_ss):
+    _, reasons = check({"tt": (200.0, greatest_tt, 100.0), "ss": (260.0, greatest_ss, 100.0)}, margin=0.14,
+                       borrow=0.07, tt="tt", ss="ss")
+    assert reasons == []
 
 
-def test_longest_is_the_greatest_over_corners_in_either_order():
-    for greatest_tt, greatest_ss in ((300.0, 400.0), (400.0, 300.0)):
-        ranges = {"tt": (200.0, greatest_tt), "ss": (260.0, greatest_ss)}
-        _, reasons = pulse_range.check(PULSE, ranges, dict(ranges), sdc(longest=0.4, borrow=0.07),
-                                       libraries(tt="tt", ss="ss"))
-        assert reasons == []
+def test_a_least_width_below_the_setup_fails_and_borrows_nothing():
+    # 150 ps against a setup of 190 ps: the margin and the setup fail, and the borrow of 0 stands
+    _, reasons = check({"ss": (150.0, 300.0, 100.0)}, borrow=0.0, ss="ss")
+    assert len(reasons) == 2
+    assert any("below 1.3 times" in reason for reason in reasons)
+    assert any("shorter than the latch's setup" in reason for reason in reasons)
 
 
 # inputs
@@ -145,11 +163,21 @@ def test_missing_liberty_fails(tmp_path):
                              "--config", str(CASES / "rows.toml"), "--sdc", str(CASES / "constraint.sdc")]) == 1
 
 
-def test_garbled_definition_fails(tmp_path):
+@pytest.mark.parametrize("pulse", [
+    {"width_ps": {"tt": [300, 200]}, "p_transition_ps": {"tt": 100}},
+    {"width_ps": {"tt": [200, 300]}, "p_transition_ps": {"ss": 100}},
+    {"width_ps": {"tt": [200, 300]}, "p_transition_ps": {"tt": -1}},
+    {"width_ps": {"tt": [200, 300]}},
+])
+def test_garbled_definition_fails(tmp_path, pulse):
     path = tmp_path / "definition.json"
-    path.write_text(json.dumps({"pulse": {"width_ps": {"tt": [300, 200]}}}))
+    path.write_text(json.dumps({"pulse": pulse}))
     with pytest.raises(pulse_range.RangeError):
         pulse_range.stated(path)
+
+
+def test_unreadable_definition_fails(tmp_path):
+    path = tmp_path / "definition.json"
     path.write_text("{")
     with pytest.raises(pulse_range.RangeError):
         pulse_range.stated(path)
@@ -157,10 +185,10 @@ def test_garbled_definition_fails(tmp_path):
 
 def test_sdc_without_a_value_or_with_a_word_fails(tmp_path):
     path = tmp_path / "constraint.sdc"
-    path.write_text("set pulse_longest 0.3\n")
+    path.write_text("set pulse_margin 0.04\n")
     with pytest.raises(pulse_range.RangeError):
         pulse_range.sdc_values(path)
-    path.write_text("set pulse_longest 0.3\nset borrow_limit none\n")
+    path.write_text("set pulse_margin 0.04\nset borrow_limit none\n")
     with pytest.raises(pulse_range.RangeError):
         pulse_range.sdc_values(path)
 
@@ -168,6 +196,9 @@ def test_sdc_without_a_value_or_with_a_word_fails(tmp_path):
 def test_spec_row_without_one_corner_fails(tmp_path):
     path = tmp_path / "rows.toml"
     path.write_text('[[spec]]\nname = "x"\nfigure = "pgen_pulse.pulse_ps"\nmin = 1\nmax = 2\n')
+    with pytest.raises(pulse_range.RangeError):
+        pulse_range.spec_rows(path)
+    path.write_text('[[spec]]\nname = "x"\nfigure = "pgen_pulse.p_slew_ps"\ncorners = ["tt"]\nmin = 1\n')
     with pytest.raises(pulse_range.RangeError):
         pulse_range.spec_rows(path)
 

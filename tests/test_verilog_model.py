@@ -169,9 +169,9 @@ def test_pulse_bench_rejects_a_wrong_pulse(tmp_path, model, width_ps):
 
 def test_pulse_specify_by_hand(tmp_path):
     text = write_model(tmp_path, "insh_pgen_1").read_text()
-    # P combinational_rise at index_1 0.122474 and index_2 0.0034346 (second row and column) holds 0.09 ns, and
-    # the timer is that delay plus the greatest tt width of the case definition, 260 ps
-    assert "(posedge CLK => (P +: CLK)) = (0.09, 0.09);" in text
+    # at index_1 0.122474 and index_2 0.0034346 (second row and column) P's combinational_rise holds 0.09 ns and
+    # its combinational_fall 0.35 ns, and the timer runs to the fall
+    assert "(posedge CLK => (P +: CLK)) = (0.09, 0.35);" in text
     assert "pulse <= #0.35 1'b0;" in text
     assert "reg pulse = 1'b0;" in text
     assert "assign P = pulse;" in text

@@ -26,12 +26,12 @@ XN6B PN CLK SN VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN7A SN CLKDB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN7B SN CLKDB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 
-* output, four fingers each; the pull-up is of standard threshold, outside hvtp, because the pulse
-* must reach the rail at the farthest latch, and an hvt pull-up there slows P's edge by a quarter
-XP8A P PN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XP8B P PN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XP8C P PN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XP8D P PN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+* output, five pull-up fingers and four pull-down
+XP8A P PN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XP8B P PN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XP8C P PN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XP8D P PN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XP8E P PN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XN8A P PN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN8B P PN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN8C P PN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

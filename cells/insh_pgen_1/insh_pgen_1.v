@@ -20,15 +20,15 @@ module insh_pgen_1 (
     // the pulse ends on its own timer, so P is low whenever CLK is held
     always @(posedge CLK) begin
         pulse <= 1'b1;
-        pulse <= #0.5317214 1'b0;
+        pulse <= #0.5180149 1'b0;
     end
 
     assign P = pulse;
 
     // tt_025C_1v80 values at the transition index nearest 0.1 ns and the load index nearest 3.4 fF of each table
-    // P falls the longest stated width after it rises; the Liberty times only the rise
+    // P rises after the rise of CLK and falls at the end of the pulse, both from the Liberty
     specify
-        (posedge CLK => (P +: CLK)) = (0.1117214, 0.1117214);
+        (posedge CLK => (P +: CLK)) = (0.1225238, 0.5180149);
     endspecify
 
 endmodule

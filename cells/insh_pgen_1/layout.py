@@ -12,7 +12,7 @@ sys.path.insert(0, str(HERE.parents[1]))
 
 from insh.layout import CellLayout  # noqa: E402
 from insh.schematic import read_subckt  # noqa: E402
-from insh.tech import ROW, RULES  # noqa: E402
+from insh.tech import DEVICES, ROW, RULES  # noqa: E402
 
 CELL = "insh_pgen_1"
 STAGES = 2
@@ -107,7 +107,12 @@ def read_circuit():
     expect(group(devices, "nfet", "PN", "CLK", 2), WIDE[0], "CLK pull-down")
     expect(group(devices, "nfet", "SN", "CLKDB", 2), WIDE[0], "CLKDB pull-down")
     expect(group(devices, "nfet", "P", "PN", 4), WIDE[0], "output nfet")
-    expect(group(devices, "pfet", "P", "PN", 4), WIDE[1], "output pfet")
+    expect(group(devices, "pfet", "P", "PN", 5), WIDE[1], "output pfet")
+
+    # every pfet sits under the template's hvtp
+    for name, device in devices.items():
+        if "pfet" in device.model and device.model != DEVICES["pfet"]["model"]:
+            raise ValueError(f"{CELL}: {name} is {device.model}, and the layout has no hvtp hole")
 
 
 def strip(cell, kind, w, start, gates, contacts, extend, end=0.0):
@@ -193,7 +198,8 @@ def build():
     c6 = c5 + L + INNER
     c7 = c6 + L + INNER
     c8 = c7 + L + INNER
-    right = c8 + L + END
+    c9 = c8 + L + INNER
+    right = c9 + L + END
     sites = math.ceil(round((right + EDGE) / ROW["site"], 6))
     cell = CellLayout(CELL, sites)
 
@@ -207,12 +213,14 @@ def build():
     input_pads(cell, c0, start - PAD)
     column(cell, inverter_p[1], 2.175, ROW["height"])
 
-    # nand pull-down and output nfets, nand pull-ups and output pfets
+    # nand pull-down and output nfets, nand pull-ups and output pfets; the fifth
+    # pull-up has no nfet below it, so its poly reaches down to the PN strap
     n = strip(cell, "nfet", WIDE[0], c1 - END, [c1, c2, c3, c4, c5, c6, c7, c8],
               ["1by", "1bx", "1tx", "1bx", "1bx", "1ty", "1by", "2cx", "1by"],
               [N7A_HIGH + WIDE_PAD - n_top, MID + WIDE_PAD - n_top] + [WIDE_CHANNEL] * 6)
-    p = strip(cell, "pfet", WIDE[1], c3 - END, [c3, c4, c5, c6, c7, c8],
-              ["1tx", "1bxl", "1tx", "2by", "1tx", "2by", "1tx"], [RULES["poly_endcap"]] * 6)
+    p = strip(cell, "pfet", WIDE[1], c3 - END, [c3, c4, c5, c6, c7, c8, c9],
+              ["1tx", "1bxl", "1tx", "2by", "1tx", "2by", "1tx", "2by"],
+              [RULES["poly_endcap"]] * 6 + [P_TOP - WIDE[1] - (MID - L / 2)])
 
     # supplies
     for x in (n[0], n[6], n[8]):
@@ -256,12 +264,12 @@ def build():
     column(cell, p[1], 0.655, 1.715)
     column(cell, rise, 0.655, MID + HALF)
     cell.li1(rise - HALF, MID - HALF, out_tap, MID + HALF)
-    cell.poly(c5, MID - L / 2, c8 + L, MID + L / 2)
+    cell.poly(c5, MID - L / 2, c9 + L, MID + L / 2)
     cell.poly_contact(out_tap, MID, poly_long="y", li1_long="x")
 
-    # P: rows joined in each device row, one riser at the last column
+    # P: rows joined in each device row, one riser at the last nfet drain
     cell.li1(n[5] - HALF, 0.715, n[7], 0.885)
-    cell.li1(p[3], 1.545, p[5], 1.715)
+    cell.li1(p[3], 1.545, p[7], 1.715)
     column(cell, n[7], 0.305, 2.135)
 
     # psdm stays 0.11 clear of every poly contact and covers the narrow
@@ -269,13 +277,6 @@ def build():
     pfet_left = c3 - END - 0.125
     cell.cut("psdm", 0.0, 1.0, pfet_left, P_TOP - NARROW[1] - 0.125)
     cell.cut("psdm", start + 2 * END + L + 0.125, 1.0, pfet_left, 2.2)
-
-    # the output pfets are pfet_01v8, so hvtp has a hole over their gates; hvtp
-    # reaches up to the nwell edge, so the strip above the hole keeps 0.38 of
-    # width and the cell's top edge stays covered whatever is placed above
-    hole = (c4 + L + OUTPUT / 2, cell.width - RULES["hvtp_width"])
-    cell.rect("hvtp", 0.0, ROW["height"], cell.width, ROW["nwell"][1])
-    cell.cut("hvtp", hole[0], ROW["hvtp"][0], hole[1], P_TOP + 0.005)
 
     cell.pin("CLK", start + PIN_CLK[0], PIN_CLK[1], start + PIN_CLK[2], PIN_CLK[3])
     cell.pin("P", n[7] - HALF, 0.765, n[7] + 0.435, 1.955)

@@ -28,8 +28,8 @@ module insh_plat_1 (
     specify
         (posedge P => (Q : D)) = (0.1926974, 0.2773442);
         (D => Q) = (0.2013594, 0.2738473);
-        $setuphold(negedge P, posedge D, 0.218, -0.18);
-        $setuphold(negedge P, negedge D, 0.148, -0.104);
+        $setuphold(negedge P, posedge D, 0.179, -0.152);
+        $setuphold(negedge P, negedge D, 0.178, -0.132);
         $width(posedge P, 0.175);
     endspecify
 

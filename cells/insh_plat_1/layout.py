@@ -77,35 +77,6 @@ PIN_P = (DATA - CONTACT + LI1 / 2 + LI1_SPACE, P_TRACK[0], DATA - CONTACT + LI1 
 PIN_Q = (OUTPUT - 0.065, 1.105, OUTPUT + 0.455, 1.615)
 
 
-def sizes(devices, names):
-    widths = {devices[name].w for name in names}
-    lengths = {devices[name].l for name in names}
-    if len(widths) != 1 or len(lengths) != 1:
-        raise ValueError(f"{CELL}: devices {names} in one diffusion differ in size")
-    return widths.pop(), lengths.pop()
-
-
-def chain(cell, kind, devices, names, start, gates, contacts, extend):
-    """One diffusion strip whose gates sit at the given left edges; returns
-    the centre of each contact column, None where a region has none."""
-    w, l = sizes(devices, names)
-    edges = [start] + [edge for gate in gates for edge in (gate, gate + l)]
-    regions = []
-    for index in range(len(gates) + 1):
-        left = edges[2 * index]
-        right = gates[index] if index < len(gates) else None
-        regions.append(round(right - left, 4) if right is not None else 0.0)
-    y = N_BOTTOM if kind == "nfet" else P_TOP - w
-    key = "extend_top" if kind == "nfet" else "extend_bottom"
-    _, placed, columns = cell.fet(kind, start, y, w=w, l=l, fingers=len(gates), contacts=contacts,
-                                  regions=[str(value) for value in regions],
-                                  **{key: [str(round(e, 4)) for e in extend]})
-    for (left, _), gate in zip(placed, gates):
-        if abs(left - gate) > 1e-6:
-            raise ValueError(f"{CELL}: gate placed at {left}, wanted {gate}")
-    return columns
-
-
 def build():
     _, devices = read_subckt(HERE / f"{CELL}.spice", CELL)
     cell = CellLayout(CELL, SITES)
@@ -121,25 +92,25 @@ def build():
     centre = {x: x + L / 2 for x in gates + [OUTPUT]}
 
     # nfets: inverter of P, both clocked inverters and the storage inverter in one strip
-    n = chain(cell, "nfet", devices, ["XN1", "XN2", "XN3", "XN4", "XN5", "XN6"], START, gates,
+    n = cell.chain("nfet", devices, ["XN1", "XN2", "XN3", "XN4", "XN5", "XN6"], START, gates,
               ["1cx", "1by", "0", "1cxr", "0", "1by", "1cx"],
               [p_bottom - n_top, wide_bottom - n_top, P_LOW[1] - n_top, LOWER - n_top,
-               p_bottom - n_top, p_bottom - n_top])
+               p_bottom - n_top, p_bottom - n_top], N_BOTTOM, P_TOP)
 
     # pfets: the 0.84 um input pair shares VPWR with the inverter and S with the
     # feedback pair through steps in the diffusion
-    p_inverter = chain(cell, "pfet", devices, ["XP1"], START, [INVERTER], ["1cx", "0"], [p_bottom - n_top])
-    p_input = chain(cell, "pfet", devices, ["XP2", "XP3"], WIDE_START, [DATA, INPUT], ["1ty", "0", "0"],
-                    [wide_bottom - n_top, wide_bottom - UNDER_WIDE])
-    p_feedback = chain(cell, "pfet", devices, ["XP4", "XP5", "XP6"], INPUT + L, [FEEDBACK, HOLD, STORE],
+    p_inverter = cell.chain("pfet", devices, ["XP1"], START, [INVERTER], ["1cx", "0"], [p_bottom - n_top], N_BOTTOM, P_TOP)
+    p_input = cell.chain("pfet", devices, ["XP2", "XP3"], WIDE_START, [DATA, INPUT], ["1ty", "0", "0"],
+                    [wide_bottom - n_top, wide_bottom - UNDER_WIDE], N_BOTTOM, P_TOP)
+    p_feedback = cell.chain("pfet", devices, ["XP4", "XP5", "XP6"], INPUT + L, [FEEDBACK, HOLD, STORE],
                        ["1cx", "0", "1ty", "1cx"],
-                       [p_bottom - P_HIGH[0], p_bottom - n_top, p_bottom - n_top])
+                       [p_bottom - P_HIGH[0], p_bottom - n_top, p_bottom - n_top], N_BOTTOM, P_TOP)
 
     # output inverter
-    n_output = chain(cell, "nfet", devices, ["XN7"], OUTPUT_START, [OUTPUT], ["1", "2cx"],
-                     [out_p_bottom - out_n_top])
-    p_output = chain(cell, "pfet", devices, ["XP7"], OUTPUT_START, [OUTPUT], ["2ty", "3cx"],
-                     [out_p_bottom - out_n_top])
+    n_output = cell.chain("nfet", devices, ["XN7"], OUTPUT_START, [OUTPUT], ["1", "2cx"],
+                     [out_p_bottom - out_n_top], N_BOTTOM, P_TOP)
+    p_output = cell.chain("pfet", devices, ["XP7"], OUTPUT_START, [OUTPUT], ["2ty", "3cx"],
+                     [out_p_bottom - out_n_top], N_BOTTOM, P_TOP)
 
     # poly: P from the input nfet over to the feedback pfet, S to the output gate
     cell.poly(INPUT, P_LOW[0], CLIMB + L, P_LOW[1])

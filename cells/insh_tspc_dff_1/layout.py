@@ -62,35 +62,6 @@ PIN_CLK = (Y_N + 0.255, 1.105, Y_N + 0.775, 1.615)
 PIN_Q = (D2 - 0.065, 1.105, D2 + 0.455, 1.615)
 
 
-def sizes(devices, names):
-    widths = {devices[name].w for name in names}
-    lengths = {devices[name].l for name in names}
-    if len(widths) != 1 or len(lengths) != 1:
-        raise ValueError(f"{CELL}: devices {names} in one diffusion differ in size")
-    return widths.pop(), lengths.pop()
-
-
-def chain(cell, kind, devices, names, start, gates, contacts, extend):
-    """One diffusion strip whose gates sit at the given left edges; returns
-    the centre of each contact column, None where a region has none."""
-    w, l = sizes(devices, names)
-    edges = [start] + [edge for gate in gates for edge in (gate, gate + l)]
-    regions = []
-    for index in range(len(gates) + 1):
-        left = edges[2 * index]
-        right = gates[index] if index < len(gates) else None
-        regions.append(round(right - left, 4) if right is not None else 0.0)
-    y = N_BOTTOM if kind == "nfet" else P_TOP - w
-    key = "extend_top" if kind == "nfet" else "extend_bottom"
-    _, placed, columns = cell.fet(kind, start, y, w=w, l=l, fingers=len(gates), contacts=contacts,
-                                  regions=[str(value) for value in regions],
-                                  **{key: [str(e) for e in extend]})
-    for (left, _), gate in zip(placed, gates):
-        if abs(left - gate) > 1e-6:
-            raise ValueError(f"{CELL}: gate placed at {left}, wanted {gate}")
-    return columns
-
-
 def wire_at(columns, index, x):
     """A wire laid at x must land on the contact column the PCell drew."""
     if columns[index] is None or abs(columns[index] - x) > 1e-6:
@@ -111,27 +82,27 @@ def build():
     channel = p_bottom - n_top
 
     # stage 1
-    n1 = chain(cell, "nfet", devices, ["XN1"], 0.135, [T], ["1by", "1cx"], [channel])
-    p1 = chain(cell, "pfet", devices, ["XP1", "XP2"], 0.135, [T, U], ["1ty", "0", "1tx"],
-               [channel, p_bottom - BUS_HIGH[0]])
+    n1 = cell.chain("nfet", devices, ["XN1"], 0.135, [T], ["1by", "1cx"], [channel], N_BOTTOM, P_TOP)
+    p1 = cell.chain("pfet", devices, ["XP1", "XP2"], 0.135, [T, U], ["1ty", "0", "1tx"],
+               [channel, p_bottom - BUS_HIGH[0]], N_BOTTOM, P_TOP)
 
     # stages 2 and 3 with the keeper stacks
-    n2 = chain(cell, "nfet", devices, ["XN2", "XN3", "XN4", "XN5", "XN7", "XN8"], V - 0.265,
+    n2 = cell.chain("nfet", devices, ["XN2", "XN3", "XN4", "XN5", "XN7", "XN8"], V - 0.265,
                [V, W, Z, A, B, C], ["1", "0", "1by", "0", "1cyr", "0", "1by"],
                [BRIDGE[1] - n_top, BUS_HIGH[1] - n_top, channel, BRIDGE[1] - n_top,
-                BRIDGE[1] - n_top, channel])
-    p2 = chain(cell, "pfet", devices, ["XP3", "XP4", "XP8", "XP7"], Z - 0.265,
+                BRIDGE[1] - n_top, channel], N_BOTTOM, P_TOP)
+    p2 = cell.chain("pfet", devices, ["XP3", "XP4", "XP8", "XP7"], Z - 0.265,
                [Z, A, B, C], ["1", "1ty", "1cyr", "0", "1ty"],
-               [channel, p_bottom - (UPPER - 0.135), p_bottom - BUS_HIGH[0], channel])
+               [channel, p_bottom - (UPPER - 0.135), p_bottom - BUS_HIGH[0], channel], N_BOTTOM, P_TOP)
 
     # keeper inverter and output inverter share the supply contact
     n_out_top = N_BOTTOM + devices["XN9"].w
-    n3 = chain(cell, "nfet", devices, ["XN6"], D1 - 0.265, [D1], ["1", "0"], [p_bottom - n_top])
-    n4 = chain(cell, "nfet", devices, ["XN9"], D2 - 0.265, [D2], ["1", "2cx"],
-               [p_out_bottom - n_out_top])
-    p3 = chain(cell, "pfet", devices, ["XP6"], D1 - 0.265, [D1], ["1", "0"], [p_bottom - n_top])
-    p4 = chain(cell, "pfet", devices, ["XP9"], D2 - 0.265, [D2], ["2ty", "3cx"],
-               [p_out_bottom - n_out_top])
+    n3 = cell.chain("nfet", devices, ["XN6"], D1 - 0.265, [D1], ["1", "0"], [p_bottom - n_top], N_BOTTOM, P_TOP)
+    n4 = cell.chain("nfet", devices, ["XN9"], D2 - 0.265, [D2], ["1", "2cx"],
+               [p_out_bottom - n_out_top], N_BOTTOM, P_TOP)
+    p3 = cell.chain("pfet", devices, ["XP6"], D1 - 0.265, [D1], ["1", "0"], [p_bottom - n_top], N_BOTTOM, P_TOP)
+    p4 = cell.chain("pfet", devices, ["XP9"], D2 - 0.265, [D2], ["2ty", "3cx"],
+               [p_out_bottom - n_out_top], N_BOTTOM, P_TOP)
 
     # poly wiring: clock bus, X and Y bridges, QN bridge
     cell.poly(U, BUS_HIGH[0], DROP[1], BUS_HIGH[1])

@@ -119,9 +119,11 @@ class FlipFlop:
             self.session.command(f"alter c{pin} c={farads:.6e}")
 
     def _run(self, stop, clock, data, load, extra=(), max_step=FINE_STEP):
-        driven = {self.clock: self._drive(self.clock, 0, clock), self.data: self._drive(self.data, *data)}
+        driven = {self.clock: self._drive(self.clock, 0, clock)}
+        if data is not None:
+            driven[self.data] = self._drive(self.data, *data)
         self._load(load)
-        names = None if extra is None else [self.clock, self.data, *self.outputs, "vpwr#branch", *extra]
+        names = None if extra is None else [*driven, *self.outputs, "vpwr#branch", *extra]
         run = Run(self.session.transient(stop, names, max_step), self.vdd)
         # each input must follow the waveform just set, in case ngspice kept an older one
         for pin, points in driven.items():
@@ -270,8 +272,16 @@ class FlipFlop:
 
     # leakage
 
+    # from 0 stored with the clock low, each step leads to a state of (CLK, D, Q) not yet visited
+    LEAKAGE_STEPS = (("clock", 1), ("data", 1), ("clock", 0), ("clock", 1), ("data", 0), ("clock", 0), ("data", 1))
+
+    def _stores(self, clock_level, data_level, stored, rose):
+        """The stored level after a step: a flip-flop takes D at a rising clock."""
+        return data_level if rose else stored
+
     def leakage_walk(self):
-        """Each of the eight states of clock, data and output, with every node's voltage late in the state.
+        """Each state of clock, data and output that LEAKAGE_STEPS visits, with every node's voltage late in the
+        state.
 
         A transient walks the states; the voltages start the operating points of leakage_states.
         """
@@ -280,20 +290,19 @@ class FlipFlop:
         clock = [Edge(START + margin, 1, fast), Edge(START + margin + SETTLE, 0, fast)]
         data = []
         t = START + margin + SETTLE
-        # from 0 stored with the clock low: (CLK, D, Q) after each step
-        steps = [("clock", 1), ("data", 1), ("clock", 0), ("clock", 1), ("data", 0), ("clock", 0), ("data", 1)]
         states = [(0, 0, 0)]
         starts = [t]
         clock_level, data_level, stored = 0, 0, 0
-        for which, level in steps:
+        for which, level in self.LEAKAGE_STEPS:
             t += LEAKAGE_HOLD
+            rose = which == "clock" and level == 1
             if which == "clock":
                 clock.append(Edge(t, level, fast))
                 clock_level = level
-                stored = data_level if level else stored
             else:
                 data.append(Edge(t, level, fast))
                 data_level = level
+            stored = self._stores(clock_level, data_level, stored, rose)
             states.append((clock_level, data_level, stored))
             starts.append(t)
         stop = t + LEAKAGE_HOLD

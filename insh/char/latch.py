@@ -2,8 +2,8 @@
 to the state)."""
 
 from insh.char import measure
-from insh.char.flipflop import (CONSTRAINT_LOAD_PF, DATA_SLEW, DELAY_DEGRADE, FAST_SLEW, LEAKAGE_HOLD, NS, PF,
-                                PRESET_HOLD, RAIL_SHARE, SETTLE, START, TAIL, FlipFlop, phase, settle)
+from insh.char.flipflop import (DATA_SLEW, DELAY_DEGRADE, FAST_SLEW, NS, PRESET_HOLD, RAIL_SHARE, SETTLE, START,
+                                TAIL, FlipFlop, phase, settle)
 from insh.char.measure import MeasureError
 from insh.char.stimulus import Edge, ramp_time
 
@@ -121,43 +121,12 @@ class Latch(FlipFlop):
 
     # leakage
 
-    def leakage_walk(self):
-        """Each of the six states of enable, data and output that a latch can hold, with every node's voltage
-        late in the state. With the enable high the output equals the data."""
-        fast = FAST_SLEW
-        margin = ramp_time(fast)
-        clock = [Edge(START + margin, 1, fast), Edge(START + margin + SETTLE, 0, fast)]
-        data = []
-        t = START + margin + SETTLE
-        # from 0 stored with the enable low: (enable, data, output) after each step
-        steps = [("data", 1), ("clock", 1), ("clock", 0), ("data", 0), ("clock", 1)]
-        states = [(0, 0, 0)]
-        starts = [t]
-        clock_level, data_level, stored = 0, 0, 0
-        for which, level in steps:
-            t += LEAKAGE_HOLD
-            if which == "clock":
-                clock.append(Edge(t, level, fast))
-                clock_level = level
-            else:
-                data.append(Edge(t, level, fast))
-                data_level = level
-            if clock_level:
-                stored = data_level
-            states.append((clock_level, data_level, stored))
-            starts.append(t)
-        stop = t + LEAKAGE_HOLD
-        run = self._run(stop, clock, (0, data), CONSTRAINT_LOAD_PF * PF, extra=None)
-        inner = [name for name in run.waves if name.startswith("xdut.") or name in self.outputs]
-        if not inner:
-            raise MeasureError("the transient gave no node of the cell")
-        walk = []
-        for state, start in zip(states, starts):
-            end = start + LEAKAGE_HOLD - margin
-            self._done(run, end, state[2], f"leakage state {state}")
-            walk.append({"clock": state[0], "data": state[1], "stored": state[2],
-                         "nodes": {name: run.at(name, end) for name in inner}})
-        return walk
+    # from 0 stored with the enable low: the six states of (enable, data, output) that a latch can hold
+    LEAKAGE_STEPS = (("data", 1), ("clock", 1), ("clock", 0), ("data", 0), ("clock", 1))
+
+    def _stores(self, clock_level, data_level, stored, rose):
+        """The stored level after a step: a latch follows D while its enable is high."""
+        return data_level if clock_level else stored
 
     # constraints at the closing edge
 

@@ -502,7 +502,7 @@ def _transparent_arc(cell, pin, gathered, mean_power, vdd, sizes):
 
 def _pulse_cell_lines(cell, corner, gathered, area):
     """The Liberty cell group of a pulse generator. Its output is low whenever the clock is held, so it has no
-    function; its one arc is the clock's rise to the pulse's rise."""
+    function; the clock's rise starts the pulse (combinational_rise) and ends it (combinational_fall)."""
     vdd = corner.vdd
     clock, pin = cell.clock, cell.outputs[0]
     sizes = set()
@@ -515,8 +515,10 @@ def _pulse_cell_lines(cell, corner, gathered, area):
     key = pin.lower()
     index = (cell.slews(clock), cell.loads())
     tables = {name: _grid(items, "slew", "load", lambda item, name=name: item["result"][key][name] / NS, *index)
-              for name in ("cell_rise", "rise_transition", "fall_transition")}
+              for name in ("cell_rise", "rise_transition", "pulse_end", "fall_transition")}
     slews, loads, _ = tables["cell_rise"]
+    # each CLK phase must outlast the pulse at the largest load, or the next pulse is cut or narrowed
+    phases = [max(row) for row in tables["pulse_end"][2]]
 
     def energy(item, edge):
         spent = item["result"]["energy"][edge] - mean_power * item["result"]["energy"]["window"]
@@ -539,9 +541,14 @@ def _pulse_cell_lines(cell, corner, gathered, area):
               '            clock : "true";', '            direction : "input";',
               f"            fall_capacitance : {fall:.10f};", "            internal_power () {"]
     lines += liberty.table_lines(16, "fall_power", f"power_input_{len(slews)}", slews, falls)
+    sizes.add(("pulse", (len(slews),)))
     lines += ["            }", f"            max_transition : {limit:.10f};",
               '            related_ground_pin : "VGND";', '            related_power_pin : "VPWR";',
-              f"            rise_capacitance : {rise:.10f};", "        }"]
+              f"            rise_capacitance : {rise:.10f};", "            timing () {"]
+    lines += liberty.table_lines(16, "fall_constraint", f"pulse_{len(slews)}", slews, phases)
+    lines.append(f'                related_pin : "{clock}";')
+    lines += liberty.table_lines(16, "rise_constraint", f"pulse_{len(slews)}", slews, phases)
+    lines += ['                timing_type : "min_pulse_width";', "            }", "        }"]
     capacitance = max_capacitance(loads, tables["rise_transition"][2] + tables["fall_transition"][2], output_limit)
     lines += [f'        pin ("{pin}") {{', '            direction : "output";', "            internal_power () {",
               f'                related_pin : "{clock}";']
@@ -555,5 +562,13 @@ def _pulse_cell_lines(cell, corner, gathered, area):
     lines.append(f'                related_pin : "{clock}";')
     lines += liberty.table_lines(16, "rise_transition", delay_template, slews, tables["rise_transition"][2], loads)
     lines += ['                timing_sense : "positive_unate";', '                timing_type : "combinational_rise";',
+              "            }"]
+    # the same rising CLK edge ends the pulse, so the end is a negative-unate arc of its own; a pulse clock
+    # generated at P then closes the latches at the pulse's real end
+    lines.append("            timing () {")
+    lines += liberty.table_lines(16, "cell_fall", delay_template, slews, tables["pulse_end"][2], loads)
+    lines += liberty.table_lines(16, "fall_transition", delay_template, slews, tables["fall_transition"][2], loads)
+    lines.append(f'                related_pin : "{clock}";')
+    lines += ['                timing_sense : "negative_unate";', '                timing_type : "combinational_fall";',
               "            }", "        }", "    }"]
     return lines, sizes

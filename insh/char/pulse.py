@@ -2,8 +2,8 @@
 low otherwise."""
 
 from insh.char import measure
-from insh.char.flipflop import (CAPACITANCE_SLEW, CONSTRAINT_LOAD_PF, FAST_SLEW, FINE_STEP, LEAKAGE_HOLD, NS, PF,
-                                SETTLE, START, FlipFlop, Run, phase)
+from insh.char.flipflop import (CAPACITANCE_SLEW, CONSTRAINT_LOAD_PF, FAST_SLEW, LEAKAGE_HOLD, PF, SETTLE, START,
+                                FlipFlop, phase)
 from insh.char.measure import MeasureError
 from insh.char.stimulus import Edge, ramp_time
 
@@ -27,18 +27,6 @@ class PulseGenerator(FlipFlop):
         self.nodes = []
         self.long_decided = False
 
-    def _run(self, stop, clock, data=None, load=CONSTRAINT_LOAD_PF * PF, extra=(), max_step=FINE_STEP):
-        driven = {self.clock: self._drive(self.clock, 0, clock)}
-        self._load(load)
-        names = None if extra is None else [self.clock, self.output, "vpwr#branch", *extra]
-        run = Run(self.session.transient(stop, names, max_step), self.vdd)
-        for pin, points in driven.items():
-            for when, value in points:
-                if when <= stop and abs(run.at(pin, when) - value) > 0.01 * self.vdd:
-                    raise MeasureError(f"{pin} is at {run.at(pin, when):.3f} V at {when / NS:.4f} ns, "
-                                       f"not at {value:.3f} V as driven")
-        return run
-
     def delay_point(self, slew, load):
         """Delay from the clock's rise to the pulse's rise and to its fall, the pulse's 20-80% slews, its width
         between 50% points, and the supply energy of the rising and the falling clock edge."""
@@ -47,7 +35,7 @@ class PulseGenerator(FlipFlop):
         rise = START + ramp / 2
         fall = rise + span
         stop = fall + span - ramp / 2
-        run = self._run(stop, [Edge(rise, 1, slew), Edge(fall, 0, slew)], load=load)
+        run = self._run(stop, [Edge(rise, 1, slew), Edge(fall, 0, slew)], None, load)
         pin = self.output
         self._done(run, rise - ramp / 2, 0, "before the pulse")
         self._done(run, fall - ramp / 2, 0, "after the pulse")
@@ -71,7 +59,8 @@ class PulseGenerator(FlipFlop):
         rise = START + ramp / 2 + SETTLE
         fall = rise + ramp + 2 * SETTLE
         stop = fall + ramp / 2 + 2 * SETTLE
-        run = self._run(stop, [Edge(rise, 1, slew), Edge(fall, 0, slew)], extra=[f"v{pin}#branch"])
+        run = self._run(stop, [Edge(rise, 1, slew), Edge(fall, 0, slew)], None, CONSTRAINT_LOAD_PF * PF,
+                        extra=[f"v{pin}#branch"])
         current = run[f"v{pin}#branch"]
         charge_rise = -measure.integral(run.time, current, rise - ramp / 2, fall - ramp / 2)
         charge_fall = measure.integral(run.time, current, fall - ramp / 2, stop)
@@ -83,7 +72,7 @@ class PulseGenerator(FlipFlop):
         low = START + margin
         high = low + LEAKAGE_HOLD
         stop = high + LEAKAGE_HOLD
-        run = self._run(stop, [Edge(high, 1, FAST_SLEW)], extra=None)
+        run = self._run(stop, [Edge(high, 1, FAST_SLEW)], None, CONSTRAINT_LOAD_PF * PF, extra=None)
         inner = [name for name in run.waves if name.startswith("xdut.") or name == self.output]
         if not inner:
             raise MeasureError("the transient gave no node of the cell")

@@ -1,2 +1,2 @@
-set pulse_longest 0.300
+set pulse_margin 0.040
 set borrow_limit 0.090

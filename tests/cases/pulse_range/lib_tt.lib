@@ -1,6 +1,6 @@
 /* hand-written case for tests/test_pulse_range.py: the least write width is 100 ps at a P transition of
-   0.05 ns and 200 ps at 0.15 ns, so 150 ps at the P edge of 0.1 ns that the generator gives ten latches of 2 fF on its
-   slowest CLK edge */
+   0.05 ns and 200 ps at 0.15 ns, so 150 ps at a P edge of 0.1 ns; at ten latches of 2 fF the generator's pulse is 270 and 260 ps
+   on its two CLK rows */
 library ("case_tt") {
     time_unit : "1ns";
     capacitive_load_unit (1.0, "pf");
@@ -15,10 +15,21 @@ library ("case_tt") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "combinational_rise";
-                rise_transition ("delay_2x2") {
+                timing_sense : "positive_unate";
+                cell_rise ("delay_2x2") {
                     index_1 ("0.01, 0.2");
                     index_2 ("0.01, 0.03");
-                    values ("0.03, 0.08", "0.05, 0.15");
+                    values ("0.1, 0.12", "0.12, 0.14");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "combinational_fall";
+                timing_sense : "negative_unate";
+                cell_fall ("delay_2x2") {
+                    index_1 ("0.01, 0.2");
+                    index_2 ("0.01, 0.03");
+                    values ("0.36, 0.4", "0.37, 0.41");
                 }
             }
         }

@@ -23,8 +23,8 @@ XN6 PN CLK SN VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN7 SN CLKDB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 
 * output
-XP8A P PN VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
-XP8B P PN VPWR VPB sky130_fd_pr__pfet_01v8
+XP8A P PN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XP8B P PN VPWR VPB sky130_fd_pr__pfet_01v8_hvt
 + w=1.0 l=0.15
 XN8A P PN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XN8B P PN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -3,23 +3,23 @@
 
 block/mac.v is one stage of an 8x8 multiply-accumulate pipeline: operand registers, a 16-bit product register and a 20-bit accumulator. It is run through OpenROAD-flow-scripts on sky130hd twice, with every register mapped to the insh Liberty and with every register a sky130_fd_sc_hd__dfxtp_1, at 40% core utilisation, a placement density of 0.60, seed 1, the slow (ss_100C_1v60) and typical (tt_025C_1v80) corners and a 12 ns clock (block/config.mk and block/constraint.sdc).
 
-Figures of `make block` on commit 6b00b6e with uncommitted changes.
+Figures of `make block` on commit f5495f6 with uncommitted changes.
 
 | Figure | insh block | dfxtp_1 copy |
 |---|---|---|
 | Registers | 54 | 54 |
 | Register area (um2) | 885.9 | 1081.0 |
-| Cell area, without fill (um2) | 4276.6 | 4394.2 |
+| Cell area, without fill (um2) | 4247.8 | 4394.2 |
 | Core area (um2) | 8720.9 | 9196.3 |
-| Detailed-route wire length (um) | 5955 | 5882 |
+| Detailed-route wire length (um) | 5987 | 5882 |
 | Detailed-routing violations | 0 | 0 |
-| Cell pins | 1288 | 1281 |
+| Cell pins | 1287 | 1281 |
 | Cell pins without an access point (detailed router's count) | 10 | 10 |
 | Instance pins without a preferred access point, on a net | 0 | 0 |
-| Worst setup slack (ns) | 0.582 | 0.388 |
-| Worst hold slack (ns) | 0.074 | 0.329 |
+| Worst setup slack (ns) | 0.379 | 0.388 |
+| Worst hold slack (ns) | 0.078 | 0.329 |
 
-Instance pins of the insh block without a preferred access point: sky130_fd_sc_hd__inv_8 Y (clkload0, no net), sky130_fd_sc_hd__clkbuf_16 X (clkload1, no net).
+Instance pins of the insh block without a preferred access point: sky130_fd_sc_hd__inv_8 Y (clkload0, no net), sky130_fd_sc_hd__clkbuf_8 X (clkload1, no net), sky130_fd_sc_hd__clkbuf_8 X (clkload2, no net).
 
 Instance pins of the dfxtp_1 copy without a preferred access point: sky130_fd_sc_hd__bufinv_16 Y (clkload0, no net), sky130_fd_sc_hd__inv_6 Y (clkload1, no net), sky130_fd_sc_hd__clkinv_1 Y (clkload2, no net).
 
@@ -30,7 +30,7 @@ Least number of legal li1-to-met1 access points of each signal pin over the 17 s
 | Cell | Pin | Least | Offset | Orientation |
 |---|---|---|---|---|
 | insh_pgen_1 | CLK | 2 | 0 | N |
-| insh_pgen_1 | P | 4 | 0 | N |
+| insh_pgen_1 | P | 4 | 2 | FN |
 | insh_plat_1 | D | 2 | 0 | N |
 | insh_plat_1 | P | 6 | 0 | N |
 | insh_plat_1 | Q | 2 | 0 | N |

@@ -70,16 +70,16 @@ A latch (insh_plat_1, and the kit's dlxtp_1 beside it) is characterised by the s
 
 | Table | Index | Measured |
 |---|---|---|
-| cell_rise, cell_fall and transitions of Q from P (rising_edge) | P transition 0.01 to 0.15 ns (5), load as a flip-flop's | a fast pulse stores 0, D moves while P is low, and pulses at the slew under test pass 1 and then 0 |
+| cell_rise, cell_fall and transitions of Q from P (rising_edge) | P transition 0.01 to 0.2 ns (5), load as a flip-flop's | a fast pulse stores 0, D moves while P is low, and pulses at the slew under test pass 1 and then 0 |
 | the same from D (combinational, positive_unate) | D transition 0.01 to 0.15 ns (5), load as above | P held high, D rises and falls |
-| setup_falling and hold_falling of D | P and D transition 0.01, 0.05, 0.15 ns | search at 3.4 fF on Q |
-| min_pulse_width of P (rise_constraint only) | P transition 0.01, 0.05, 0.075, 0.1, 0.15 ns | search at 0.162 pF on Q; the worse of a written 1 and a written 0 |
+| setup_falling and hold_falling of D | P transition 0.01, 0.0667, 0.2 ns, D transition 0.01, 0.05, 0.15 ns | search at 3.4 fF on Q |
+| min_pulse_width of P (rise_constraint only) | P transition 0.01, 0.05, 0.075, 0.1, 0.15, 0.2 ns | search at 0.162 pF on Q; the worse of a written 1 and a written 0 |
 | internal power of D | D transition | supply energy of each D edge with P low |
 | leakage_power | the six states of P, D and Q that a latch can hold | as a flip-flop's |
 
-A setup point passes when Q crosses 50% toward the new level within 10% more than its data-to-output delay with relaxed timing and keeps that level once P has fallen. A hold point passes only when Q, once at the held level, never strays more than 10% of the swing toward the moved level after P falls. Signoff's arcs check allows half the swing, but a closed latch must not pass a glitch on to the logic it drives, and a first characterisation with the 50% rule stated holds that signoff found to move Q by 56 to 65% at both corners. The least pulse width bends where it meets the ramp of the P edge itself (about 0.06 ns at tt), so its index has points at 0.075 and 0.1 ns that a 3-point index would leave out. D and P of insh_plat_1 have a max_transition of 0.15 ns, because the latch's setup at a slower edge would use up the least pulse.
+A setup point passes when Q crosses 50% toward the new level within 10% more than its data-to-output delay with relaxed timing and keeps that level once P has fallen. A hold point passes only when Q, once at the held level, never strays more than 10% of the swing toward the moved level after P falls. Signoff's arcs check allows half the swing, but a closed latch must not pass a glitch on to the logic it drives, and a first characterisation with the 50% rule stated holds that signoff found to move Q by 56 to 65% at both corners. The least pulse width bends where it meets the ramp of the P edge itself (about 0.06 ns at tt), so its index has points at 0.075 and 0.1 ns that a 3-point index would leave out. D of insh_plat_1 has a max_transition of 0.15 ns, because the latch's setup at a slower edge would use up the least pulse, and P one of 0.2 ns, above the 168 ps that insh_pgen_1 delivers to eight latches at ss.
 
-A pulse generator (insh_pgen_1) has two jobs at each corner. The tables job measures, at each CLK transition up to its max_transition of 0.2 ns and each load up to 0.045 pF, the delay from the rising CLK edge to the rise of P, the rise and fall transitions of P, the width of the pulse between its 50% crossings and the supply energy of each CLK edge. The Liberty states the rise of P as a combinational_rise arc, and its max_capacitance is the load at which a transition of P reaches 0.15 ns, the max_transition of the latches' P. P has no function, because it is low under every held input.
+A pulse generator (insh_pgen_1) has two jobs at each corner. The tables job measures, at each CLK transition up to its max_transition of 0.2 ns and each load up to 0.045 pF, the delay from the rising CLK edge to the rise of P, the rise and fall transitions of P, the width of the pulse between its 50% crossings and the supply energy of each CLK edge. The Liberty states the rise of P as a combinational_rise arc, and the end of the pulse as a negative-unate combinational_fall arc from the same CLK edge, so that a clock generated at P closes the latches where the pulse ends. The max_capacitance of P is the load at which a transition of P reaches 0.2 ns, the max_transition of the latches' P, and the min_pulse_width of CLK, high and low, is the pulse end at the largest load, because a shorter CLK phase cuts or narrows the next pulse. P has no function, because it is low under every held input.
 
 ## Pulse width: second simulation
 
@@ -87,12 +87,12 @@ The pgen_pulse bench measures pulse_ps as the time that P spends above half of V
 
 | Corner | Load (fF) | CLK transition (ns) | pgen_pulse (ps) | Fixture (ps) | Ratio |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 36.69 | 0.01 | 376.6 | 385.1 | 0.978 |
-| tt_025C_1v80 | 36.69 | 0.2 | 371.2 | 372.7 | 0.996 |
-| ss_100C_1v60 | 36.19 | 0.01 | 635.4 | 642.6 | 0.989 |
-| ss_100C_1v60 | 36.19 | 0.2 | 641.2 | 640.4 | 1.001 |
+| tt_025C_1v80 | 36.69 | 0.01 | 387.9 | 382.4 | 1.014 |
+| tt_025C_1v80 | 36.69 | 0.2 | 367.5 | 367.4 | 1.000 |
+| ss_100C_1v60 | 36.19 | 0.01 | 627.9 | 626.3 | 1.003 |
+| ss_100C_1v60 | 36.19 | 0.2 | 618.8 | 623.3 | 0.993 |
 
-The bench figures are those of `signoff run signoff/insh.toml --only logic,liberty,arcs,spec,goals` on the working tree committed as 8c85361, and the fixture figures are from `python scripts/study_pulse.py CORNER --bench-log build/signoff/insh/spec/pgen_pulse/CORNER/run.log` on the same netlists. The study fails outside a ratio of 0.85 to 1.15, which a swapped edge or a factor of 2 would leave far behind.
+The bench figures are those of `signoff sim signoff/insh.toml pgen_pulse` on the working tree committed as HVT_COMMIT, and the fixture figures are from `python scripts/study_pulse.py CORNER --bench-log build/signoff/insh.sim.pgen_pulse/spec/pgen_pulse/CORNER/run.log` on the same netlists. The study fails outside a ratio of 0.85 to 1.15, which a swapped edge or a factor of 2 would leave far behind. The same run measured the 20-80% rise of P at the farthest latch as 137.9 to 139.1 ps at tt and 167.8 ps at ss, which the rows pgen_p_slew_tt and pgen_p_slew_ss hold below 150 and 180 ps.
 
 ## High-phase bench
 

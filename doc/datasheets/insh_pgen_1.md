@@ -5,7 +5,7 @@ Pulse generator for pulsed latches: a positive pulse on P after each rising edge
 
 P rises after each rising edge of CLK and falls again once that edge has passed through the delay chain, so P is low whenever CLK is held at either level. The chain has two non-inverting delay stages and one inverter, and P is the AND of CLK and the delayed inverse of CLK, buffered to drive the latches of a register. The kit has no equivalent cell.
 
-The pull-up of P is a standard-threshold pfet_01v8 (four fingers, 4 um in all), the only one in the library, and every other PMOS device is a pfet_01v8_hvt. The pulse must reach the rail at the farthest latch, and a high-threshold pull-up slows the rising edge of P by a quarter (cells/insh_pgen_1/insh_pgen_1.spice).
+P is driven by five pull-up fingers (5 um in all) and four pull-down fingers (2.6 um), and every PMOS device of the cell is a pfet_01v8_hvt (cells/insh_pgen_1/insh_pgen_1.spice).
 
 ## Pins
 
@@ -22,13 +22,13 @@ The capacitance is the mean of rise_capacitance and fall_capacitance in the Libe
 
 ## Area
 
-insh_pgen_1 covers 21.270 um2 in build/lef/insh_pgen_1.lef. The kit has no equivalent cell to compare it with.
+insh_pgen_1 covers 22.522 um2 in build/lef/insh_pgen_1.lef. The kit has no equivalent cell to compare it with.
 
 ## Pulse width
 
 | Corner | Least width (ps) | Greatest width (ps) |
 |---|---|---|
-| tt_025C_1v80 | 270 | 420 |
+| tt_025C_1v80 | 330 | 420 |
 | ss_100C_1v60 | 450 | 700 |
 
 The range was stated for 8 insh_plat_1 latches on 30 um of met1 and 30 um of met2. Every `signoff run signoff/insh.toml` holds the pgen_pulse bench to this range on the extracted netlists; the widths of the run named there, and a second simulation of them, are in doc/characterisation.md. Setup at every latch must hold for the least width, and its hold check must include the greatest.
@@ -39,12 +39,12 @@ The figures of insh_pgen_1 are read from build/lib/insh__tt_025C_1v80.lib and bu
 
 | Quantity | Point | Unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|---|
-| CLK to P, P rising (cell_rise) | CLK 0.122474 ns, P 0.0090016 pF | ps | 125.2 | 170.5 |
-| P rising transition (rise_transition) | CLK 0.122474 ns, P 0.0090016 pF | ps | 44.5 | 58.44 |
-| Leakage (cell_leakage_power) | states below | nW | 2.028 | 11.31 |
+| CLK to P, P rising (cell_rise) | CLK 0.122474 ns, P 0.0090016 pF | ps | 136.8 | 193.6 |
+| P rising transition (rise_transition) | CLK 0.122474 ns, P 0.0090016 pF | ps | 47.56 | 66.14 |
+| Leakage (cell_leakage_power) | states below | nW | 0.02421 | 0.03262 |
 | CLK max_transition |  | ns | 0.2 | 0.2 |
-| P max_capacitance |  | fF | 45 | 38.19 |
-| P max_transition |  | ns | 0.15 | 0.15 |
+| P max_capacitance |  | fF | 45 | 45 |
+| P max_transition |  | ns | 0.2 | 0.2 |
 
 The leakage is the mean of the states `!CLK` and `CLK` of the Liberty.
 
@@ -52,7 +52,7 @@ The Liberty times only the rising edge of P, as a combinational_rise arc from CL
 
 | Quantity | Corner | P 0.0005 pF (ps) | P 0.045 pF (ps) |
 |---|---|---|---|
-| CLK to P, P rising (cell_rise) | tt_025C_1v80 | 102.7 | 194.5 |
-| CLK to P, P rising (cell_rise) | ss_100C_1v60 | 140.5 | 258.7 |
-| P rising transition (rise_transition) | tt_025C_1v80 | 23.39 | 137.6 |
-| P rising transition (rise_transition) | ss_100C_1v60 | 30.38 | 171.1 |
+| CLK to P, P rising (cell_rise) | tt_025C_1v80 | 113.2 | 209.8 |
+| CLK to P, P rising (cell_rise) | ss_100C_1v60 | 160.4 | 293.7 |
+| P rising transition (rise_transition) | tt_025C_1v80 | 25.39 | 140.7 |
+| P rising transition (rise_transition) | ss_100C_1v60 | 36.45 | 188.1 |

@@ -35,17 +35,18 @@ The figures of insh_plat_1 are read from build/lib/insh__tt_025C_1v80.lib and bu
 | P to Q, Q falling (cell_fall) | P 0.122474 ns, Q 0.0090016 pF | ps | 317.1 | 363.3 | 477.1 | 585.9 |
 | D to Q, Q rising (cell_rise) | D 0.122474 ns, Q 0.0090016 pF | ps | 253.3 | 429.9 | 397.4 | 666.2 |
 | D to Q, Q falling (cell_fall) | D 0.122474 ns, Q 0.0090016 pF | ps | 314 | 318.3 | 450.2 | 491.7 |
-| Setup to P falling, D rising (rise_constraint) | P 0.05 ns, D 0.05 ns | ps | 145 | 209 | 240 | 347 |
-| Setup to P falling, D falling (fall_constraint) | P 0.05 ns, D 0.05 ns | ps | 149 | 39 | 216 | 94 |
-| Hold to P falling, D rising (rise_constraint) | P 0.05 ns, D 0.05 ns | ps | -118 | -195 | -193 | -316 |
-| Hold to P falling, D falling (fall_constraint) | P 0.05 ns, D 0.05 ns | ps | -100 | -22 | -141 | -56 |
+| Setup to P falling, D rising (rise_constraint) | P 0.0667 ns, D 0.05 ns | ps | 152 | 202 | 245 | 340 |
+| Setup to P falling, D falling (fall_constraint) | P 0.0667 ns, D 0.05 ns | ps | 141 | 32 | 206 | 87 |
+| Hold to P falling, D rising (rise_constraint) | P 0.0667 ns, D 0.05 ns | ps | -124 | -188 | -199 | -308 |
+| Hold to P falling, D falling (fall_constraint) | P 0.0667 ns, D 0.05 ns | ps | -93 | -15 | -134 | -48 |
 | Minimum P high pulse (min_pulse_width) | P 0.01 ns, Q 0.1620583 pF | ps | 191 | 180 | 304 | 311 |
 | Minimum P high pulse (min_pulse_width) | P 0.05 ns, Q 0.1620583 pF | ps | 184 | 180 | 300 | 309 |
 | Minimum P high pulse (min_pulse_width) | P 0.075 ns, Q 0.1620583 pF | ps | 179 | 181 | 295 | 309 |
 | Minimum P high pulse (min_pulse_width) | P 0.1 ns, Q 0.1620583 pF | ps | 175 | 183 | 290 | 311 |
 | Minimum P high pulse (min_pulse_width) | P 0.15 ns, Q 0.1620583 pF | ps | 250 | 250 | 296 | 320 |
+| Minimum P high pulse (min_pulse_width) | P 0.2 ns, Q 0.1620583 pF | ps | 334 | 334 | 341 | 334 |
 | Leakage (cell_leakage_power) | states below | pW | 6.589 | 9.026 | 15.63 | 21.31 |
-| P max_transition |  | ns | 0.15 | 0.15 | 0.15 | 0.15 |
+| P max_transition |  | ns | 0.2 | 0.2 | 0.2 | 0.2 |
 
 Setup and hold are taken at the falling edge of P, where the latch closes. The least pulse width is the shortest high pulse on P that still writes both levels, and it is given at every transition of its table. A pulse is never narrower than its own 0 to 100% ramp, so a width equal to that ramp is set by the ramp and not by the latch. The ramp sets the width of insh_plat_1 at tt_025C_1v80 at P 0.15 ns and of dlxtp_1 at tt_025C_1v80 at P 0.15 ns.
 
