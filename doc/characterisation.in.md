@@ -91,7 +91,7 @@ The pgen_pulse bench measures pulse_ps as the time that P spends above half of V
 | ss_100C_1v60 | 36.19 | 0.01 | 627.9 | 626.3 | 1.003 |
 | ss_100C_1v60 | 36.19 | 0.2 | 618.8 | 623.3 | 0.993 |
 
-The bench figures are those of `signoff sim signoff/insh.toml pgen_pulse` on the working tree committed as HVT_COMMIT, and the fixture figures are from `python scripts/study_pulse.py CORNER --bench-log build/signoff/insh.sim.pgen_pulse/spec/pgen_pulse/CORNER/run.log` on the same netlists. The study fails outside a ratio of 0.85 to 1.15, which a swapped edge or a factor of 2 would leave far behind. The same run measured the 20-80% rise of P at the farthest latch as 137.9 to 139.1 ps at tt and 167.8 ps at ss, which the rows pgen_p_slew_tt and pgen_p_slew_ss hold below 150 and 180 ps.
+The bench figures are those of `signoff sim signoff/insh.toml pgen_pulse` on the working tree committed as 0f3a57f, and the fixture figures are from `python scripts/study_pulse.py CORNER --bench-log build/signoff/insh.sim.pgen_pulse/spec/pgen_pulse/CORNER/run.log` on the same netlists. The study fails outside a ratio of 0.85 to 1.15, which a swapped edge or a factor of 2 would leave far behind. The same run measured the 20-80% rise of P at the farthest latch as 137.9 to 139.1 ps at tt and 167.8 ps at ss, which the rows pgen_p_slew_tt and pgen_p_slew_ss hold below 150 and 180 ps.
 
 ## High-phase bench
 
