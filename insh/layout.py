@@ -97,21 +97,12 @@ class CellLayout:
                 [(snap(x + a), snap(x + b)) for a, b in gates],
                 [None if column is None else snap(x + column) for column in columns])
 
-    def chain(self, kind, devices, names, start, gates, contacts, extend, n_bottom, p_top):
-        """One diffusion strip of the named devices, whose gates sit at the given left edges: the nfets from
-        n_bottom up, the pfets from p_top down. Returns the centre of each contact column, None where a region
-        has none."""
-        widths = {devices[name].w for name in names}
-        lengths = {devices[name].l for name in names}
-        if len(widths) != 1 or len(lengths) != 1:
-            raise ValueError(f"{self.name}: devices {names} in one diffusion differ in size")
-        w, l = widths.pop(), lengths.pop()
+    def strip(self, kind, w, l, start, gates, contacts, extend, n_bottom, p_top, end=0.0):
+        """One diffusion strip whose gates sit at the given left edges, the nfets from n_bottom up and the pfets
+        from p_top down, with a last region of the given length. Returns the centre of each contact column,
+        None where a region has none."""
         edges = [start] + [edge for gate in gates for edge in (gate, gate + l)]
-        regions = []
-        for index in range(len(gates) + 1):
-            left = edges[2 * index]
-            right = gates[index] if index < len(gates) else None
-            regions.append(round(right - left, 4) if right is not None else 0.0)
+        regions = [round(gates[index] - edges[2 * index], 4) for index in range(len(gates))] + [end]
         y = n_bottom if kind == "nfet" else p_top - w
         key = "extend_top" if kind == "nfet" else "extend_bottom"
         _, placed, columns = self.fet(kind, start, y, w=w, l=l, fingers=len(gates), contacts=contacts,
@@ -121,6 +112,14 @@ class CellLayout:
             if abs(left - gate) > 1e-6:
                 raise ValueError(f"{self.name}: gate placed at {left}, wanted {gate}")
         return columns
+
+    def chain(self, kind, devices, names, start, gates, contacts, extend, n_bottom, p_top):
+        """A strip of the named devices of a schematic, which must share one width and length."""
+        widths = {devices[name].w for name in names}
+        lengths = {devices[name].l for name in names}
+        if len(widths) != 1 or len(lengths) != 1:
+            raise ValueError(f"{self.name}: devices {names} in one diffusion differ in size")
+        return self.strip(kind, widths.pop(), lengths.pop(), start, gates, contacts, extend, n_bottom, p_top)
 
     def poly_contact(self, x, y, poly_long="x", li1_long="y"):
         pcells.place(self.layout, self.cell, "poly_contact", x, y,

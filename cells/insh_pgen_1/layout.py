@@ -115,22 +115,6 @@ def read_circuit():
             raise ValueError(f"{CELL}: {name} is {device.model}, and the layout has no hvtp hole")
 
 
-def strip(cell, kind, w, start, gates, contacts, extend, end=0.0):
-    """One diffusion strip whose gates sit at the given left edges; returns
-    the centre of each contact column, None where a region has none."""
-    edges = [start] + [edge for gate in gates for edge in (gate, gate + L)]
-    regions = [round(gates[index] - edges[2 * index], 4) for index in range(len(gates))] + [end]
-    y = N_BOTTOM if kind == "nfet" else P_TOP - w
-    key = "extend_top" if kind == "nfet" else "extend_bottom"
-    _, placed, columns = cell.fet(kind, start, y, w=w, l=L, fingers=len(gates), contacts=contacts,
-                                  regions=[str(value) for value in regions],
-                                  **{key: [str(value) for value in extend]})
-    for (left, _), gate in zip(placed, gates):
-        if abs(left - gate) > 1e-6:
-            raise ValueError(f"{CELL}: gate placed at {left}, wanted {gate}")
-    return columns
-
-
 def column(cell, x, y0, y1, shift=0.0):
     cell.li1(x + shift - HALF, y0, x + shift + HALF, y1)
 
@@ -156,8 +140,10 @@ def output_route(cell, n_column, p_column, pad, n_contact, p_contact):
 def stage(cell, k, start):
     gate_a = start + END
     gate_b = gate_a + L + INNER
-    n = strip(cell, "nfet", NARROW[0], start, [gate_a, gate_b], ["1cy", "1by", "1bx"], [NARROW_CHANNEL] * 2)
-    p = strip(cell, "pfet", NARROW[1], start, [gate_a, gate_b], ["1cy", "1ty", "1tx"], [RULES["poly_endcap"]] * 2)
+    n = cell.strip("nfet", NARROW[0], L, start, [gate_a, gate_b], ["1cy", "1by", "1bx"], [NARROW_CHANNEL] * 2,
+                   N_BOTTOM, P_TOP)
+    p = cell.strip("pfet", NARROW[1], L, start, [gate_a, gate_b], ["1cy", "1ty", "1tx"], [RULES["poly_endcap"]] * 2,
+                   N_BOTTOM, P_TOP)
 
     # supplies
     column(cell, n[1], 0.0, 0.545)
@@ -208,19 +194,20 @@ def build():
         stage(cell, k, LEFT + k * PITCH)
 
     # CLKDB inverter
-    inverter_n = strip(cell, "nfet", NARROW[0], start, [c0], ["1cy", "0"], [NARROW_CHANNEL], INVERTER_END)
-    inverter_p = strip(cell, "pfet", NARROW[1], start, [c0], ["1cy", "1ty"], [RULES["poly_endcap"]])
+    inverter_n = cell.strip("nfet", NARROW[0], L, start, [c0], ["1cy", "0"], [NARROW_CHANNEL], N_BOTTOM, P_TOP,
+                            end=INVERTER_END)
+    inverter_p = cell.strip("pfet", NARROW[1], L, start, [c0], ["1cy", "1ty"], [RULES["poly_endcap"]], N_BOTTOM, P_TOP)
     input_pads(cell, c0, start - PAD)
     column(cell, inverter_p[1], 2.175, ROW["height"])
 
     # nand pull-down and output nfets, nand pull-ups and output pfets; the fifth
     # pull-up has no nfet below it, so its poly reaches down to the PN strap
-    n = strip(cell, "nfet", WIDE[0], c1 - END, [c1, c2, c3, c4, c5, c6, c7, c8],
-              ["1by", "1bx", "1tx", "1bx", "1bx", "1ty", "1by", "2cx", "1by"],
-              [N7A_HIGH + WIDE_PAD - n_top, MID + WIDE_PAD - n_top] + [WIDE_CHANNEL] * 6)
-    p = strip(cell, "pfet", WIDE[1], c3 - END, [c3, c4, c5, c6, c7, c8, c9],
-              ["1tx", "1bxl", "1tx", "2by", "1tx", "2by", "1tx", "2by"],
-              [RULES["poly_endcap"]] * 6 + [P_TOP - WIDE[1] - (MID - L / 2)])
+    n = cell.strip("nfet", WIDE[0], L, c1 - END, [c1, c2, c3, c4, c5, c6, c7, c8],
+                   ["1by", "1bx", "1tx", "1bx", "1bx", "1ty", "1by", "2cx", "1by"],
+                   [N7A_HIGH + WIDE_PAD - n_top, MID + WIDE_PAD - n_top] + [WIDE_CHANNEL] * 6, N_BOTTOM, P_TOP)
+    p = cell.strip("pfet", WIDE[1], L, c3 - END, [c3, c4, c5, c6, c7, c8, c9],
+                   ["1tx", "1bxl", "1tx", "2by", "1tx", "2by", "1tx", "2by"],
+                   [RULES["poly_endcap"]] * 6 + [P_TOP - WIDE[1] - (MID - L / 2)], N_BOTTOM, P_TOP)
 
     # supplies
     for x in (n[0], n[6], n[8]):

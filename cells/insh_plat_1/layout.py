@@ -93,24 +93,25 @@ def build():
 
     # nfets: inverter of P, both clocked inverters and the storage inverter in one strip
     n = cell.chain("nfet", devices, ["XN1", "XN2", "XN3", "XN4", "XN5", "XN6"], START, gates,
-              ["1cx", "1by", "0", "1cxr", "0", "1by", "1cx"],
-              [p_bottom - n_top, wide_bottom - n_top, P_LOW[1] - n_top, LOWER - n_top,
-               p_bottom - n_top, p_bottom - n_top], N_BOTTOM, P_TOP)
+                   ["1cx", "1by", "0", "1cxr", "0", "1by", "1cx"],
+                   [p_bottom - n_top, wide_bottom - n_top, P_LOW[1] - n_top, LOWER - n_top,
+                   p_bottom - n_top, p_bottom - n_top], N_BOTTOM, P_TOP)
 
     # pfets: the 0.84 um input pair shares VPWR with the inverter and S with the
     # feedback pair through steps in the diffusion
-    p_inverter = cell.chain("pfet", devices, ["XP1"], START, [INVERTER], ["1cx", "0"], [p_bottom - n_top], N_BOTTOM, P_TOP)
+    p_inverter = cell.chain("pfet", devices, ["XP1"], START, [INVERTER], ["1cx", "0"], [p_bottom - n_top],
+                            N_BOTTOM, P_TOP)
     p_input = cell.chain("pfet", devices, ["XP2", "XP3"], WIDE_START, [DATA, INPUT], ["1ty", "0", "0"],
-                    [wide_bottom - n_top, wide_bottom - UNDER_WIDE], N_BOTTOM, P_TOP)
+                         [wide_bottom - n_top, wide_bottom - UNDER_WIDE], N_BOTTOM, P_TOP)
     p_feedback = cell.chain("pfet", devices, ["XP4", "XP5", "XP6"], INPUT + L, [FEEDBACK, HOLD, STORE],
-                       ["1cx", "0", "1ty", "1cx"],
-                       [p_bottom - P_HIGH[0], p_bottom - n_top, p_bottom - n_top], N_BOTTOM, P_TOP)
+                            ["1cx", "0", "1ty", "1cx"],
+                            [p_bottom - P_HIGH[0], p_bottom - n_top, p_bottom - n_top], N_BOTTOM, P_TOP)
 
     # output inverter
     n_output = cell.chain("nfet", devices, ["XN7"], OUTPUT_START, [OUTPUT], ["1", "2cx"],
-                     [out_p_bottom - out_n_top], N_BOTTOM, P_TOP)
+                          [out_p_bottom - out_n_top], N_BOTTOM, P_TOP)
     p_output = cell.chain("pfet", devices, ["XP7"], OUTPUT_START, [OUTPUT], ["2ty", "3cx"],
-                     [out_p_bottom - out_n_top], N_BOTTOM, P_TOP)
+                          [out_p_bottom - out_n_top], N_BOTTOM, P_TOP)
 
     # poly: P from the input nfet over to the feedback pfet, S to the output gate
     cell.poly(INPUT, P_LOW[0], CLIMB + L, P_LOW[1])

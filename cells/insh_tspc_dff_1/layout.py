@@ -84,25 +84,25 @@ def build():
     # stage 1
     n1 = cell.chain("nfet", devices, ["XN1"], 0.135, [T], ["1by", "1cx"], [channel], N_BOTTOM, P_TOP)
     p1 = cell.chain("pfet", devices, ["XP1", "XP2"], 0.135, [T, U], ["1ty", "0", "1tx"],
-               [channel, p_bottom - BUS_HIGH[0]], N_BOTTOM, P_TOP)
+                    [channel, p_bottom - BUS_HIGH[0]], N_BOTTOM, P_TOP)
 
     # stages 2 and 3 with the keeper stacks
     n2 = cell.chain("nfet", devices, ["XN2", "XN3", "XN4", "XN5", "XN7", "XN8"], V - 0.265,
-               [V, W, Z, A, B, C], ["1", "0", "1by", "0", "1cyr", "0", "1by"],
-               [BRIDGE[1] - n_top, BUS_HIGH[1] - n_top, channel, BRIDGE[1] - n_top,
-                BRIDGE[1] - n_top, channel], N_BOTTOM, P_TOP)
+                    [V, W, Z, A, B, C], ["1", "0", "1by", "0", "1cyr", "0", "1by"],
+                    [BRIDGE[1] - n_top, BUS_HIGH[1] - n_top, channel, BRIDGE[1] - n_top,
+                    BRIDGE[1] - n_top, channel], N_BOTTOM, P_TOP)
     p2 = cell.chain("pfet", devices, ["XP3", "XP4", "XP8", "XP7"], Z - 0.265,
-               [Z, A, B, C], ["1", "1ty", "1cyr", "0", "1ty"],
-               [channel, p_bottom - (UPPER - 0.135), p_bottom - BUS_HIGH[0], channel], N_BOTTOM, P_TOP)
+                    [Z, A, B, C], ["1", "1ty", "1cyr", "0", "1ty"],
+                    [channel, p_bottom - (UPPER - 0.135), p_bottom - BUS_HIGH[0], channel], N_BOTTOM, P_TOP)
 
     # keeper inverter and output inverter share the supply contact
     n_out_top = N_BOTTOM + devices["XN9"].w
     n3 = cell.chain("nfet", devices, ["XN6"], D1 - 0.265, [D1], ["1", "0"], [p_bottom - n_top], N_BOTTOM, P_TOP)
     n4 = cell.chain("nfet", devices, ["XN9"], D2 - 0.265, [D2], ["1", "2cx"],
-               [p_out_bottom - n_out_top], N_BOTTOM, P_TOP)
+                    [p_out_bottom - n_out_top], N_BOTTOM, P_TOP)
     p3 = cell.chain("pfet", devices, ["XP6"], D1 - 0.265, [D1], ["1", "0"], [p_bottom - n_top], N_BOTTOM, P_TOP)
     p4 = cell.chain("pfet", devices, ["XP9"], D2 - 0.265, [D2], ["2ty", "3cx"],
-               [p_out_bottom - n_out_top], N_BOTTOM, P_TOP)
+                    [p_out_bottom - n_out_top], N_BOTTOM, P_TOP)
 
     # poly wiring: clock bus, X and Y bridges, QN bridge
     cell.poly(U, BUS_HIGH[0], DROP[1], BUS_HIGH[1])

@@ -176,23 +176,21 @@ class FlipFlop:
         self._done(run, rises[0] - ramp / 2, 0, "first capture")
         self._done(run, rises[1] - ramp / 2, 1, "capture of 1")
         self._done(run, stop, 0, "capture of 0")
+        return self._edge_figures(run, rises[0], rises[1], ramp, span, stop)
+
+    def _edge_figures(self, run, rise, fall, ramp, span, stop):
+        """Delay and 20-80% slew of each output's rise, caused by the input edge at rise, and of its fall, caused
+        by the one at fall, with the supply energy in the window of each edge."""
         result = {}
         for pin in self.outputs:
-            rise_slew, rise_middle = measure.transition(run.time, run[pin], self.vdd, "rise", rises[0] - ramp / 2,
-                                                         rises[1] - ramp / 2, what=pin)
-            fall_slew, fall_middle = measure.transition(run.time, run[pin], self.vdd, "fall", rises[1] - ramp / 2,
+            rise_slew, rise_middle = measure.transition(run.time, run[pin], self.vdd, "rise", rise - ramp / 2,
+                                                         fall - ramp / 2, what=pin)
+            fall_slew, fall_middle = measure.transition(run.time, run[pin], self.vdd, "fall", fall - ramp / 2,
                                                          stop, what=pin)
-            result[pin] = {
-                "cell_rise": rise_middle - rises[0],
-                "rise_transition": rise_slew,
-                "cell_fall": fall_middle - rises[1],
-                "fall_transition": fall_slew,
-            }
-        result["energy"] = {
-            "rise": run.supply_energy(rises[0] - ramp / 2, rises[0] - ramp / 2 + span),
-            "fall": run.supply_energy(rises[1] - ramp / 2, rises[1] - ramp / 2 + span),
-            "window": span,
-        }
+            result[pin] = {"cell_rise": rise_middle - rise, "rise_transition": rise_slew,
+                           "cell_fall": fall_middle - fall, "fall_transition": fall_slew}
+        result["energy"] = {"rise": run.supply_energy(rise - ramp / 2, rise - ramp / 2 + span),
+                            "fall": run.supply_energy(fall - ramp / 2, fall - ramp / 2 + span), "window": span}
         return result
 
     # clock and data energy with the output still

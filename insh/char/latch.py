@@ -47,20 +47,7 @@ class Latch(FlipFlop):
         self._done(run, rises[0] - ramp / 2, 0, "stored 0")
         self._done(run, rises[1] - ramp / 2, 1, "passed 1")
         self._done(run, stop, 0, "passed 0")
-        result = {}
-        for pin in self.outputs:
-            rise_slew, rise_middle = measure.transition(run.time, run[pin], self.vdd, "rise", rises[0] - ramp / 2,
-                                                         rises[1] - ramp / 2, what=pin)
-            fall_slew, fall_middle = measure.transition(run.time, run[pin], self.vdd, "fall", rises[1] - ramp / 2,
-                                                         stop, what=pin)
-            result[pin] = {"cell_rise": rise_middle - rises[0], "rise_transition": rise_slew,
-                           "cell_fall": fall_middle - rises[1], "fall_transition": fall_slew}
-        result["energy"] = {
-            "rise": run.supply_energy(rises[0] - ramp / 2, rises[0] - ramp / 2 + span),
-            "fall": run.supply_energy(rises[1] - ramp / 2, rises[1] - ramp / 2 + span),
-            "window": span,
-        }
-        return result
+        return self._edge_figures(run, rises[0], rises[1], ramp, span, stop)
 
     def transparent_point(self, slew, load):
         """Data-to-output delay and slew with the enable held high, for both edges, with the supply energy of
@@ -76,20 +63,7 @@ class Latch(FlipFlop):
         self._done(run, rise - ramp / 2, 0, "open with 0")
         self._done(run, fall - ramp / 2, 1, "passed 1")
         self._done(run, stop, 0, "passed 0")
-        result = {}
-        for pin in self.outputs:
-            rise_slew, rise_middle = measure.transition(run.time, run[pin], self.vdd, "rise", rise - ramp / 2,
-                                                         fall - ramp / 2, what=pin)
-            fall_slew, fall_middle = measure.transition(run.time, run[pin], self.vdd, "fall", fall - ramp / 2,
-                                                         stop, what=pin)
-            result[pin] = {"cell_rise": rise_middle - rise, "rise_transition": rise_slew,
-                           "cell_fall": fall_middle - fall, "fall_transition": fall_slew}
-        result["energy"] = {
-            "rise": run.supply_energy(rise - ramp / 2, rise - ramp / 2 + span),
-            "fall": run.supply_energy(fall - ramp / 2, fall - ramp / 2 + span),
-            "window": span,
-        }
-        return result
+        return self._edge_figures(run, rise, fall, ramp, span, stop)
 
     def _transparent_delay(self, slew, load, expected):
         """Data-to-output delay toward a level with relaxed timing, the reference of the setup rule."""
