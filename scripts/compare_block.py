@@ -182,8 +182,9 @@ def report(insh, copy, ours, kit, command, run):
         "# Multiply-accumulate block",
         "",
         "block/mac.v is one stage of an 8x8 multiply-accumulate pipeline: operand registers, a 16-bit product "
-        "register and a 20-bit accumulator. It is run through OpenROAD-flow-scripts on sky130hd twice, with every "
-        "register mapped to the insh Liberty and with every register a sky130_fd_sc_hd__dfxtp_1, at 40% core "
+        "register and a 20-bit accumulator. It is run through OpenROAD-flow-scripts on sky130hd twice: with the "
+        "operand bytes as insh_plat_1 on an insh_pgen_1 each and every other register mapped to the insh Liberty, "
+        "and with every register a sky130_fd_sc_hd__dfxtp_1, at 40% core "
         "utilisation, a placement density of 0.60, seed 1, the slow (ss_100C_1v60) and typical (tt_025C_1v80) "
         "corners and a 12 ns clock (block/config.mk and block/constraint.sdc).",
         "",

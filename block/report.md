@@ -3,7 +3,7 @@
 
 block/mac.v is one stage of an 8x8 multiply-accumulate pipeline: operand registers, a 16-bit product register and a 20-bit accumulator. It is run through OpenROAD-flow-scripts on sky130hd twice, with every register mapped to the insh Liberty and with every register a sky130_fd_sc_hd__dfxtp_1, at 40% core utilisation, a placement density of 0.60, seed 1, the slow (ss_100C_1v60) and typical (tt_025C_1v80) corners and a 12 ns clock (block/config.mk and block/constraint.sdc).
 
-Figures of `make block` on commit f5495f6 with uncommitted changes.
+Figures of `make block` on commit f84fbba.
 
 | Figure | insh block | dfxtp_1 copy |
 |---|---|---|

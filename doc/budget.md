@@ -8,6 +8,9 @@ The whole CI run is held to 15 minutes on 8 cores, so that it ends within the sp
 |---|---|---|---|---|
 | 8 cores | 8956410 | 490 s | 170 s | 668 s |
 | 2 cores (`taskset -c 0,1`) | 8956410 | 1,622 s | 450 s | 2,081 s |
+| 8 cores | f84fbba | 700 s | 222 s | 928 s |
+
+Commit f84fbba added insh_plat_1 and insh_pgen_1, the kit's dlxtp_1 beside them, the pgen_pulse bench and its fault, and pulsed latches in the block. Its run took 928 s, 28 s past the 15 minutes, and the ratio of the two-core run of 8956410 puts it near 48 minutes on two cores. The overrun is on signoff/pending (plan:budget:ci). In that run the characterisation of the library took 658 s and that of the two kit cells 555 s, side by side with the two flows (464 and 497 s); `make test` spent 118 s in the unit tests (868) and the rest in `signoff run`.
 
 `make` builds its views three at a time, so the characterisation of insh_tspc_dff_1, that of dfxtp_1 and the block share the cores. On two cores that gains nothing, because each of them already takes every core, and the whole run took 35 minutes, within the 60 of the specification. Commit 446c749 added seven runs to the high-phase bench and a read of the router's access points (under 1 s) to each flow, which these runs do not include.
 
@@ -31,4 +34,4 @@ The unit tests are dominated by the high-phase bench (44 s alone, 72 long runs o
 
 ## Nine cells
 
-The nine cells of the plan are four TSPC cells, which need the long high phase of finding R12 (insh_tspc_dff_1, insh_tspc_dff_2, insh_tspc_dffrn_1 and insh_razor_tspc_1), and five cells that do not (insh_plat_1, insh_plat_2, insh_razor_plat_1, insh_pgen_1 and insh_cdly_1). Taking 1,074 s of ngspice jobs for each TSPC flip-flop, twice that for insh_razor_tspc_1 (a main stage, a shadow latch and the window searches), and 582 s, the cost of dfxtp_1, for each of the others, the library costs about 8,300 s of ngspice jobs, about 17 minutes on 8 cores and 70 minutes on two. That is more than three times the 5 minutes that the plan gives characterisation, and on two cores it alone would pass the 60 minutes of the specification, so the overrun is on signoff/pending (plan:budget:characterisation). The method has to change before the next TSPC cell is characterised: the hold searches with D falling spend most of their time in long high phases, and the confirming run of each value repeats a run that the search has often already made.
+The nine cells of the plan are four TSPC cells, which need the long high phase of finding R12 (insh_tspc_dff_1, insh_tspc_dff_2, insh_tspc_dffrn_1 and insh_razor_tspc_1), and five cells that do not (insh_plat_1, insh_plat_2, insh_razor_plat_1, insh_pgen_1 and insh_cdly_1). Run alone on this machine at commit 0f3a57f (`make lib` and `make kit` in the working tree, 8 workers), the ngspice jobs took 890 s for insh_tspc_dff_1, 335 s for insh_plat_1 and 51 s for insh_pgen_1, and 573 s for dfxtp_1 and 424 s for dlxtp_1; the library took 248 s and the kit cells 160 s. Taking 890 s for each TSPC flip-flop, twice that for insh_razor_tspc_1, 335 s for insh_plat_2, about 500 s for insh_razor_plat_1 (a latch and a transition detector), 51 s for insh_cdly_1, and the two kit cells, the library costs about 6,700 s of ngspice jobs, about 14 minutes on 8 cores and 56 minutes on two. That is still nearly three times the 5 minutes that the plan gives characterisation, so the overrun stays on signoff/pending (plan:budget:characterisation). The method has to change before the next TSPC cell is characterised: the hold searches with D falling spend most of their time in long high phases, and the confirming run of each value repeats a run that the search has often already made.
