@@ -247,6 +247,19 @@ def states(libraries):
     return " or ".join(map(str, sorted({len(library.leakage_states()) for library in libraries.values()})))
 
 
+def comparison_head(name, kit_name, ours, kits, corners, alike):
+    """The sentence that names both sources, and the head of the table that sets them side by side."""
+    short = kit_name.removeprefix("sky130_fd_sc_hd__")
+    return [
+        sources(ours, "lib", name) + f" {sources(kits, 'kit', kit_name)} Both are runs of the same characteriser "
+        f"{alike} The pin capacitances above come from the same files as the figures of {name}.",
+        "",
+        "| Quantity | Point | Unit | " + " | ".join(f"{label}, {corner}" for corner in corners
+                                                    for label in (name, short)) + " |",
+        "|---|---|---|" + "---|" * (2 * len(corners)),
+    ]
+
+
 def figure_lines(libraries, quantities):
     """One table line for each quantity, with a figure from every library in turn."""
     lines = []
@@ -301,15 +314,8 @@ def flip_flop_page(name, definition, cell, corners, patterns, command):
     ]
 
     short = kit_name.removeprefix("sky130_fd_sc_hd__")
-    lines += [
-        sources(ours, "lib", name) + f" {sources(kits, 'kit', kit_name)} Both are runs of the same characteriser "
-        "with the same grids and pass rules, on netlists extracted by `signoff extract`. The pin capacitances "
-        "above come from the same files as the figures of " + f"{name}.",
-        "",
-        "| Quantity | Point | Unit | " + " | ".join(f"{label}, {corner}" for corner in corners
-                                                    for label in (name, short)) + " |",
-        "|---|---|---|" + "---|" * (2 * len(corners)),
-    ]
+    lines += comparison_head(name, kit_name, ours, kits, corners,
+                             "with the same grids and pass rules, on netlists extracted by `signoff extract`.")
     lines += figure_lines([library for corner in corners for library in (ours[corner], kits[corner])],
                           rows(clock, data, output))
 
@@ -425,14 +431,10 @@ def latch_page(name, definition, cell, corners, patterns, command):
         "",
         "## Timing",
         "",
-        sources(ours, "lib", name) + f" {sources(kits, 'kit', kit_name)} Both are runs of the same characteriser "
-        "with the same pass rules, and every figure of the kit's cell is read at the point of the figure beside it. "
-        f"The pin capacitances above come from the same files as the figures of {name}.",
-        "",
-        "| Quantity | Point | Unit | " + " | ".join(f"{label}, {corner}" for corner in corners
-                                                    for label in (name, short)) + " |",
-        "|---|---|---|" + "---|" * (2 * len(corners)),
     ]
+    lines += comparison_head(name, kit_name, ours, kits, corners,
+                             "with the same pass rules, and every figure of the kit's cell is read at the point of "
+                             "the figure beside it.")
     lines += figure_lines([library for corner in corners for library in (ours[corner], kits[corner])],
                           latch_rows(cell, constraint_point, pulse_slews))
 

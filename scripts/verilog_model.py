@@ -194,6 +194,23 @@ def at_corners(paths, name, read):
     return corners
 
 
+def constraint_values(library, name, data, clock, edge):
+    """Setup and hold of each data pin against a clock edge ("rising" or "falling"), rise and fall."""
+    found = {"setup": {}, "hold": {}}
+    for port in data:
+        for check in ("setup", "hold"):
+            arc = library.arc(port, clock, f"{check}_{edge}")
+            where = f"{name} {port} {check}_{edge}"
+            found[check][port] = [library.value(arc, table, where) for table in ("rise_constraint", "fall_constraint")]
+    return found
+
+
+def setuphold_lines(clock, clock_edge, data, found):
+    return [f"        $setuphold({clock_edge} {clock}, {edge} {port}, {setup!r}, {hold!r});"
+            for port in data
+            for edge, setup, hold in zip(("posedge", "negedge"), found["setup"][port], found["hold"][port])]
+
+
 def flip_flop(name, definition, inputs, outputs, paths):
     state = definition["state"]
     extra = set(state) - {"kind", "variables", "clocked_on", "next_state"}
@@ -208,16 +225,11 @@ def flip_flop(name, definition, inputs, outputs, paths):
     assigns = outputs_of_state(name, definition, inputs, outputs, stored, inverse)
 
     def read(library):
-        found = {"delays": {}, "setup": {}, "hold": {}}
+        found = constraint_values(library, name, data, clock, "rising") | {"delays": {}}
         for port in outputs:
             arc = library.arc(port, clock, "rising_edge")
             where = f"{name} {port} rising_edge"
             found["delays"][port] = [library.value(arc, table, where) for table in ("cell_rise", "cell_fall")]
-        for port in data:
-            for check in ("setup", "hold"):
-                arc = library.arc(port, clock, f"{check}_rising")
-                where = f"{name} {port} {check}_rising"
-                found[check][port] = [library.value(arc, table, where) for table in ("rise_constraint", "fall_constraint")]
         arc = library.arc(clock, clock, "min_pulse_width")
         where = f"{name} {clock} min_pulse_width"
         found["width"] = [library.value(arc, table, where) for table in ("rise_constraint", "fall_constraint")]
@@ -230,9 +242,7 @@ def flip_flop(name, definition, inputs, outputs, paths):
     specify = []
     for port, (rise, fall) in found["delays"].items():
         specify.append(f"        (posedge {clock} => ({port} : {next_state})) = ({rise!r}, {fall!r});")
-    for port in data:
-        for edge, setup, hold in zip(("posedge", "negedge"), found["setup"][port], found["hold"][port]):
-            specify.append(f"        $setuphold(posedge {clock}, {edge} {port}, {setup!r}, {hold!r});")
+    specify += setuphold_lines(clock, "posedge", data, found)
     high, low = found["width"]
     specify += [f"        $width(posedge {clock}, {high!r});", f"        $width(negedge {clock}, {low!r});"]
     return corner, body, [], specify
@@ -252,7 +262,7 @@ def latch(name, definition, inputs, outputs, paths):
     assigns = outputs_of_state(name, definition, inputs, outputs, stored, inverse)
 
     def read(library):
-        found = {"enable": {}, "data": {}, "setup": {}, "hold": {}}
+        found = constraint_values(library, name, data, enable, "falling") | {"enable": {}, "data": {}}
         for port in outputs:
             arc = library.arc(port, enable, "rising_edge")
             where = f"{name} {port} rising_edge"
@@ -261,12 +271,6 @@ def latch(name, definition, inputs, outputs, paths):
                 arc = library.arc(port, source, "combinational", "positive_unate")
                 where = f"{name} {port} combinational from {source}"
                 found["data"][source, port] = [library.value(arc, table, where) for table in ("cell_rise", "cell_fall")]
-        for port in data:
-            for check in ("setup", "hold"):
-                arc = library.arc(port, enable, f"{check}_falling")
-                where = f"{name} {port} {check}_falling"
-                found[check][port] = [library.value(arc, table, where)
-                                      for table in ("rise_constraint", "fall_constraint")]
         arc = library.arc(enable, enable, "min_pulse_width")
         found["width"] = library.value(arc, "rise_constraint", f"{name} {enable} min_pulse_width")
         return found
@@ -280,9 +284,7 @@ def latch(name, definition, inputs, outputs, paths):
         specify.append(f"        (posedge {enable} => ({port} : {data_in})) = ({rise!r}, {fall!r});")
     for (source, port), (rise, fall) in found["data"].items():
         specify.append(f"        ({source} => {port}) = ({rise!r}, {fall!r});")
-    for port in data:
-        for edge, setup, hold in zip(("posedge", "negedge"), found["setup"][port], found["hold"][port]):
-            specify.append(f"        $setuphold(negedge {enable}, {edge} {port}, {setup!r}, {hold!r});")
+    specify += setuphold_lines(enable, "negedge", data, found)
     specify.append(f"        $width(posedge {enable}, {found['width']!r});")
     return corner, body, [], specify
 

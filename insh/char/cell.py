@@ -48,7 +48,7 @@ class Cell:
 
     @property
     def kind(self):
-        return self.state.get("kind", "pulse") if self.state else "pulse"
+        return self.state["kind"] if self.state else "pulse"
 
     @property
     def clock(self):
