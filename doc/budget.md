@@ -10,8 +10,10 @@ The whole CI run is held to 15 minutes on 8 cores, so that it ends within the sp
 | 2 cores (`taskset -c 0,1`) | 8956410 | 1,622 s | 450 s | 2,081 s |
 | 8 cores, beside other work | f84fbba | 700 s | 222 s | 928 s |
 | 8 cores | 1127858 | 599 s | 232 s | 836 s |
+| 8 cores | 8a286a5 | 571 s | 219 s | 797 s |
+| 8 cores | 4ee7674 | 658 s | 243 s | 908 s |
 
-Commit f84fbba added insh_plat_1 and insh_pgen_1, the kit's dlxtp_1 beside them, the pgen_pulse bench and its fault, and pulsed latches in the block. Its run shared the machine with other work and took 928 s. The run of 1127858, which changed no view, had the machine to itself and took 836 s, within the 15 minutes; the ratio of the two-core run of 8956410 puts it near 44 minutes on two cores. In that run the characterisation of the library took 558 s and that of the two kit cells 467 s, side by side with the two flows (404 and 423 s), and `make test` spent 110 s in the unit tests (868) and the rest in `signoff run`.
+Commit f84fbba added insh_plat_1 and insh_pgen_1, the kit's dlxtp_1 beside them, the pgen_pulse bench and its fault, and pulsed latches in the block. Its run shared the machine with other work and took 928 s. The runs of 1127858, 8a286a5 and 4ee7674, which changed no view, had the machine to themselves and took 836, 797 and 908 s, so the 15 minutes is not held reliably, and the overrun is on signoff/pending (plan:budget:ci). The ratio of the two-core run of 8956410 puts the slowest of them near 47 minutes on two cores. In that run the characterisation of the library took 558 s and that of the two kit cells 467 s, side by side with the two flows (404 and 423 s), and `make test` spent 110 s in the unit tests (868) and the rest in `signoff run`.
 
 `make` builds its views three at a time, so the characterisation of insh_tspc_dff_1, that of dfxtp_1 and the block share the cores. On two cores that gains nothing, because each of them already takes every core, and the whole run took 35 minutes, within the 60 of the specification. Commit 446c749 added seven runs to the high-phase bench and a read of the router's access points (under 1 s) to each flow, which these runs do not include.
 
