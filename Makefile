@@ -31,7 +31,7 @@ DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 # views in build order
 VIEWS := gds lef extract lib kit verilog datasheets block
 
-.PHONY: all venv $(VIEWS) update test clean
+.PHONY: all venv $(VIEWS) update test bench clean
 .DELETE_ON_ERROR:
 
 # the views run three at a time, so that the library's characterisation, the kit's and the block share
@@ -136,6 +136,12 @@ update: lef lib verilog datasheets
 	cp build/doc/characterisation.md doc/characterisation.md
 	$(MAKE) --no-print-directory block
 	cp build/block/report.md block/report.md
+
+# each cell characterised alone on 8 workers, with the time of its ngspice jobs by part of the method; a
+# benchmark, never run by CI
+bench: $(EXTRACTED) $(KIT_EXTRACTED) $(LEF) $(VENV)/installed
+	$(PYTHON) scripts/bench_char.py --out build/bench/profile.md --folder build/bench --workers 8 \\
+		--cells $(CELLS) --kit-cells $(KIT_CELLS)
 
 test: all
 	$(PYTHON) -m pytest tests

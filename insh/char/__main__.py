@@ -12,7 +12,7 @@ from pathlib import Path
 
 from insh import ngspice
 from insh.char import cell as cells
-from insh.char import library, liberty
+from insh.char import library, liberty, profile
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -121,8 +121,9 @@ def main(argv=None):
         "cells": options.cells,
         "workers": options.jobs,
         "wall_seconds": round(seconds, 1),
-        "jobs": [{key: result[key] for key in ("cell", "corner", "transients", "load_seconds", "run_seconds")}
-                 | {"name": job["name"]} for job, result in zip(jobs, results)],
+        "jobs": [{key: result[key] for key in ("cell", "corner", "transients", "load_seconds", "run_seconds",
+                                               "job_seconds")}
+                 | {"name": job["name"], "parts": profile.parts(result)} for job, result in zip(jobs, results)],
     }
     Path(options.folder).mkdir(parents=True, exist_ok=True)
     stem = Path(options.out).stem.replace("{corner}", "corners")

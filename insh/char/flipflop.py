@@ -1,5 +1,6 @@
 """Measurements of a rising-edge flip-flop (one clock, one data pin, outputs equal to the state)."""
 
+import time
 from dataclasses import dataclass
 
 from insh.char import measure, stimulus
@@ -106,6 +107,7 @@ class FlipFlop:
                         for level, nodes in cell.settled.items()}
         self.nodes = sorted({node for nodes in self.settled.values() for node in nodes})
         self.long_decided = False
+        self.spent = {}
 
     # fixture
 
@@ -118,13 +120,16 @@ class FlipFlop:
         for pin in self.outputs:
             self.session.command(f"alter c{pin} c={farads:.6e}")
 
-    def _run(self, stop, clock, data, load, extra=(), max_step=FINE_STEP):
+    def _run(self, stop, clock, data, load, extra=(), max_step=FINE_STEP, part="short"):
         driven = {self.clock: self._drive(self.clock, 0, clock)}
         if data is not None:
             driven[self.data] = self._drive(self.data, *data)
         self._load(load)
         names = None if extra is None else [*driven, *self.outputs, "vpwr#branch", *extra]
+        began = time.monotonic()
         run = Run(self.session.transient(stop, names, max_step), self.vdd)
+        seconds, count = self.spent.get(part, (0.0, 0))
+        self.spent[part] = (seconds + time.monotonic() - began, count + 1)
         # each input must follow the waveform just set, in case ngspice kept an older one
         for pin, points in driven.items():
             for when, value in points:
@@ -335,7 +340,8 @@ class FlipFlop:
         judged = max([deadline, second + ramp / 2, *ends]) + TAIL + SETTLE_PER_PF * load / PF \
             if high is None else second + high
         clock = clock + [Edge(second, 1, slew_clock)]
-        run = self._run(judged, clock, (data_start, data_edges), load, extra=self.nodes, max_step=max_step)
+        run = self._run(judged, clock, (data_start, data_edges), load, extra=self.nodes, max_step=max_step,
+                        part="short" if high is None else "long_phase")
         self._done(run, second - ramp / 2, 1 - expected, "first capture")
         direction = "rise" if expected else "fall"
         for pin in self.outputs:
@@ -481,7 +487,7 @@ class FlipFlop:
         return worst, runs
 
 
-def leakage_states(session, cell, netlist, corner, walk):
+def leakage_states(session, cell, netlist, corner, walk, timing=None):
     """Power drawn from every source in each walked state, at the operating point that starts from the
     walk's voltages, at a gmin of 1e-15 S, and whether that point kept the stored level.
 
@@ -492,6 +498,8 @@ def leakage_states(session, cell, netlist, corner, walk):
     levels = [{cell.clock: state["clock"]} | ({cell.data[0]: state["data"]} if cell.data else {}) for state in walk]
     session.load(stimulus.states(cell.name, netlist, corner, cell.inputs, cell.outputs, levels,
                                  [state["nodes"] for state in walk]))
+    if timing is not None:
+        timing["loaded"] = time.monotonic()
     session.command(f"option gmin={LEAKAGE_GMIN:g}")
     names = [f"i(v.x{index}.v{pin})" for index in range(len(walk))
              for pin in ("pwr", *[name.lower() for name in cell.inputs])]

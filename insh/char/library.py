@@ -162,7 +162,7 @@ def run(jobs, root, workers):
                         raise CharacterisationError(f"job {folder} ran past {WORKER_TIMEOUT_SECONDS} s")
                     continue
                 del running[index]
-                results[index] = _finish(job, folder, process)
+                results[index] = _finish(job, folder, process) | {"job_seconds": time.monotonic() - began}
                 finished[(job["corner"], job["cell"], job["name"])] = results[index]
     finally:
         for _, _, process, _ in running.values():

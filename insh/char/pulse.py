@@ -26,6 +26,7 @@ class PulseGenerator(FlipFlop):
         self.settled = {}
         self.nodes = []
         self.long_decided = False
+        self.spent = {}
 
     def delay_point(self, slew, load):
         """Delay from the clock's rise to the pulse's rise and to its fall, the pulse's 20-80% slews, its width

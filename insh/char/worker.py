@@ -174,12 +174,13 @@ def run(job_path):
     if [task["kind"] for task in job["tasks"]] == ["leakage"]:
         # the leakage deck holds its own copies of the cell, and loads fastest as the only deck
         task = job["tasks"][0]
-        result = leakage_states(session, cell, job["netlist"], corner, task["walk"])
+        timing = {}
+        result = leakage_states(session, cell, job["netlist"], corner, task["walk"], timing)
         session.close()
         summary = {"cell": cell.name, "corner": corner.name, "transients": 0,
                    "results": [{"task": {"kind": "leakage"}, "result": result, "transients": 0,
-                                "seconds": round(time.monotonic() - started, 3)}],
-                   "load_seconds": 0.0, "run_seconds": time.monotonic() - started}
+                                "seconds": round(time.monotonic() - timing["loaded"], 3)}],
+                   "load_seconds": timing["loaded"] - started, "run_seconds": time.monotonic() - timing["loaded"]}
         (folder / "result.json").write_text(json.dumps(summary, indent=1))
         return summary
     session.load(fixture(cell.name, job["netlist"], corner, cell.inputs, cell.outputs))
@@ -191,13 +192,15 @@ def run(job_path):
     for task in job["tasks"]:
         if task["kind"] not in TASKS:
             raise ngspice.NgspiceError(f"unknown task kind {task['kind']!r}")
-        began, transients = time.monotonic(), session.runs
+        began, transients, spent = time.monotonic(), session.runs, dict(flop.spent)
         try:
             result = TASKS[task["kind"]](flop, task, memory)
         except (ngspice.NgspiceError, SearchError) as error:
             raise type(error)(f"task {json.dumps(task)}: {error}") from None
+        parts = {part: round(seconds - spent.get(part, (0.0, 0))[0], 3)
+                 for part, (seconds, _) in flop.spent.items() if seconds > spent.get(part, (0.0, 0))[0]}
         results.append({"task": task, "result": result, "transients": session.runs - transients,
-                        "seconds": round(time.monotonic() - began, 3)})
+                        "seconds": round(time.monotonic() - began, 3), "parts": parts})
     session.close()
 
     summary = {
