@@ -71,10 +71,12 @@ $(EXTRACTED) &: $(GDS) $(wildcard cells/*/*.spice) $(SIGNOFF)
 
 lib: $(LIB)
 
-# both corners share one pool of ngspice workers, one thread each
+# both corners share one pool of ngspice workers, one thread each; every search starts where the committed
+# characterisation found its value, and what the searches find goes beside the Liberty files
 $(LIB) &: $(EXTRACTED) $(LEF) $(DEFINITIONS) $(PACKAGE) $(VENV)/installed
 	$(PYTHON) -m insh.char $(CORNERS:%=--corner %) --out 'build/lib/insh__{corner}.lib' \
-		--lef 'build/lef/{cell}.lef' --folder build/char/insh $(CELLS)
+		--lef 'build/lef/{cell}.lef' --folder build/char/insh --seeds seeds/insh.json \
+		--seeds-out build/lib/seeds.json $(CELLS)
 
 kit: $(KIT_LIB)
 
@@ -84,7 +86,8 @@ $(KIT_EXTRACTED) &: signoff/kit.toml | $(EXTRACTED)
 
 $(KIT_LIB) &: $(KIT_EXTRACTED) $(KIT_CELLS:%=kit/%.json) $(PACKAGE) $(VENV)/installed
 	$(PYTHON) -m insh.char $(CORNERS:%=--corner %) --out 'build/kit/kit__{corner}.lib' \
-		--definition 'kit/{cell}.json' --lef '$(KIT_LEF)' --folder build/char/kit $(KIT_CELLS)
+		--definition 'kit/{cell}.json' --lef '$(KIT_LEF)' --folder build/char/kit --seeds seeds/kit.json \
+		--seeds-out build/kit/seeds.json $(KIT_CELLS)
 
 verilog: $(VERILOG)
 
@@ -131,17 +134,20 @@ update: lef lib verilog datasheets
 	@mkdir -p lef lib doc/datasheets
 	for file in $(LEF); do cmp -s $$file lef/$$(basename $$file) || cp $$file lef/; done
 	for file in $(LIB); do cmp -s $$file lib/$$(basename $$file) || cp $$file lib/; done
+	@mkdir -p seeds
+	cp build/lib/seeds.json seeds/insh.json
+	cp build/kit/seeds.json seeds/kit.json
 	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.v cells/$$cell/$$cell.v; done
 	cp $(DATASHEETS) doc/datasheets/
 	cp build/doc/characterisation.md doc/characterisation.md
 	$(MAKE) --no-print-directory block
 	cp build/block/report.md block/report.md
 
-# each cell characterised alone on 8 workers, with the time of its ngspice jobs by part of the method; a
-# benchmark, never run by CI
+# each cell characterised alone on 8 workers, with the time of its ngspice jobs by part of the method, into the
+# budget page; a benchmark, never run by CI
 bench: $(EXTRACTED) $(KIT_EXTRACTED) $(LEF) $(VENV)/installed
-	$(PYTHON) scripts/bench_char.py --out build/bench/profile.md --folder build/bench --workers 8 \\
-		--cells $(CELLS) --kit-cells $(KIT_CELLS)
+	$(PYTHON) scripts/bench_char.py --out build/doc/budget.md --template doc/budget.in.md --folder build/bench \
+		--workers 8 --cells $(CELLS) --kit-cells $(KIT_CELLS)
 
 test: all
 	$(PYTHON) -m pytest tests

@@ -1,7 +1,10 @@
-"""Characterise each cell alone and write where the ngspice job time goes, as a table for doc/budget.md.
+"""Characterise each cell alone and write where the ngspice job time goes into the budget page.
 
-    python scripts/bench_char.py --out build/bench/profile.md --cells insh_tspc_dff_1 \\
-        --kit-cells sky130_fd_sc_hd__dfxtp_1
+    python scripts/bench_char.py --out build/doc/budget.md --template doc/budget.in.md \\
+        --cells insh_tspc_dff_1 --kit-cells sky130_fd_sc_hd__dfxtp_1
+
+The page is the template with the line <!-- profile --> replaced by the table; without a template the table
+alone is written.
 """
 
 import argparse
@@ -15,14 +18,20 @@ from pathlib import Path
 from insh.char import profile
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+MARKER = "<!-- profile -->"
+STARTS = ("new", "seeded")
 KIT_LEF = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 
-def characterise(cell, kit, folder, workers, corners):
-    """One cell alone at every corner, in a folder of its own; the summary that the characteriser writes."""
+def characterise(cell, kit, folder, workers, corners, seeds=None):
+    """One cell alone at every corner, in a folder of its own, from the seeds given or from none, writing what
+    its searches found beside the Liberty; the summary that the characteriser writes."""
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, "-m", "insh.char", *[word for corner in corners for word in ("--corner", corner)],
-               "--out", str(folder / f"{cell}__{{corner}}.lib"), "--folder", str(folder), "--jobs", str(workers)]
+               "--out", str(folder / f"{cell}__{{corner}}.lib"), "--folder", str(folder), "--jobs", str(workers),
+               "--seeds-out", str(folder / "seeds.json")]
+    if seeds:
+        command += ["--seeds", str(seeds)]
     if kit:
         command += ["--definition", "kit/{cell}.json", "--lef", os.path.expandvars(KIT_LEF)]
     else:
@@ -39,7 +48,8 @@ def characterise(cell, kit, folder, workers, corners):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python scripts/bench_char.py", description=__doc__.splitlines()[0])
-    parser.add_argument("--out", required=True, help="the Markdown table to write")
+    parser.add_argument("--out", required=True, help="the page, or the table alone, to write")
+    parser.add_argument("--template", help="the page with the line <!-- profile --> where the table goes")
     parser.add_argument("--cells", nargs="*", default=[], help="library cells")
     parser.add_argument("--kit-cells", nargs="*", default=[], help="kit cells characterised for comparison")
     parser.add_argument("--folder", default="build/bench")
@@ -56,22 +66,44 @@ def main(argv=None):
     if not cells:
         print("bench_char: name at least one cell", file=sys.stderr)
         return 2
-    summaries, walls = [], []
+    template = None
+    if options.template:
+        try:
+            template = Path(options.template).read_text().splitlines()
+        except OSError:
+            print(f"bench_char: no template at {options.template}", file=sys.stderr)
+            return 1
+        if template.count(MARKER) != 1:
+            print(f"bench_char: {options.template} must hold the line {MARKER} exactly once", file=sys.stderr)
+            return 1
+
+    # each cell twice: as a new cell, then from what that run found, as an unchanged cell in a later run
+    summaries, walls = {start: [] for start in STARTS}, {}
     try:
         for cell, kit in cells:
-            summary = characterise(cell, kit, Path(options.folder, cell), options.workers, corners)
-            summaries.append(summary)
-            walls.append((cell, summary["wall_seconds"]))
-            print(f"{cell}: {summary['wall_seconds']:.0f} s on {options.workers} workers", flush=True)
-        found = profile.rows(summaries)
-        lines = profile.table(found, [(cell, corner) for cell, _ in cells for corner in corners])
+            folder = Path(options.folder, cell)
+            for start in STARTS:
+                seeds = Path(options.folder, cell, STARTS[0], "seeds.json") if start == STARTS[1] else None
+                summary = characterise(cell, kit, folder / start, options.workers, corners, seeds)
+                summaries[start].append(summary)
+                walls.setdefault(cell, []).append(summary["wall_seconds"])
+                print(f"{cell}, {start}: {summary['wall_seconds']:.0f} s on {options.workers} workers", flush=True)
+        lines = []
+        for start in STARTS:
+            found = profile.rows(summaries[start])
+            lines += profile.table(found, [(cell, corner) for cell, _ in cells for corner in corners],
+                                   start)[0 if not lines else 2:]
     except profile.ProfileError as error:
         print(f"bench_char: {error}", file=sys.stderr)
         return 1
     command = "python scripts/bench_char.py " + " ".join(shlex.quote(word) for word in argv)
-    lines += ["", f"| Cell | Wall time on {options.workers} workers (s) |", "|---|---|"]
-    lines += [f"| {cell} | {seconds:.0f} |" for cell, seconds in walls]
-    lines = [f"<!-- generated by {command} -->", ""] + lines
+    lines += ["", f"| Cell | Wall time on {options.workers} workers, {STARTS[0]} (s) | {STARTS[1]} (s) |",
+              "|---|---|---|"]
+    lines += [f"| {cell} | {seconds[0]:.0f} | {seconds[1]:.0f} |" for cell, seconds in walls.items()]
+    if template:
+        at = template.index(MARKER)
+        lines = template[:at] + lines + template[at + 1:]
+    lines = [f"<!-- generated by {command} -->"] + lines
     out = Path(options.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")

@@ -315,7 +315,8 @@ def flip_flop_page(name, definition, cell, corners, patterns, command):
 
     short = kit_name.removeprefix("sky130_fd_sc_hd__")
     lines += comparison_head(name, kit_name, ours, kits, corners,
-                             "with the same grids and pass rules, on netlists extracted by `signoff extract`.")
+                             "with the same pass rules, on netlists extracted by `signoff extract`, and every figure "
+                             "of the kit's cell is read at the point of the figure beside it.")
     lines += figure_lines([library for corner in corners for library in (ours[corner], kits[corner])],
                           rows(clock, data, output))
 
@@ -337,8 +338,8 @@ def flip_flop_page(name, definition, cell, corners, patterns, command):
         "",
         f"A setup or hold point passes where Q reaches its value within 10% more than its relaxed delay and the "
         f"inner nodes settle at their rails soon after the edge, or else where the captured value still holds at "
-        f"the end of the longest high phase of {clock}. Where that phase decided a value, 10 ps is added to it for "
-        "the coarse time step of the phase, and every stated setup and hold value was confirmed through the phase.",
+        f"the end of the longest high phase of {clock}. Where that phase decided a value, 10 ps is added to it, "
+        "and every stated setup and hold value was confirmed through the phase.",
     ]
     return lines
 

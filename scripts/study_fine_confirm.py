@@ -2,9 +2,10 @@
 
     python scripts/study_fine_confirm.py STEP_PS [CORNER ...]
 
-The high-phase bench of tests/test_high_phase.py runs the long high phase at the characteriser's step
-(LONG_PHASE_STEP); this study runs the same captures of insh_tspc_dff_1 at STEP_PS, on the extracted netlist,
-one job for each table, and prints the points that lose their capture. Run folders are build/study/fine/.
+The high-phase bench of tests/test_high_phase.py runs the long high phase after the capture at the
+characteriser's step (LONG_PHASE_STEP); this study runs the same captures of insh_tspc_dff_1 with steps of up to
+STEP_PS there (the capture itself always at 10 ps), on the extracted netlist, one job for each table, and prints
+the points that lose their capture. Run folders are build/study/fine/.
 """
 
 import json

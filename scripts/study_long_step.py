@@ -1,9 +1,13 @@
-"""Hold captures near the hold boundary, judged at the end of a long high phase, at several maximum steps.
+"""Captures near a constraint boundary, judged at the end of the long high phase, at several coarse steps.
 
-    python scripts/study_long_step.py CELL CORNER CLOCK_SLEW_NS HOLD_NS [HOLD_NS ...]
+    python scripts/study_long_step.py CELL CORNER KIND DIRECTION CLOCK_SLEW_NS DATA_SLEW_NS VALUE_NS [VALUE_NS ...]
 
-Prints one line per hold time: the outcome and the final Y voltage at each step. The runs take the data
-edge falling (a stored 1), the data slew 10 ps and the constraint load of the characteriser.
+KIND is setup or hold and DIRECTION rise or fall, the data edge. Each value is run once with a 10 ps maximum
+step through the whole high phase and without the early stop, the reference, and once for each coarse step as
+the characteriser runs it: 10 ps up to the short run's judging time, then steps of up to the coarse step,
+stopping once Q crosses 50% away from the captured level. Prints one line per value: the outcome, the time
+at which a lost run stopped or the voltage of the node that the definition names for the captured level at
+the end (for the reference always the voltage, and Q's), and the seconds each run took.
 """
 
 import sys
@@ -15,50 +19,61 @@ sys.path.insert(0, str(ROOT))
 
 from insh import ngspice  # noqa: E402
 from insh.char import cell as cells  # noqa: E402
-from insh.char.flipflop import CONSTRAINT_LOAD_PF, NS, PF, FlipFlop  # noqa: E402
+from insh.char import measure  # noqa: E402
+from insh.char.flipflop import CONSTRAINT_LOAD_PF, FINE_STEP, NS, PF, FlipFlop  # noqa: E402
 from insh.char.session import Session  # noqa: E402
 from insh.char.stimulus import fixture  # noqa: E402
 
-STEPS = (10e-12, 50e-12, 100e-12, 200e-12)
+COARSE_STEPS = (100e-12, 1e-9, 2e-9, 5e-9, 10e-9)
 
 
 def main(argv):
-    if len(argv) < 5:
+    if len(argv) < 8 or argv[3] not in ("setup", "hold") or argv[4] not in ("rise", "fall"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    name, corner_name, slew = argv[1], argv[2], float(argv[3]) * NS
-    holds = [float(word) * NS for word in argv[4:]]
+    name, corner_name, kind, direction = argv[1:5]
+    slew_clock, slew_data = float(argv[5]) * NS, float(argv[6]) * NS
+    values = [float(word) * NS for word in argv[7:]]
     cell = cells.load(name)
     corner = ngspice.corner(corner_name)
     netlist = ROOT / "build" / "extracted" / f"{name}.spice"
-    session = Session(ROOT / "build" / "study" / f"long_step_{corner_name}_{argv[3]}")
+    session = Session(ROOT / "build" / "study" / f"long_step_{corner_name}_{kind}_{direction}_{argv[5]}_{argv[6]}")
     session.load(fixture(name, netlist, corner, cell.inputs, cell.outputs))
     flop = FlipFlop(session, cell, corner.vdd)
     load = CONSTRAINT_LOAD_PF * PF
-    references = flop.reference_delay(slew, load)
+    references = flop.reference_delay(slew_clock, load)
+    test = flop.setup_passes if kind == "setup" else flop.hold_passes
+    captured = (1 if direction == "rise" else 0) if kind == "setup" else (0 if direction == "rise" else 1)
+    node = next(iter(cell.settled[captured]))
 
-    last = {}
-    original = FlipFlop._run
-
-    def keep(self, *arguments, **options):
-        last["run"] = original(self, *arguments, **options)
-        return last["run"]
-
-    FlipFlop._run = keep
-    print(f"{name} {corner_name}, CLK slew {argv[3]} ns, D falling at 10 ps, high phase "
-          f"{cell.long_phase_ns:g} ns")
-    for hold in holds:
-        cells_out = []
-        for step in STEPS:
+    print(f"{name} {corner_name} {kind} {direction}, CLK slew {argv[5]} ns, D slew {argv[6]} ns, high phase "
+          f"{cell.long_phase_ns:g} ns, {node} at the end")
+    resume = session.resume
+    output = cell.outputs[0].lower()
+    for value in values:
+        outcomes = []
+        for step in (FINE_STEP, *COARSE_STEPS):
+            # the reference runs to the end of the phase, whatever Q does
+            session.resume = (lambda halt=None: resume()) if step == FINE_STEP else resume
             started = time.monotonic()
-            held = flop.hold_passes(hold, slew, 0.01 * NS, "fall", references, load,
-                                    high=cell.long_phase_ns * NS, judge_delay=False, max_step=step)
-            run = last["run"]
-            final = run.at("xdut.y", run.time[-1])
-            cells_out.append(f"{step / 1e-12:.0f} ps: {'holds' if held else 'lost'}, Y {final:.3f} V, "
-                             f"{time.monotonic() - started:.1f} s")
-        print(f"hold {hold / NS * 1000:.0f} ps | " + " | ".join(cells_out), flush=True)
-    FlipFlop._run = original
+            held = test(value, slew_clock, slew_data, direction, references, load,
+                        high=cell.long_phase_ns * NS, judge_delay=False, max_step=step)
+            waves = flop.long_run.waves
+            seconds = time.monotonic() - started
+            if flop.halted:
+                seen = f"lost at {waves['time'][-1] / NS:.1f} ns"
+            else:
+                seen = f"{'holds' if held else 'lost'}, {node} {waves[f'xdut.{node.lower()}'][-1]:.3f} V"
+                if step == FINE_STEP:
+                    away = "fall" if captured else "rise"
+                    edge = flop.capture_edge + cell.long_phase_ns * NS
+                    crossed = measure.crossing(waves["time"], waves[output], 0.5 * corner.vdd, away,
+                                               edge - cell.long_phase_ns * NS + 1 * NS, edge)
+                    seen += f", Q {waves[output][-1]:.3f} V" + (f", Q crossed 50% at {crossed / NS:.1f} ns"
+                                                               if crossed is not None else "")
+            outcomes.append(f"{step / 1e-12:.0f} ps: {seen}, {seconds:.1f} s")
+        print(f"{kind} {value / NS * 1000:.0f} ps | " + " | ".join(outcomes), flush=True)
+    session.resume = resume
     return 0
 
 

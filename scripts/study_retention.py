@@ -3,8 +3,9 @@
     python scripts/study_retention.py CELL CORNER LEVEL HIGH_US STEP_PS DATA_AFTER_NS [DATA_AFTER_NS ...]
 
 For the stored LEVEL (0, 1 or both) and each time at which D moves after the rising edge of CLK (50% to 50%), one transient
-holds CLK high for HIGH_US at a maximum step of STEP_PS and prints the time from the edge at which Q first
-crosses 50% toward the level that D moved to, or that it still holds the stored level at the end. The runs
+holds CLK high for HIGH_US, at steps of 10 ps through the capture and of up to STEP_PS after it, and prints the
+time from the edge at which Q first crosses 50% toward the level that D moved to, or that it still holds the
+stored level at the end. The run stops at that crossing. The runs
 use the extracted netlist, the CLK slew of 0.1 ns, the data slew of 10 ps and the characteriser's
 constraint load.
 """
@@ -31,22 +32,11 @@ DATA_SLEW = 0.01 * NS
 def retention(flop, level, data_after, high, step):
     """Seconds from the capturing edge to Q's first 50% crossing away from the stored level, None where it
     holds to the end, or "not captured" where Q never reached the level."""
-    kept = {}
-    original = flop._run
-
-    def keep(*arguments, **options):
-        kept["run"] = original(*arguments, **options)
-        return kept["run"]
-
-    flop._run = keep
-    try:
-        references = flop.reference_delay(CLOCK_SLEW, CONSTRAINT_LOAD_PF * PF)
-        flop.hold_passes(data_after, CLOCK_SLEW, DATA_SLEW, "fall" if level else "rise", references,
-                         CONSTRAINT_LOAD_PF * PF, high=high, judge_delay=False, max_step=step)
-    finally:
-        flop._run = original
-    run = kept["run"]
-    edge = run.time[-1] - high
+    references = flop.reference_delay(CLOCK_SLEW, CONSTRAINT_LOAD_PF * PF)
+    flop.hold_passes(data_after, CLOCK_SLEW, DATA_SLEW, "fall" if level else "rise", references,
+                     CONSTRAINT_LOAD_PF * PF, high=high, judge_delay=False, max_step=step)
+    run = flop.long_run
+    edge = flop.capture_edge
     output = flop.outputs[0]
     settled = measure.crossing(run.time, run[output], 0.5 * flop.vdd, "rise" if level else "fall", edge)
     if settled is None:

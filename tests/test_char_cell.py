@@ -1,5 +1,7 @@
 import copy
+import importlib.util
 import json
+import math
 
 import pytest
 
@@ -371,3 +373,150 @@ def test_real_latch_and_generator():
     generator = cells.load("insh_pgen_1")
     assert (generator.kind, generator.clock, generator.data, generator.outputs) == ("pulse", "CLK", [], ["P"])
     assert generator.loads()[-1] == generator.pulse["max_load_pf"]
+
+
+# points of the grid
+
+def with_points(points, data=None):
+    data = copy.deepcopy(data or DEFINITION)
+    data.setdefault("characterisation", {})["points"] = points
+    return data
+
+
+def test_points_restrict_each_index_in_its_order():
+    cell = cells.parse(with_points({"slews_ns": {"CLK": [1.5, 0.01, 0.122474], "D": [0.5, 0.0230506]},
+                                    "constraint_slews_ns": {"CLK": [1.5, 0.01], "D": [0.1667]},
+                                    "loads_pf": [0.1620583, 0.0005], "pulse_slews_ns": [1.5, 0.5]}))
+    assert cell.slews("CLK") == (0.01, 0.122474, 1.5)
+    assert cell.slews("D") == (0.0230506, 0.5)
+    assert cell.constraint_slews("CLK") == (0.01, 1.5)
+    assert cell.constraint_slews("D") == (0.1667,)
+    assert cell.loads() == (0.0005, 0.1620583)
+    assert cell.pulse_slews("CLK") == (0.5, 1.5)
+
+
+def test_points_of_one_pin_leave_the_other_whole():
+    cell = cells.parse(with_points({"slews_ns": {"D": [0.5]}, "constraint_slews_ns": {"CLK": [0.5]}}))
+    assert cell.slews("CLK") == SLEWS_NS
+    assert cell.slews("D") == (0.5,)
+    assert cell.constraint_slews("CLK") == (0.5,)
+    assert cell.constraint_slews("D") == (0.01, 0.1667, 0.5)
+    assert cell.loads() == cells.LOADS_PF
+    assert cell.pulse_slews("CLK") == CONSTRAINT_SLEWS_NS
+
+
+def test_points_match_within_a_millionth():
+    cell = cells.parse(with_points({"loads_pf": [0.1620583 * (1 + 0.9e-6)]}))
+    assert cell.loads() == (0.1620583,)
+    with pytest.raises(DefinitionError, match="lie off the index"):
+        cells.parse(with_points({"loads_pf": [0.1620583 * (1 + 1.1e-6)]}))
+
+
+def test_points_of_a_latch_and_a_generator():
+    latch = cells.parse(with_points({"pulse_slews_ns": [0.15, 0.05], "slews_ns": {"P": [0.15]}}, LATCH))
+    assert latch.pulse_slews("P") == (0.05, 0.15)
+    assert latch.slews("P") == (0.15,)
+    generator = cells.parse(with_points({"loads_pf": [0.03, 0.0005]}, GENERATOR))
+    assert generator.loads() == (0.0005, 0.03)
+
+
+@pytest.mark.parametrize("points, message", [
+    # off the index, just past a pin's limit and off its own index
+    ({"slews_ns": {"D": [0.650743]}}, r"points slews_ns D \[0.650743\] lie off the index"),
+    ({"slews_ns": {"D": [0.01, 0.3]}}, r"points slews_ns D \[0.3\] lie off the index"),
+    ({"constraint_slews_ns": {"D": [1.5]}}, r"points constraint_slews_ns D \[1.5\] lie off"),
+    ({"constraint_slews_ns": {"CLK": [0.1667]}}, r"points constraint_slews_ns CLK \[0.1667\] lie off"),
+    ({"loads_pf": [0.001]}, r"points loads_pf  \[0.001\] lie off the index"),
+    ({"pulse_slews_ns": [0.122474]}, r"points pulse_slews_ns  \[0.122474\] lie off the index"),
+    # unknown kinds and pins
+    ({"slews": {"D": [0.5]}}, "points must be a table of slews_ns, constraint_slews_ns, loads_pf, pulse_slews_ns"),
+    ([0.5], "points must be a table of"),
+    ({"slews_ns": {"Q": [0.01]}}, "points slews_ns names Q, which is no input"),
+    ({"slews_ns": {"VPWR": [0.01]}}, "points slews_ns names VPWR, which is no input"),
+    ({"constraint_slews_ns": {"E": [0.01]}}, "points constraint_slews_ns names E, which is no input"),
+    ({"slews_ns": [0.01]}, "points slews_ns must name pins"),
+    # empty or not a list
+    ({"slews_ns": {"D": []}}, "points slews_ns D must list at least one value"),
+    ({"loads_pf": []}, "points loads_pf  must list at least one value"),
+    ({"loads_pf": 0.0005}, "points loads_pf  must list at least one value"),
+    ({"pulse_slews_ns": {"CLK": [0.01]}}, "points pulse_slews_ns  must list at least one value"),
+])
+def test_points_garbled(points, message):
+    with pytest.raises(DefinitionError, match=message):
+        cells.parse(with_points(points))
+
+
+def test_points_off_a_generator_index():
+    with pytest.raises(DefinitionError, match=r"points loads_pf  \[0.0618331\] lie off the index"):
+        cells.parse(with_points({"loads_pf": [0.0618331]}, GENERATOR))
+
+
+# the points that the comparison and the datasheets read
+
+def script(name):
+    spec = importlib.util.spec_from_file_location(name, cells.ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def kit_cell(name):
+    path = cells.ROOT / "kit" / f"{name}.json"
+    return cells.parse(json.loads(path.read_text()), str(path))
+
+
+def on(index, value):
+    return any(math.isclose(value, point, rel_tol=1e-6) for point in index)
+
+
+def test_kit_cells_parse():
+    assert sorted(path.stem for path in (cells.ROOT / "kit").glob("*.json")) == \
+        ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1"]
+    for path in (cells.ROOT / "kit").glob("*.json"):
+        assert kit_cell(path.stem).points
+
+
+def test_kit_comparison_reads_the_kit_cells_points():
+    compare_kit = script("compare_kit")
+    cell = kit_cell(compare_kit.CELL)
+    read = []
+    for quantity in compare_kit.QUANTITIES:
+        point = quantity.point
+        if not point:
+            continue
+        if quantity.timing_type in ("setup_rising", "hold_rising"):
+            indexes = [cell.constraint_slews("CLK"), cell.constraint_slews("D")]
+        elif quantity.timing_type == "min_pulse_width":
+            indexes = [cell.pulse_slews("CLK")]
+        elif quantity.pin == "Q":
+            indexes = [cell.slews("CLK"), cell.loads()]
+        else:
+            indexes = [cell.slews(quantity.pin)]
+        assert len(indexes) == len(point), quantity.name
+        read.append(quantity.name)
+        assert all(on(index, value) for index, value in zip(indexes, point)), quantity.name
+    assert len(read) == 13
+
+
+@pytest.mark.parametrize("name", ["insh_tspc_dff_1", "insh_plat_1"])
+def test_datasheet_reads_the_kit_cells_points(name):
+    datasheet = script("datasheet")
+    ours = cells.load(name)
+    cell = kit_cell(ours.equivalent)
+    assert cell.kind == ours.kind
+    clock, data = cell.clock, cell.data[0]
+    assert on(cell.slews(clock), datasheet.DELAY_POINT[0])
+    assert on(cell.loads(), datasheet.DELAY_POINT[1])
+    if ours.kind == "ff":
+        assert on(cell.constraint_slews(clock), datasheet.CONSTRAINT_POINT[0])
+        assert on(cell.constraint_slews(data), datasheet.CONSTRAINT_POINT[1])
+        assert on(cell.pulse_slews(clock), datasheet.PULSE_POINT[0])
+        return
+    # the latch page reads data to output at the delay point, setup and hold at the middle of the library latch's
+    # own constraint index, and the pulse width at each of its slews
+    assert name == datasheet.LATCH
+    assert on(cell.slews(data), datasheet.DELAY_POINT[0])
+    enable_index, data_index = ours.constraint_slews(ours.clock), ours.constraint_slews(ours.data[0])
+    assert on(cell.constraint_slews(clock), enable_index[len(enable_index) // 2])
+    assert on(cell.constraint_slews(data), data_index[len(data_index) // 2])
+    assert all(on(cell.pulse_slews(clock), slew) for slew in ours.pulse_slews(ours.clock))

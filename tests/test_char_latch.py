@@ -222,8 +222,8 @@ def test_transparent_delay_measured_once_for_each_point():
 @pytest.mark.parametrize("direction", ["rise", "fall"])
 def test_setup_search(window, direction):
     session = Session(model=Model(**window))
-    value, start, runs, long = latch(session).search("setup", direction, 0.01 * NS, 0.05 * NS, REFERENCES, 0.0)
-    assert value == start == near(least(window["setup"][LEVEL[direction]]))
+    value, runs, long = latch(session).search("setup", direction, 0.01 * NS, 0.05 * NS, REFERENCES, 0.0)
+    assert value == near(least(window["setup"][LEVEL[direction]]))
     assert not long
     # one more run gives the data-to-output delay of the pass rule
     assert runs + 1 == len(session.runs)
@@ -233,7 +233,7 @@ def test_setup_search(window, direction):
 @pytest.mark.parametrize("direction", ["rise", "fall"])
 def test_hold_search(window, direction):
     session = Session(model=Model(**window))
-    value, _, runs, long = latch(session).search("hold", direction, 0.5 * NS, 0.01 * NS, REFERENCES, 0.0)
+    value, runs, long = latch(session).search("hold", direction, 0.5 * NS, 0.01 * NS, REFERENCES, 0.0)
     assert value == near(least(window["hold"][LEVEL[direction]]))
     assert not long
     assert runs == len(session.runs)
@@ -290,20 +290,36 @@ def test_hold_too_early(direction):
 def test_pulse_width(width):
     session = Session(model=Model(width=width))
     dut = latch(session)
-    value, runs = dut.pulse_width("high", 0.01 * NS, REFERENCES, 0.1 * NS)
+    value, runs, found = dut.pulse_width("high", 0.01 * NS, REFERENCES, 0.1 * NS)
     assert value == near(213 * PS)
     assert runs == len(session.runs)
+    assert found == ({1: near(213 * PS), 0: None} if width[1] > width[0] else {1: near(149 * PS), 0: near(213 * PS)})
     for expected in (1, 0):
         assert dut.pulse_passes(width[expected], "high", 0.01 * NS, expected, REFERENCES["q"][expected])
         assert not dut.pulse_passes(width[expected] - 2 * PS, "high", 0.01 * NS, expected,
                                     REFERENCES["q"][expected])
 
 
+@pytest.mark.parametrize("width", [levels(212.4, 148.7), levels(148.7, 212.4)])
+def test_pulse_width_from_previous_widths(width):
+    # each level's least width, found before, is asked from just below it
+    plain = latch(Session(model=Model(width=width)))
+    value, runs, found = plain.pulse_width("high", 0.01 * NS, REFERENCES, 0.1 * NS)
+    session = Session(model=Model(width=width))
+    previous = {level: found[level] for level in (1, 0) if found[level] is not None}
+    seeded, seeded_runs, seeded_found = latch(session).pulse_width("high", 0.01 * NS, REFERENCES, 0.1 * NS,
+                                                                   previous=previous)
+    assert seeded == near(value)
+    assert seeded_found == found
+    assert seeded_runs == len(session.runs) == 2 * len(previous) + (1 if found[0] is None else 0)
+
+
 def test_pulse_width_of_a_slow_enable():
     # every width that the ramps allow writes, so the least is the full ramp of 0.25 ns
     dut = latch()
-    value, _ = dut.pulse_width("high", 0.15 * NS, REFERENCES, 0.1 * NS)
+    value, _, found = dut.pulse_width("high", 0.15 * NS, REFERENCES, 0.1 * NS)
     assert value == near(250 * PS)
+    assert found == {1: near(250 * PS), 0: None}
 
 
 # energy
@@ -423,7 +439,9 @@ def test_confirm_of_a_latch_runs_the_long_phase_or_refuses(kind):
 
 # leakage operating points
 
-def test_leakage_states():
+def test_leakage_states(monkeypatch):
+    # the stub names a device of the made-up models, not of the kit
+    monkeypatch.setenv("PDK_ROOT", str(CASES / "pdk"))
     corner = ngspice.corner("tt_025C_1v80")
     walk = [{"clock": clock, "data": data, "stored": stored, "nodes": {"xdut.s": (1 - stored) * VDD}}
             for clock, data, stored in [(0, 1, 0), (1, 1, 1)]]
@@ -434,3 +452,12 @@ def test_leakage_states():
     assert states == [{"clock": 0, "data": 1, "stored": 0, "power": near(18e-12 + 1.8e-12), "kept": True},
                       {"clock": 1, "data": 1, "stored": 1, "power": near(18e-12 + 5.4e-12), "kept": True}]
     assert ".nodeset v(x1.xdut.s)=0" in session.decks[0]
+
+
+def test_search_after_a_pulse_width():
+    # the pulse runs leave a margin behind, which the latch's own setup runs never set
+    session = Session(model=Model())
+    dut = latch(session)
+    dut.pulse_width("high", 0.01 * NS, REFERENCES, 0.1 * NS)
+    value, _, _ = dut.search("setup", "rise", 0.01 * NS, 0.05 * NS, REFERENCES, 0.0)
+    assert value == near(least(52.6 * PS))

@@ -12,6 +12,7 @@ import pytest
 from insh import ngspice
 from insh.char import cell as cells
 from insh.char import liberty, library
+from insh.char.__main__ import main as command_line
 from insh.char.cell import LOADS_PF
 from insh.char.library import CharacterisationError
 
@@ -60,7 +61,7 @@ def gathered(lost=(), leakage=1.0, planned=CELL):
                                    "cell_fall": (0.25 + 0.1 * slew + 2 * load) * NS,
                                    "fall_transition": (0.02 + 5 * load) * NS},
                              "energy": energy(20e-15, 15e-15)}, slew=slew, load=load)
-              for slew in clock_slews for load in LOADS_PF]
+              for slew in clock_slews for load in planned.loads()]
     constraints = {kind: [item(kind, {"value": (base + 0.1 * slew_clock - 0.05 * slew_data) * NS, "runs": 9},
                                direction=direction, slew_clock=slew_clock, slew_data=slew_data)
                           for direction, base in (("rise", offset), ("fall", offset + 0.02))
@@ -78,7 +79,7 @@ def gathered(lost=(), leakage=1.0, planned=CELL):
         **constraints,
         "confirm": [item("confirm", {"value": 0.05 * NS, "long_phase_ns": 1000}, of="setup", direction="rise")],
         "pulse": [item("pulse", {"value": (0.2 + slew + 0.01 * (level == "low")) * NS, "runs": 7}, level=level,
-                       slew=slew) for level in ("high", "low") for slew in constraint_clock],
+                       slew=slew) for level in ("high", "low") for slew in planned.pulse_slews("CLK")],
         "leakage": [item("leakage", leakage_states(lost, leakage))],
     }
 
@@ -381,14 +382,15 @@ def test_gather():
 
 # plan
 
+TABLES = [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]
+
+
 def test_plan():
     jobs = library.plan(cell(), CORNER, NETLIST, DEFINITION)
     assert all(job["netlist"] == str(NETLIST.resolve()) and job["definition"] == DEFINITION for job in jobs)
     assert all((job["cell"], job["corner"]) == ("insh_test_dff", "tt_025C_1v80") for job in jobs)
-    assert [job["name"] for job in jobs] == ["tables", "setup_rise", "setup_fall", "hold_rise", "hold_fall",
-                                             "pulse", "leakage"]
-    assert [job.get("after") for job in jobs] == [None, None, None, None, None, None, "tables"]
-    assert jobs[-1]["tasks"] == [{"kind": "leakage", "walk": None}]
+    assert [job["name"] for job in jobs] == ["tables", "constraints", "pulse"]
+    assert all(set(job) == {"name", "cell", "corner", "netlist", "definition", "tasks"} for job in jobs)
 
     kinds = [task["kind"] for task in jobs[0]["tasks"]]
     # CLK keeps the kit's 7 slews, and the index of D ends at its 0.5 ns limit
@@ -397,38 +399,289 @@ def test_plan():
     assert [task["slew"] for task in jobs[0]["tasks"] if task["kind"] == "data_energy"] == \
         [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.5]
     assert [task["pin"] for task in jobs[0]["tasks"] if task["kind"] == "capacitance"] == ["D", "CLK"]
-    assert [(task["level"], task["slew"]) for task in jobs[5]["tasks"]] == \
-        [("high", 0.01), ("high", 0.5), ("high", 1.5), ("low", 0.01), ("low", 0.5), ("low", 1.5)]
-    assert {task["kind"] for task in jobs[5]["tasks"]} == {"pulse"}
-    assert kinds[-1] == "leakage_walk"
     assert {task["load"] for task in jobs[0]["tasks"] if task["kind"] == "delay"} == set(LOADS_PF)
+    # the leakage states load a deck of their own after their walk, so they end the job
+    assert jobs[0]["tasks"][-2:] == [{"kind": "leakage_walk"}, {"kind": "leakage"}]
+    assert kinds.count("leakage_walk") == kinds.count("leakage") == 1
 
-    # each point of a constraint table is searched, then confirmed through the long high phase
-    setup = jobs[1]["tasks"]
-    assert len(setup) == 2 * 9
-    assert [(task["slew_clock"], task["slew_data"]) for task in setup[::2]] == library.serpentine(
-        (0.01, 0.5, 1.5), (0.01, 0.1667, 0.5))
-    assert setup[1] == {"kind": "confirm", "of": "setup", "direction": "rise", "slew_clock": 0.01,
-                        "slew_data": 0.01, "load": 0.0034346}
-    assert all((confirm["of"], confirm["slew_clock"], confirm["slew_data"]) ==
-               (search["kind"], search["slew_clock"], search["slew_data"])
-               for search, confirm in zip(setup[::2], setup[1::2]))
-    for job, (kind, direction) in zip(jobs[1:5], [("setup", "rise"), ("setup", "fall"), ("hold", "rise"),
-                                                  ("hold", "fall")]):
-        assert {task["direction"] for task in job["tasks"]} == {direction}
-        assert [task["kind"] for task in job["tasks"]] == [kind, "confirm"] * 9
+    assert [(task["level"], task["slew"]) for task in jobs[2]["tasks"]] == \
+        [("high", 0.01), ("high", 0.5), ("high", 1.5), ("low", 0.01), ("low", 0.5), ("low", 1.5)]
+    assert {task["kind"] for task in jobs[2]["tasks"]} == {"pulse"}
+
+    # every point of the four constraint tables is searched, then confirmed through the long high phase
+    constraints = jobs[1]["tasks"]
+    assert len(constraints) == 4 * 2 * 9
+    assert constraints[1] == {"kind": "confirm", "of": "setup", "direction": "rise", "slew_clock": 0.01,
+                              "slew_data": 0.01, "load": 0.0034346}
+    for index, (kind, direction) in enumerate(TABLES):
+        table = constraints[18 * index:18 * (index + 1)]
+        assert [task["kind"] for task in table] == [kind, "confirm"] * 9
+        assert {task["direction"] for task in table} == {direction}
+        assert [(task["slew_clock"], task["slew_data"]) for task in table[::2]] == library.serpentine(
+            (0.01, 0.5, 1.5), (0.01, 0.1667, 0.5))
+        assert all((confirm["of"], confirm["slew_clock"], confirm["slew_data"]) ==
+                   (search["kind"], search["slew_clock"], search["slew_data"])
+                   for search, confirm in zip(table[::2], table[1::2]))
+    assert all("previous" not in task for job in jobs for task in job["tasks"])
+
+
+# a part of the grid, listed out of order where it may be
+POINTS = {"slews_ns": {"CLK": [0.122474, 0.01], "D": [0.5]}, "loads_pf": [0.0090016, 0.0005],
+          "constraint_slews_ns": {"CLK": [1.5, 0.01], "D": [0.5]}, "pulse_slews_ns": [0.5]}
+
+
+def test_plan_of_the_points():
+    jobs = library.plan(cell(points=POINTS), CORNER, NETLIST, DEFINITION)
+    tables = jobs[0]["tasks"]
+    assert [(task["slew"], task["load"]) for task in tables if task["kind"] == "delay"] == \
+        [(0.01, 0.0005), (0.01, 0.0090016), (0.122474, 0.0005), (0.122474, 0.0090016)]
+    assert [task["slew"] for task in tables if task["kind"] == "clock_energy"] == [0.01, 0.122474]
+    assert [task["slew"] for task in tables if task["kind"] == "data_energy"] == [0.5]
+    searches = [task for task in jobs[1]["tasks"] if task["kind"] != "confirm"]
+    assert [(task["kind"], task["direction"], task["slew_clock"], task["slew_data"]) for task in searches] == \
+        [(kind, direction, slew, 0.5) for kind, direction in TABLES for slew in (0.01, 1.5)]
+    assert [(task["level"], task["slew"]) for task in jobs[2]["tasks"]] == [("high", 0.5), ("low", 0.5)]
+
+
+def test_cell_lines_of_the_points_read_back(tmp_path):
+    planned = cell(points=POINTS)
+    lines, sizes = library.cell_lines(planned, CORNER, gathered(planned=planned), 15.0144)
+    assert sizes == {("delay", (2, 2)), ("power_output", (2, 2)), ("power_input", (2,)), ("power_input", (1,)),
+                     ("constraint", (2, 1)), ("pulse", (1,))}
+    group = read_back(tmp_path, lines, sizes)
+    clock = pin(group, "CLK")
+    assert mean_power(clock).get_group("rise_power").get_array("index_1")[0] == pytest.approx([0.01, 0.122474])
+    assert clock.get_group("timing").get_group("rise_constraint").get_array("index_1")[0] == pytest.approx([0.5])
+    setup = {str(entry["timing_type"]).strip('"'): entry for entry in pin(group, "D").get_groups("timing")}
+    assert setup["setup_rising"].get_group("rise_constraint").get_array("index_1")[0] == pytest.approx([0.01, 1.5])
+    assert setup["setup_rising"].get_group("rise_constraint").get_array("index_2")[0] == pytest.approx([0.5])
+    cell_rise = pin(group, "Q").get_group("timing").get_group("cell_rise")
+    assert cell_rise.get_array("index_2")[0] == pytest.approx([0.0005, 0.0090016])
+    assert cell_rise.get_array("values")[1] == pytest.approx([0.3132474, 0.3302506])
+
+
+def test_cell_lines_of_the_points_with_the_whole_grid():
+    with pytest.raises(CharacterisationError, match="planned"):
+        library.cell_lines(cell(points=POINTS), CORNER, gathered(), 15.0144)
 
 
 def test_plan_without_a_long_phase():
     jobs = library.plan(cell(long_phase_ns=0), CORNER, NETLIST, DEFINITION)
     assert all(task["kind"] != "confirm" for job in jobs for task in job["tasks"])
-    assert [len(job["tasks"]) for job in jobs[1:5]] == [9, 9, 9, 9]
+    assert [(task["kind"], task["direction"]) for task in jobs[1]["tasks"]] == \
+        [table for table in TABLES for _ in range(9)]
+
+
+# seeds from an earlier characterisation
+
+SEEDS = CASES / "seeds"
+
+
+@pytest.mark.parametrize("task, key, point", [
+    ({"kind": "setup", "direction": "rise", "slew_clock": 0.0531329, "slew_data": 0.5}, "setup_rise", "0.0531329,0.5"),
+    ({"kind": "hold", "direction": "fall", "slew_clock": 1.5, "slew_data": 0.1667}, "hold_fall", "1.5,0.1667"),
+    ({"kind": "pulse", "level": "low", "slew": 0.01}, "pulse_low", "0.01"),
+    ({"kind": "confirm", "of": "setup", "direction": "rise", "slew_clock": 0.01, "slew_data": 0.01}, None, None),
+    ({"kind": "delay", "slew": 0.01, "load": 0.0005}, None, None),
+    ({"kind": "leakage"}, None, None),
+])
+def test_seed_key_and_point(task, key, point):
+    assert (library.seed_key(task), library.seed_point(task)) == (key, point)
+
+
+def searches(jobs):
+    return {(library.seed_key(task), library.seed_point(task)): task for job in jobs for task in job["tasks"]
+            if library.seed_key(task)}
+
+
+def test_plan_with_seeds():
+    earlier = library.read_seeds(SEEDS / "earlier.json")
+    jobs = library.plan(cell(), CORNER, NETLIST, DEFINITION, earlier)
+    given = {point: task["previous"] for point, task in searches(jobs).items() if "previous" in task}
+    assert given == {("setup_rise", "0.01,0.01"): {"found": 0.038, "long": False},
+                     ("setup_rise", "1.5,0.5"): {"found": 0.061, "long": True},
+                     ("hold_fall", "0.5,0.1667"): {"found": -0.02, "long": False},
+                     ("pulse_high", "0.5"): {"0": None, "1": 0.213},
+                     ("pulse_low", "1.5"): {"0": 0.31, "1": 0.3}}
+    # confirmations and the tables have no search to seed
+    others = [task for job in jobs for task in job["tasks"] if task["kind"] not in ("setup", "hold", "pulse")]
+    assert others and all("previous" not in task for task in others)
+
+
+def test_plan_with_seeds_of_another_corner():
+    earlier = library.read_seeds(SEEDS / "earlier.json")
+    jobs = library.plan(cell(), ngspice.corner("ss_100C_1v60"), NETLIST, DEFINITION, earlier)
+    given = {point: task["previous"] for point, task in searches(jobs).items() if "previous" in task}
+    assert given == {("setup_rise", "0.01,0.1667"): {"found": 0.072, "long": False}}
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ff_n40C_1v95"])
+def test_plan_with_seeds_of_another_cell_or_corner(corner):
+    # the seeds hold insh_test_dff_2 at tt_025C_1v80 and insh_test_dff at two other corners
+    earlier = library.read_seeds(SEEDS / "earlier.json")
+    other = {"insh_test_dff_2": earlier["insh_test_dff_2"],
+             "insh_test_dff": {name: tables for name, tables in earlier["insh_test_dff"].items()
+                               if name != "tt_025C_1v80"} if corner == "tt_025C_1v80" else earlier["insh_test_dff"]}
+    jobs = library.plan(cell(), ngspice.corner(corner), NETLIST, DEFINITION, other)
+    assert all("previous" not in task for job in jobs for task in job["tasks"])
+    assert jobs == library.plan(cell(), ngspice.corner(corner), NETLIST, DEFINITION)
+
+
+@pytest.mark.parametrize("seeds", [None, {}])
+def test_plan_without_seeds(seeds):
+    assert library.plan(cell(), CORNER, NETLIST, DEFINITION, seeds) == library.plan(cell(), CORNER, NETLIST,
+                                                                                   DEFINITION)
+
+
+def found_results(corner, shift=0.0):
+    """Worker results of every search that the test flip-flop plans at a corner, with values that differ by
+    point, and by shift ns between corners."""
+    results = []
+    for planned in library.plan(cell(), ngspice.corner(corner), NETLIST, DEFINITION):
+        items = []
+        for index, task in enumerate(planned["tasks"]):
+            if task["kind"] in ("setup", "hold"):
+                found = (0.001 * index - 0.02 + shift) * NS
+                result = {"value": found + 10e-12 * (index % 2), "found": found, "long": index % 2 == 1, "runs": 5}
+            elif task["kind"] == "pulse":
+                levels = {"1": 0.2 + 0.01 * index + shift, "0": None if index % 2 else 0.25 + shift}
+                result = {"value": max(value for value in levels.values() if value) * NS, "runs": 7, "levels": levels}
+            else:
+                result = {}
+            items.append({"task": task, "result": result})
+        results.append({"cell": planned["cell"], "corner": corner, "name": planned["name"], "results": items})
+    return results
+
+
+def test_seeds_round_trip(tmp_path):
+    results = found_results("tt_025C_1v80") + found_results("ss_100C_1v60", shift=0.1)
+    written = library.seeds(results, "python -m insh.char --corner tt_025C_1v80 insh_test_dff")
+    assert written["generated_by"] == "python -m insh.char --corner tt_025C_1v80 insh_test_dff"
+    assert list(written["cells"]) == ["insh_test_dff"]
+    assert sorted(written["cells"]["insh_test_dff"]) == ["ss_100C_1v60", "tt_025C_1v80"]
+    assert sorted(written["cells"]["insh_test_dff"]["tt_025C_1v80"]) == [
+        "hold_fall", "hold_rise", "pulse_high", "pulse_low", "setup_fall", "setup_rise"]
+    path = tmp_path / "seeds.json"
+    path.write_text(json.dumps(written))
+    earlier = library.read_seeds(path)
+    for corner, result in (("tt_025C_1v80", results[:3]), ("ss_100C_1v60", results[3:])):
+        found = {(library.seed_key(item["task"]), library.seed_point(item["task"])): item["result"]
+                 for job in result for item in job["results"] if library.seed_key(item["task"])}
+        planned = searches(library.plan(cell(), ngspice.corner(corner), NETLIST, DEFINITION, earlier))
+        assert set(planned) == set(found)
+        for point, task in planned.items():
+            if task["kind"] == "pulse":
+                assert task["previous"] == {level: None if width is None else pytest.approx(width, abs=1e-9)
+                                            for level, width in found[point]["levels"].items()}
+            else:
+                assert task["previous"]["found"] * NS == pytest.approx(found[point]["found"], abs=1e-18)
+                assert task["previous"]["long"] is found[point]["long"]
+
+
+def test_seeds_to_the_femtosecond():
+    results = found_results("tt_025C_1v80")
+    written = library.seeds(results, "python -m insh.char")
+    for table in written["cells"]["insh_test_dff"]["tt_025C_1v80"].values():
+        for entry in table.values():
+            for value in ([entry["found"]] if "found" in entry else entry.values()):
+                assert value is None or value == round(value, 6)
+
+
+def test_seeds_of_nothing_found():
+    assert library.seeds([], "python -m insh.char") == {"generated_by": "python -m insh.char", "cells": {}}
+    tables = [{"cell": "insh_test_dff", "corner": "tt_025C_1v80",
+               "results": [{"task": {"kind": "delay", "slew": 0.01, "load": 0.0005}, "result": {}}]}]
+    assert library.seeds(tables, "python -m insh.char")["cells"] == {}
+
+
+def test_read_seeds_of_a_missing_file(tmp_path):
+    assert library.read_seeds(tmp_path / "seeds.json") == {}
+
+
+def test_read_seeds_without_a_cell():
+    assert library.read_seeds(SEEDS / "empty.json") == {}
+
+
+def test_read_seeds_garbled():
+    with pytest.raises(CharacterisationError, match=re.escape(f"{SEEDS / 'garbled.json'} is not JSON: ")):
+        library.read_seeds(SEEDS / "garbled.json")
+
+
+@pytest.mark.parametrize("name", ["no_cells.json", "list.json", "cells_list.json"])
+def test_read_seeds_without_cells(name):
+    with pytest.raises(CharacterisationError, match=re.escape(f"{SEEDS / name} holds no cells")):
+        library.read_seeds(SEEDS / name)
+
+
+# the command line with seeds
+
+def characterised(corner):
+    """A finished job of the test flip-flop at a corner, as the pool returns it, with every result that the
+    Liberty cell needs."""
+    items = []
+    for kind, entries in gathered().items():
+        for entry in copy.deepcopy(entries):
+            if kind in ("setup", "hold"):
+                entry["result"] |= {"found": entry["result"]["value"], "long": False}
+            elif kind == "pulse":
+                entry["result"]["levels"] = {"1": entry["result"]["value"] / NS, "0": None}
+            items.append(entry | {"seconds": 0.5})
+    return {"cell": "insh_test_dff", "corner": corner, "results": items, "transients": 3, "load_seconds": 0.25,
+            "run_seconds": 1.0, "job_seconds": 60.0}
+
+
+def main(tmp_path, monkeypatch, *options):
+    """The command line on the test flip-flop, with the pool standing in; its return code and the jobs planned."""
+    planned = []
+
+    def run(jobs, root, workers):
+        planned.extend(jobs)
+        return [characterised(job["corner"]) for job in jobs[:1]], 1.0
+
+    monkeypatch.setattr(library, "run", run)
+    code = command_line(["insh_test_dff", "--corner", "tt_025C_1v80", "--out", str(tmp_path / "insh_test.lib"),
+                         "--definition", str(CASES / "insh_test_dff.json"), "--netlist", str(NETLIST), "--lef",
+                         str(CASES / "cells.lef"), "--folder", str(tmp_path / "char"), "--jobs", "1", *options])
+    return code, planned
+
+
+def test_command_line_with_seeds(tmp_path, monkeypatch):
+    out = tmp_path / "found" / "seeds.json"
+    code, planned = main(tmp_path, monkeypatch, "--seeds", str(SEEDS / "earlier.json"), "--seeds-out", str(out))
+    assert code == 0
+    assert searches(planned)[("setup_rise", "1.5,0.5")]["previous"] == {"found": 0.061, "long": True}
+    written = json.loads(out.read_text())
+    assert written["generated_by"] == (
+        f"python -m insh.char insh_test_dff --corner tt_025C_1v80 --out {tmp_path / 'insh_test.lib'} --definition "
+        f"{CASES / 'insh_test_dff.json'} --netlist {NETLIST} --lef {CASES / 'cells.lef'} --folder "
+        f"{tmp_path / 'char'} --seeds {SEEDS / 'earlier.json'} --seeds-out {out}")
+    tables = written["cells"]["insh_test_dff"]["tt_025C_1v80"]
+    assert tables["setup_rise"]["0.01,0.01"] == {"found": pytest.approx(0.0405), "long": False}
+    assert tables["pulse_low"]["0.5"] == {"1": pytest.approx(0.71), "0": None}
+
+
+def test_command_line_without_seeds(tmp_path, monkeypatch):
+    code, planned = main(tmp_path, monkeypatch)
+    assert code == 0
+    assert all("previous" not in task for job in planned for task in job["tasks"])
+    assert not list(tmp_path.glob("**/seeds.json"))
+
+
+def test_command_line_with_a_missing_seeds_file(tmp_path, monkeypatch):
+    code, planned = main(tmp_path, monkeypatch, "--seeds", str(tmp_path / "seeds.json"))
+    assert code == 0
+    assert planned and all("previous" not in task for job in planned for task in job["tasks"])
+
+
+def test_command_line_with_garbled_seeds(tmp_path, monkeypatch, capsys):
+    code, planned = main(tmp_path, monkeypatch, "--seeds", str(SEEDS / "garbled.json"))
+    assert code == 1
+    assert planned == []
+    assert capsys.readouterr().err.startswith(f"insh.char: {SEEDS / 'garbled.json'} is not JSON: ")
+    assert not (tmp_path / "insh_test.lib").exists()
 
 
 # worker pool
-
-WALK = [{"clock": 0, "data": 0, "stored": 0, "nodes": {"q": 0.0}}]
-
 
 class Clock:
     """Stands in for the time module: each sleep moves the time on by the seconds asked."""
@@ -460,8 +713,7 @@ class Process:
             if self.error is not None:
                 (self.folder / "error.txt").write_text(self.error)
             if self.code == 0:
-                results = [{"task": task, "result": WALK if task["kind"] == "leakage_walk" else 0}
-                           for task in self.job["tasks"]][:self.results]
+                results = [{"task": task, "result": 0} for task in self.job["tasks"]][:self.results]
                 (self.folder / "result.json").write_text(json.dumps({"cell": self.job["cell"],
                                                                      "corner": self.job["corner"],
                                                                      "name": self.job["name"],
@@ -502,12 +754,9 @@ class Pool:
         return most
 
 
-def job(name, tasks=({"kind": "delay"},), after=None, cell_name="insh_test_dff"):
-    planned = {"name": name, "cell": cell_name, "corner": "tt_025C_1v80", "netlist": str(NETLIST),
-               "definition": DEFINITION, "tasks": [dict(task) for task in tasks]}
-    if after:
-        planned["after"] = after
-    return planned
+def job(name, tasks=({"kind": "delay"},), cell_name="insh_test_dff"):
+    return {"name": name, "cell": cell_name, "corner": "tt_025C_1v80", "netlist": str(NETLIST),
+            "definition": DEFINITION, "tasks": [dict(task) for task in tasks]}
 
 
 @pytest.fixture
@@ -527,6 +776,8 @@ def test_results_in_job_order(pool, tmp_path):
     assert fake.log.index(("finish", "quick")) < fake.log.index(("finish", "slow"))
     assert (tmp_path / "tt_025C_1v80" / "insh_test_dff" / "slow" / "result.json").is_file()
     assert seconds == pytest.approx(0.6)
+    # each job's own time, from its start to the poll that finds it done
+    assert [result["job_seconds"] for result in results] == pytest.approx([0.6, 0.2])
 
 
 def test_workers_limit(pool, tmp_path):
@@ -535,40 +786,6 @@ def test_workers_limit(pool, tmp_path):
     assert len(results) == 3
     assert fake.running_at_most() == 2
     assert fake.log.index(("start", "third")) > fake.log.index(("finish", "first"))
-
-
-def test_after_waits_for_its_job_and_gets_the_walk(pool, tmp_path):
-    tables = job("tables", [{"kind": "delay"}, {"kind": "leakage_walk"}])
-    leakage = job("leakage", [{"kind": "leakage", "walk": None}], after="tables")
-    fake = pool(tables={"polls": 3})
-    results, _ = library.run([tables, leakage], tmp_path, 4)
-    assert fake.log == [("start", "tables"), ("finish", "tables"), ("start", "leakage"), ("finish", "leakage")]
-    assert fake.started["leakage"]["tasks"] == [{"kind": "leakage", "walk": WALK}]
-    assert leakage["tasks"] == [{"kind": "leakage", "walk": None}]
-    assert [result["name"] for result in results] == ["tables", "leakage"]
-
-
-def test_after_waits_for_its_own_cell(pool, tmp_path):
-    tables = job("tables", [{"kind": "leakage_walk"}], cell_name="insh_test_dff_2")
-    leakage = job("leakage", [{"kind": "leakage", "walk": None}], after="tables")
-    fake = pool()
-    with pytest.raises(CharacterisationError, match="a job waits for another that is not planned"):
-        library.run([tables, leakage], tmp_path, 2)
-    assert fake.log == [("start", "tables"), ("finish", "tables")]
-
-
-def test_after_a_job_not_planned(pool, tmp_path):
-    fake = pool()
-    with pytest.raises(CharacterisationError, match="a job waits for another that is not planned"):
-        library.run([job("leakage", [{"kind": "leakage", "walk": None}], after="tables")], tmp_path, 2)
-    assert fake.log == []
-
-
-def test_after_a_job_without_a_walk(pool, tmp_path):
-    pool()
-    leakage = job("leakage", [{"kind": "leakage", "walk": None}], after="tables")
-    with pytest.raises(CharacterisationError, match="gave no leakage walk"):
-        library.run([job("tables"), leakage], tmp_path, 2)
 
 
 def test_failure_stops_the_rest(pool, tmp_path):
@@ -662,33 +879,42 @@ def test_worker_missing_netlist(tmp_path):
     assert not (tmp_path / "result.json").exists()
 
 
+# the kit's models take seconds to load, so the made-up models of the stub's one device stand in for them
+MADE_UP_PDK = CASES / "pdk"
+
+
 def test_worker_unknown_task_kind(tmp_path):
-    # the kit's models take about 12 s to load, so an empty tt section stands in for them
-    models = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    models.parent.mkdir(parents=True)
-    models.write_text(".lib tt\n.endl tt\n")
-    folder = tmp_path / "job"
-    folder.mkdir()
+    fets = MADE_UP_PDK / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
     text = json.dumps(job("tables", [{"kind": "nokind"}]))
-    done, error = worker(folder, text, PDK_ROOT=str(tmp_path / "pdk"))
+    done, error = worker(tmp_path, text, PDK_ROOT=str(MADE_UP_PDK))
     assert done.returncode == 1
     assert error == "NgspiceError: unknown task kind 'nokind'\n"
-    assert str(models) in (folder / "deck.sp").read_text()
+    assert f"*@subckt insh_fet_n {fets}" in (tmp_path / "deck.sp").read_text().splitlines()
+
+
+def test_worker_netlist_without_a_device_of_the_kit(tmp_path):
+    done, error = worker(tmp_path, json.dumps(job("tables", [{"kind": "delay"}])))
+    assert done.returncode == 1
+    assert error.startswith("ModelError: no netlist names a device of ")
+    assert not (tmp_path / "result.json").exists()
 
 
 def test_worker_leakage_without_a_walk(tmp_path):
-    done, error = worker(tmp_path, json.dumps(job("leakage", [{"kind": "leakage", "walk": None}])))
+    done, error = worker(tmp_path, json.dumps(job("tables", [{"kind": "leakage"}])), PDK_ROOT=str(MADE_UP_PDK))
     assert done.returncode == 1
-    assert error is not None
+    assert error == 'NgspiceError: task {"kind": "leakage"}: the leakage states come before their walk\n'
+    assert not (tmp_path / "result.json").exists()
 
 
 def test_worker_unforeseen_error_has_a_traceback(tmp_path):
-    done, error = worker(tmp_path, json.dumps(job("leakage", [{"kind": "leakage", "walk": None}])))
+    # a delay task without its slew
+    done, error = worker(tmp_path, json.dumps(job("tables", [{"kind": "delay", "load": 0.0005}])),
+                         PDK_ROOT=str(MADE_UP_PDK))
     assert done.returncode == 1
     lines = error.rstrip().splitlines()
-    assert lines[:2] == ["TypeError: 'NoneType' object is not iterable", "Traceback (most recent call last):"]
-    assert lines[-1] == "TypeError: 'NoneType' object is not iterable"
-    assert f"{tmp_path / 'job.json'}: TypeError" in done.stderr
+    assert lines[:2] == ["KeyError: 'slew'", "Traceback (most recent call last):"]
+    assert lines[-1] == "KeyError: 'slew'"
+    assert f"{tmp_path / 'job.json'}: KeyError" in done.stderr
 
 
 # latches and pulse generators
@@ -769,9 +995,7 @@ def generator_results():
 
 def test_plan_latch():
     jobs = library.plan(LATCH, CORNER, NETLIST, LATCH_DEFINITION)
-    assert [job["name"] for job in jobs] == ["tables", "setup_rise", "setup_fall", "hold_rise", "hold_fall",
-                                             "pulse", "leakage"]
-    assert [job.get("after") for job in jobs] == [None, None, None, None, None, None, "tables"]
+    assert [job["name"] for job in jobs] == ["tables", "constraints", "pulse"]
     tables = jobs[0]["tasks"]
     assert [(task["slew"], task["load"]) for task in tables if task["kind"] == "transparent"] == \
         [(slew, load) for slew in LATCH.slews("D") for load in LOADS_PF]
@@ -779,15 +1003,17 @@ def test_plan_latch():
         [(slew, load) for slew in (0.01, 0.0230506, 0.0531329, 0.122474, 0.15) for load in LOADS_PF]
     assert [task["slew"] for task in tables if task["kind"] == "clock_energy"] == list(LATCH.slews("P"))
     assert [task["pin"] for task in tables if task["kind"] == "capacitance"] == ["D", "P"]
-    assert tables[-1] == {"kind": "leakage_walk"}
+    assert tables[-2:] == [{"kind": "leakage_walk"}, {"kind": "leakage"}]
 
     # without a long phase each constraint point is searched once, with no confirm
-    for job, (kind, direction) in zip(jobs[1:5], [("setup", "rise"), ("setup", "fall"), ("hold", "rise"),
-                                                  ("hold", "fall")]):
-        assert [(task["kind"], task["direction"]) for task in job["tasks"]] == [(kind, direction)] * 9
-        assert [(task["slew_clock"], task["slew_data"]) for task in job["tasks"]] == \
+    constraints = jobs[1]["tasks"]
+    assert len(constraints) == 4 * 9
+    for index, (kind, direction) in enumerate(TABLES):
+        table = constraints[9 * index:9 * (index + 1)]
+        assert [(task["kind"], task["direction"]) for task in table] == [(kind, direction)] * 9
+        assert [(task["slew_clock"], task["slew_data"]) for task in table] == \
             library.serpentine((0.01, 0.05, 0.15), (0.01, 0.1667, 0.5))
-    assert [(task["kind"], task["level"], task["slew"]) for task in jobs[5]["tasks"]] == \
+    assert [(task["kind"], task["level"], task["slew"]) for task in jobs[2]["tasks"]] == \
         [("pulse", "high", slew) for slew in (0.01, 0.05, 0.1, 0.15)]
 
 
@@ -795,21 +1021,20 @@ def test_plan_latch_pulse_slews_without_their_own_points():
     data = copy.deepcopy(LATCH_DEFINITION)
     del data["characterisation"]["pulse_slews_ns"]
     jobs = library.plan(cells.parse(data), CORNER, NETLIST, data)
-    assert [(task["level"], task["slew"]) for task in jobs[5]["tasks"]] == [("high", 0.01), ("high", 0.05),
+    assert [(task["level"], task["slew"]) for task in jobs[2]["tasks"]] == [("high", 0.01), ("high", 0.05),
                                                                             ("high", 0.15)]
 
 
 def test_plan_generator():
     jobs = library.plan(GENERATOR, CORNER, NETLIST, GENERATOR_DEFINITION)
-    assert [(job["name"], job.get("after")) for job in jobs] == [("tables", None), ("leakage", "tables")]
+    assert [job["name"] for job in jobs] == ["tables"]
     assert all((job["cell"], job["definition"]) == ("insh_test_pgen", GENERATOR_DEFINITION) for job in jobs)
     tables = jobs[0]["tasks"]
-    assert {task["kind"] for task in tables} == {"delay", "capacitance", "leakage_walk"}
+    assert {task["kind"] for task in tables} == {"delay", "capacitance", "leakage_walk", "leakage"}
     delays = [(task["slew"], task["load"]) for task in tables if task["kind"] == "delay"]
     assert delays == [(slew, load) for slew in (0.01, 0.0230506, 0.0531329, 0.122474, 0.2)
                       for load in (0.0005, 0.0013104, 0.0034346, 0.0090016, 0.0235923, 0.03)]
-    assert tables[-2:] == [{"kind": "capacitance", "pin": "CLK"}, {"kind": "leakage_walk"}]
-    assert jobs[1]["tasks"] == [{"kind": "leakage", "walk": None}]
+    assert tables[-3:] == [{"kind": "capacitance", "pin": "CLK"}, {"kind": "leakage_walk"}, {"kind": "leakage"}]
 
 
 def test_latch_cell_lines_read_back(tmp_path):

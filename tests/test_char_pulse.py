@@ -176,7 +176,9 @@ def test_leakage_walk_without_nodes():
 
 # leakage operating points
 
-def test_leakage_states():
+def test_leakage_states(monkeypatch):
+    # the stub names a device of the made-up models, not of the kit
+    monkeypatch.setenv("PDK_ROOT", str(CASES / "pdk"))
     corner = ngspice.corner("tt_025C_1v80")
     walk = [{"clock": 0, "stored": 0, "nodes": {"xdut.clkdb": 1.8}}, {"clock": 1, "stored": 0, "nodes": {}}]
     values = {"i(v.x0.vpwr)": -10e-12, "i(v.x0.vclk)": 2e-12, "x0.p": 0.49 * VDD,

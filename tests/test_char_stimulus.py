@@ -10,6 +10,9 @@ from insh.ngspice import NgspiceError
 
 CASES = Path(__file__).parent / "cases" / "char"
 NETLIST = CASES / "cells.spice"
+# the same inverter on the made-up models, whose library stands in for the kit's
+MADE_UP_NETLIST = CASES / "models" / "inverter.spice"
+MADE_UP_PDK = CASES / "pdk"
 NS = 1e-9
 VDD = 1.8
 
@@ -111,9 +114,9 @@ def test_netlist_missing(tmp_path):
 
 # fixture deck
 
-def test_fixture():
+def test_fixture_with_the_whole_section():
     corner = ngspice.corner("ss_100C_1v60")
-    lines = stimulus.fixture("insh_test_inv", NETLIST, corner, ["A"], ["Y"]).splitlines()
+    lines = stimulus.fixture("insh_test_inv", NETLIST, corner, ["A"], ["Y"], whole=True).splitlines()
     assert lines[0] == "* insh_test_inv characterisation fixture at ss_100C_1v60"
     assert lines[1] == f'.lib "{ngspice.model_library()}" ss'
     assert lines[2:] == [
@@ -126,6 +129,55 @@ def test_fixture():
         "xdut vpwr a 0 0 y vpwr insh_test_inv",
         ".end",
     ]
+
+
+def test_fixture(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(MADE_UP_PDK))
+    corner = ngspice.corner("ss_100C_1v60")
+    lines = stimulus.fixture("insh_test_inv", MADE_UP_NETLIST, corner, ["A"], ["Y"]).splitlines()
+    fets = ngspice.model_library().parent / "continuous" / "models_fet.spice"
+    assert lines == [
+        "* insh_test_inv characterisation fixture at ss_100C_1v60",
+        "* sky130.lib.spice section ss, with the FET models that the cell uses",
+        ".param insh_corner=2",
+        f'.include "{fets.parent / "parameters_ss.spice"}"',
+        f"*@subckt insh_fet_n {fets}",
+        f"*@subckt insh_fet_p {fets}",
+        ".temp 100.0",
+        ".options klu",
+        f'.include "{MADE_UP_NETLIST.resolve()}"',
+        "vpwr vpwr 0 1.6",
+        "va a 0 pwl(0 0 1 0)",
+        "cy y 0 1f",
+        "xdut vpwr a 0 0 y vpwr insh_test_inv",
+        ".end",
+    ]
+
+
+def test_header_models_of_the_netlist(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(MADE_UP_PDK))
+    corner = ngspice.corner("tt_025C_1v80")
+    cut = stimulus.header(MADE_UP_NETLIST, corner)
+    whole = stimulus.header(MADE_UP_NETLIST, corner, whole=True)
+    assert whole[0] == f'.lib "{ngspice.model_library()}" tt'
+    assert cut[-3:] == whole[-3:] == [".temp 25.0", ".options klu", f'.include "{MADE_UP_NETLIST.resolve()}"']
+    assert len(cut) == 9 and len(whole) == 4
+
+
+def test_header_of_a_netlist_without_a_device(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(MADE_UP_PDK))
+    with pytest.raises(NgspiceError, match="no netlist names a device"):
+        stimulus.header(NETLIST, ngspice.corner("tt_025C_1v80"))
+    assert stimulus.header(NETLIST, ngspice.corner("tt_025C_1v80"), whole=True)[0].startswith(".lib ")
+
+
+def test_states_with_the_models_of_the_netlist(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(MADE_UP_PDK))
+    corner = ngspice.corner("tt_025C_1v80")
+    deck = stimulus.states("insh_test_inv", MADE_UP_NETLIST, corner, ["A"], ["Y"], [{"A": 0}], [{}]).splitlines()
+    fets = ngspice.model_library().parent / "continuous" / "models_fet.spice"
+    assert f"*@subckt insh_fet_n {fets}" in deck
+    assert not any(line.startswith(".lib ") for line in deck)
 
 
 def test_fixture_port_missing():

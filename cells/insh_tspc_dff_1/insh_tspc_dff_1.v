@@ -27,7 +27,7 @@ module insh_tspc_dff_1 (
     specify
         (posedge CLK => (Q : D)) = (0.1919364, 0.3018046);
         $setuphold(posedge CLK, posedge D, 0.003, 0.074);
-        $setuphold(posedge CLK, negedge D, 0.148, -0.056);
+        $setuphold(posedge CLK, negedge D, 0.148, -0.054);
         $width(posedge CLK, 0.198);
         $width(negedge CLK, 0.11);
     endspecify

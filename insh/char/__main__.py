@@ -52,6 +52,8 @@ def arguments(argv):
     parser.add_argument("--folder", default="build/char", help="run folders, one for each job")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("INSH_JOBS", len(os.sched_getaffinity(0)))),
                         help="jobs at once (default: the cores this process may run on)")
+    parser.add_argument("--seeds", help="what an earlier characterisation found, where each search starts")
+    parser.add_argument("--seeds-out", help="the file to write what the searches found to")
     return parser.parse_args(argv)
 
 
@@ -91,8 +93,9 @@ def main(argv=None):
             area = lef_area(options.lef.format(cell=cell_name), cell_name)
             cell_list.append((cell, area, netlist, definition))
 
+        earlier = library.read_seeds(options.seeds) if options.seeds else {}
         jobs = [job for corner in corners for cell, _, netlist, definition in cell_list
-                for job in library.plan(cell, corner, netlist, definition)]
+                for job in library.plan(cell, corner, netlist, definition, earlier)]
         results, seconds = library.run(jobs, options.folder, options.jobs)
 
         texts = {}
@@ -115,6 +118,11 @@ def main(argv=None):
     for out, text in texts.items():
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
+    if options.seeds_out:
+        root = os.environ.get("PDK_ROOT", "").rstrip("/")
+        shown = command.replace(root, "$PDK_ROOT") if root else command
+        Path(options.seeds_out).parent.mkdir(parents=True, exist_ok=True)
+        Path(options.seeds_out).write_text(json.dumps(library.seeds(results, shown), indent=1) + "\n")
     summary = {
         "command": command,
         "corners": options.corner,

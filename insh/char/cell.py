@@ -1,7 +1,8 @@
 """What the characteriser reads from a cell's definition.json."""
 
 import json
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -37,6 +38,7 @@ class Cell:
     long_phase_ns: float
     pulse: dict = None
     pulse_slews_ns: tuple = None
+    points: dict = None
 
     @property
     def inputs(self):
@@ -69,30 +71,42 @@ class Cell:
                 return port
         raise DefinitionError(f"{self.name} has no port {name}")
 
+    def _picked(self, index, kind, pin=None):
+        """The index, or only those of its points that the definition's points name for the kind."""
+        wanted = (self.points or {}).get(kind)
+        if wanted is not None and pin is not None:
+            wanted = wanted.get(pin)
+        if wanted is None:
+            return index
+        return tuple(value for value in index if any(math.isclose(value, point, rel_tol=1e-6) for point in wanted))
+
     def slews(self, pin):
         """The kit's transition index, stopped at the pin's max_transition, which ends the index."""
         limit = self.port(pin).max_transition_ns
         if limit is None:
-            return SLEWS_NS
+            return self._picked(SLEWS_NS, "slews_ns", pin)
         index = tuple(slew for slew in SLEWS_NS if slew < limit - 1e-9)
-        return index + (limit,)
+        return self._picked(index + (limit,), "slews_ns", pin)
 
     def pulse_slews(self, pin):
         """Transition index of the least pulse width: the constraint index, or the definition's own points where
         the width bends sharply (where the ramp itself becomes the least width)."""
-        return self.pulse_slews_ns or self.constraint_slews(pin)
+        return self._picked(self.pulse_slews_ns or self._constraint_index(pin), "pulse_slews_ns")
 
     def loads(self):
         """The kit's load index, stopped at a pulse output's largest load, which ends the index."""
         limit = (self.pulse or {}).get("max_load_pf")
         if limit is None:
-            return LOADS_PF
-        return tuple(load for load in LOADS_PF if load < limit - 1e-9) + (limit,)
+            return self._picked(LOADS_PF, "loads_pf")
+        return self._picked(tuple(load for load in LOADS_PF if load < limit - 1e-9) + (limit,), "loads_pf")
 
-    def constraint_slews(self, pin):
+    def _constraint_index(self, pin):
         limit = self.port(pin).max_transition_ns or CONSTRAINT_SLEWS_NS[-1]
         return (CONSTRAINT_SLEWS_NS[0], round(limit / 3, 4), limit) if limit < CONSTRAINT_SLEWS_NS[-1] \
             else CONSTRAINT_SLEWS_NS
+
+    def constraint_slews(self, pin):
+        return self._picked(self._constraint_index(pin), "constraint_slews_ns", pin)
 
 
 def _require(data, key, where):
@@ -166,6 +180,7 @@ def parse(data, where="definition"):
         long_phase_ns=float(characterisation.get("long_phase_ns", 0)),
         pulse=pulse,
         pulse_slews_ns=tuple(characterisation["pulse_slews_ns"]) if "pulse_slews_ns" in characterisation else None,
+        points=characterisation.get("points"),
     )
     for pin, level in cell.static.items():
         if pin not in cell.inputs or level not in (0, 1):
@@ -182,4 +197,36 @@ def parse(data, where="definition"):
             raise DefinitionError(f"{where}: pulse_slews_ns {points} must rise and end at the clock's limit {limit}")
     if pulse is not None and pulse["output"] not in cell.outputs:
         raise DefinitionError(f"{where}: pulse output {pulse['output']} is no output")
+    _check_points(cell, where)
     return cell
+
+
+POINT_KINDS = {"slews_ns": "pins", "constraint_slews_ns": "pins", "loads_pf": "list", "pulse_slews_ns": "list"}
+
+
+def _check_points(cell, where):
+    """Each point that a definition names must lie on the index it picks from, so that every table stays a
+    part of the whole grid; a point off the grid, an unknown kind or pin, or a kind left empty is an error."""
+    points = cell.points
+    if points is None:
+        return
+    if not isinstance(points, dict) or set(points) - set(POINT_KINDS):
+        raise DefinitionError(f"{where}: points must be a table of {', '.join(POINT_KINDS)}")
+    full = replace(cell, points=None)
+    for kind, shape in POINT_KINDS.items():
+        if kind not in points:
+            continue
+        lists = points[kind] if shape == "pins" else {None: points[kind]}
+        if not isinstance(lists, dict):
+            raise DefinitionError(f"{where}: points {kind} must name pins")
+        for pin, wanted in lists.items():
+            if pin is not None and pin not in cell.inputs:
+                raise DefinitionError(f"{where}: points {kind} names {pin}, which is no input")
+            index = {"slews_ns": lambda: full.slews(pin), "constraint_slews_ns": lambda: full.constraint_slews(pin),
+                     "loads_pf": full.loads, "pulse_slews_ns": lambda: full.pulse_slews(cell.clock)}[kind]()
+            if not isinstance(wanted, list) or not wanted:
+                raise DefinitionError(f"{where}: points {kind} {pin or ''} must list at least one value")
+            off = [value for value in wanted
+                   if not any(math.isclose(value, point, rel_tol=1e-6) for point in index)]
+            if off:
+                raise DefinitionError(f"{where}: points {kind} {pin or ''} {off} lie off the index {list(index)}")

@@ -1,11 +1,12 @@
 """Measurements of a rising-edge flip-flop (one clock, one data pin, outputs equal to the state)."""
 
+import math
 import time
 from dataclasses import dataclass
 
 from insh.char import measure, stimulus
 from insh.char.measure import MeasureError
-from insh.char.search import FIRST_STEP, Search
+from insh.char.search import FIRST_STEP, RESOLUTION, Search
 from insh.char.stimulus import Edge, pwl, pwl_vector, ramp_time
 
 NS = 1e-9
@@ -15,10 +16,13 @@ PF = 1e-12
 DELAY_DEGRADE = 1.10
 # a node or output counts as settled within 10% of a rail
 RAIL_SHARE = 0.10
-# the share that seeds the search where the long high phase decides
-SEED_SHARE = 0.30
 # an output counts as done before the next edge within 2% of a rail
 DONE_SHARE = 0.02
+# a search's margin treats an excess below this share of its allowance as this share
+MARGIN_FLOOR = 1e-4
+# where the long high phase decides, a search is guided toward a named node this share of the swing from its
+# rail, until a boundary found in the same table gives a better share
+LONG_SHARE = 0.30
 
 START = 0.2 * NS
 FAST_SLEW = 0.01 * NS
@@ -39,10 +43,10 @@ LEAKAGE_GMIN = 1e-15
 
 
 FINE_STEP = 10e-12
-# the long high phase runs at a coarser step, chosen by the step study of doc/characterisation.md
-LONG_PHASE_STEP = 100e-12
-# added to a value that the long high phase decided: in the step study its 100 ps step put such a boundary
-# up to 9 ps on the optimistic side of a 10 ps step
+# once the short run's judging time has passed, the long high phase runs at steps of up to 2 ns, which the step
+# study of doc/characterisation.md found to give the outcome of a 10 ps step at every boundary it ran
+LONG_PHASE_STEP = 2e-9
+# added to a value that the long high phase decided
 LONG_PHASE_GUARD = 10e-12
 
 
@@ -108,6 +112,19 @@ class FlipFlop:
         self.nodes = sorted({node for nodes in self.settled.values() for node in nodes})
         self.long_decided = False
         self.spent = {}
+        # long-phase outcomes by stimulus, the paused run that may be carried on, and how a confirmation was had
+        self.long_outcomes = {}
+        self.resumable = None
+        self.halted = False
+        self.confirmed_by = None
+        self.margin = None
+        self.long_run = None
+        self.capture_edge = None
+        # a search's guide where the long phase decides, and what a search learnt for the next point
+        self.long_share = LONG_SHARE
+        self.distance = None
+        self.found_slope = None
+        self.found_share = None
 
     # fixture
 
@@ -120,16 +137,23 @@ class FlipFlop:
         for pin in self.outputs:
             self.session.command(f"alter c{pin} c={farads:.6e}")
 
-    def _run(self, stop, clock, data, load, extra=(), max_step=FINE_STEP, part="short"):
+    def _run(self, stop, clock, data, load, extra=(), end=None, coarse=None):
+        """A run to stop. With an end, the run stays paused at stop, to be carried on to end at steps of up to
+        coarse, and follows a run at FINE_STEP exactly until stop."""
+        self.resumable = None
         driven = {self.clock: self._drive(self.clock, 0, clock)}
         if data is not None:
             driven[self.data] = self._drive(self.data, *data)
         self._load(load)
         names = None if extra is None else [*driven, *self.outputs, "vpwr#branch", *extra]
         began = time.monotonic()
-        run = Run(self.session.transient(stop, names, max_step), self.vdd)
-        seconds, count = self.spent.get(part, (0.0, 0))
-        self.spent[part] = (seconds + time.monotonic() - began, count + 1)
+        if end is None:
+            waves = self.session.transient(stop, names, FINE_STEP)
+        else:
+            waves = self.session.start(stop, names, coarse, [(stop, FINE_STEP)], end=end)
+        run = Run(waves, self.vdd)
+        seconds, count = self.spent.get("short", (0.0, 0))
+        self.spent["short"] = (seconds + time.monotonic() - began, count + 1)
         # each input must follow the waveform just set, in case ngspice kept an older one
         for pin, points in driven.items():
             for when, value in points:
@@ -324,41 +348,95 @@ class FlipFlop:
     # constraints
 
     def _capture(self, slew_clock, second, clock, data_start, data_edges, load, expected, reference, high=None,
-                 judge_delay=True, max_step=FINE_STEP, deep=True, share=RAIL_SHARE):
+                 judge_delay=True, max_step=None, deep=True, share=RAIL_SHARE):
         """Pass or fail of a capture at the clock rise at `second`, which the edges in clock precede.
 
-        The capture passes when each output crosses 50% toward the expected level within DELAY_DEGRADE times
+        The short run passes when each output crosses 50% toward the expected level within DELAY_DEGRADE times
         the reference delay and lies within RAIL_SHARE of that rail when judged, and every node that the
-        definition names for that level lies at its rail then. The judging time is TAIL after the later of
-        the delay limit and the end of the last data ramp, with more time under a heavy load, or the end of
-        a long high phase. long_decided tells afterwards whether the long high phase gave the outcome.
+        definition names for that level lies at its rail then. The judging time is TAIL after the later of the
+        delay limit and the end of the last data ramp, with more time under a heavy load. Where a named node is
+        left between its rails, the same run goes on through the cell's long high phase, which decides.
+        With high given, the run always goes on through a high phase of that length, and only the outputs'
+        levels at its end decide. long_decided tells afterwards whether a long high phase gave the outcome.
         """
         self.long_decided = False
         ramp = ramp_time(slew_clock)
         deadline = second + DELAY_DEGRADE * reference
         ends = [edge.time + ramp_time(edge.slew) / 2 for edge in data_edges]
-        judged = max([deadline, second + ramp / 2, *ends]) + TAIL + SETTLE_PER_PF * load / PF \
-            if high is None else second + high
+        judged = max([deadline, second + ramp / 2, *ends]) + TAIL + SETTLE_PER_PF * load / PF
         clock = clock + [Edge(second, 1, slew_clock)]
-        run = self._run(judged, clock, (data_start, data_edges), load, extra=self.nodes, max_step=max_step,
-                        part="short" if high is None else "long_phase")
+        self.capture_edge = second
+        long = high if high is not None else (self.cell.long_phase_ns * NS if deep else 0.0)
+        coarse = max_step or LONG_PHASE_STEP
+        key = (tuple(clock), data_start, tuple(data_edges), load, second + long, coarse)
+        if high is not None and key in self.long_outcomes:
+            self.confirmed_by = "search"
+            return self.long_outcomes[key]
+        if high is not None and self.resumable and self.resumable[0] == key:
+            self.confirmed_by = "resumed"
+            return self._long_phase(key, expected, self.resumable[1])
+        run = self._run(judged, clock, (data_start, data_edges), load, extra=self.nodes,
+                        end=second + long if long else None, coarse=coarse)
+        self.resumable = (key, run) if long else None
         self._done(run, second - ramp / 2, 1 - expected, "first capture")
+        if high is not None:
+            self.confirmed_by = "run"
+            return self._long_phase(key, expected, run)
         direction = "rise" if expected else "fall"
+        self.distance = max([abs(run.at(node, judged) / self.vdd - rail)
+                             for node, rail in self.settled.get(expected, {}).items()], default=0.0)
+        # where the long phase may decide, a node counts toward the margin as far as that phase is expected to allow
+        self.margin = self._margin(run, second - ramp / 2, second, judged, expected, reference, judge_delay,
+                                   self.long_share if long else share)
         for pin in self.outputs:
             if judge_delay and measure.crossing(run.time, run[pin], 0.5 * self.vdd, direction, second - ramp / 2,
                                                 deadline) is None:
                 return False
             if run.level(pin, judged) != expected:
                 return False
-        if high is not None or self._settled(run, judged, expected, share):
+        if self._settled(run, judged, expected, share):
             return True
         # a node left between the rails may still hold the value; the long high phase decides
-        if not deep or not self.cell.long_phase_ns:
+        if not long:
             return False
-        passed = self._capture(slew_clock, second, clock[:-1], data_start, data_edges, load, expected, reference,
-                               high=self.cell.long_phase_ns * NS, judge_delay=False, max_step=LONG_PHASE_STEP)
         self.long_decided = True
-        return passed
+        return self._long_phase(key, expected, run)
+
+    def _margin(self, run, after, edge, judged, expected, reference, judge_delay=True, share=RAIL_SHARE, nodes=True):
+        """How far a short run lies inside its pass rule, as the least of the logarithms of the allowed over the
+        found excess: of each output's delay over the reference, of its distance from the rail when judged, and
+        of the named nodes' distances. It is positive where the run passes by the short rule and falls
+        steadily toward the boundary; None where an output never crosses 50% toward the level."""
+        direction = "rise" if expected else "fall"
+        terms = []
+        for pin in self.outputs:
+            if judge_delay:
+                crossed = measure.crossing(run.time, run[pin], 0.5 * self.vdd, direction, after, judged)
+                if crossed is None:
+                    return None
+                terms.append(math.log((DELAY_DEGRADE - 1) * reference / max(crossed - edge - reference,
+                                                                             MARGIN_FLOOR * reference)))
+            terms.append(math.log(RAIL_SHARE / max(abs(run.at(pin, judged) / self.vdd - expected), MARGIN_FLOOR)))
+        for node, rail in self.settled.get(expected, {}).items() if nodes else ():
+            terms.append(math.log(share / max(abs(run.at(node, judged) / self.vdd - rail), MARGIN_FLOOR)))
+        return min(terms)
+
+    def _long_phase(self, key, expected, run):
+        """Carry the paused capture (its short run given) on through its long high phase: whether every output
+        holds the captured level at the end. The run stops, lost, once an output that had passed 50% toward the
+        level when the run paused crosses 50% away from it again."""
+        away = "<" if expected else ">"
+        reached = [pin for pin in self.outputs if (run[pin][-1] > 0.5 * self.vdd) == bool(expected)]
+        began = time.monotonic()
+        waves, halted = self.session.resume([f"v({pin}) {away} {0.5 * self.vdd:g}" for pin in reached])
+        seconds, count = self.spent.get("long_phase", (0.0, 0))
+        self.spent["long_phase"] = (seconds + time.monotonic() - began, count + 1)
+        self.resumable = None
+        self.halted = halted
+        run = self.long_run = Run(waves, self.vdd)
+        held = not halted and all(run.level(pin, run.time[-1]) == expected for pin in self.outputs)
+        self.long_outcomes[key] = held
+        return held
 
     def _settled(self, run, when, captured, share=RAIL_SHARE):
         """Every node that the definition names for the captured level lies within share of its rail."""
@@ -402,38 +480,40 @@ class FlipFlop:
                              self._reference(references, expected), high, **options)
 
     def search(self, kind, direction, slew_clock, slew_data, references, seed, load=CONSTRAINT_LOAD_PF * PF,
-               first_step=FIRST_STEP, offset=0.0, offset_step=FIRST_STEP):
-        """Least passing value of a setup or hold point, the value that seeded it, the runs taken, and whether
-        the long high phase decided the value found.
+               first_step=FIRST_STEP, slope=None, exact=False):
+        """Least passing value of a setup or hold point, the runs taken, and whether the long high phase
+        decided the value found.
 
         A point passes where every named node lies within RAIL_SHARE of its rail in a short run, or, where a
-        node is left between its rails, where the value still holds at the end of the long high phase.
-        Short runs first find where the nodes lie within SEED_SHARE of their rails, which lies close to
-        where the long phase starts to lose the value, and the search proper starts there.
+        node is left between its rails, where the value still holds at the end of the long high phase. The
+        slope of the margin at the boundary, and the node's share of the swing where the long phase decided
+        both sides of it, are kept in found_slope and found_share to guide the next point. An exact seed, the
+        value an earlier characterisation found, is checked first from just below.
         """
         test = self.setup_passes if kind == "setup" else self.hold_passes
-        if not self.cell.long_phase_ns:
-            search = Search(lambda value: test(value, slew_clock, slew_data, direction, references, load),
-                            first_step=first_step)
-            value = search.least_passing(seed)
-            return value, value, search.runs, False
-        rough = Search(lambda value: test(value, slew_clock, slew_data, direction, references, load, deep=False,
-                                          share=SEED_SHARE), first_step=first_step)
-        start = rough.least_passing(seed)
         decided = {}
 
-        def full_test(value):
+        search = Search(None, first_step=first_step, margin=lambda: self.margin, slope=slope)
+
+        def passes(value):
             passed = test(value, slew_clock, slew_data, direction, references, load)
-            decided[value] = self.long_decided
+            decided[round(value / search.resolution)] = (self.long_decided, passed, self.distance)
             return passed
 
-        full = Search(full_test, first_step=offset_step)
-        value = full.least_passing(start + offset)
-        return value, start, rough.runs + full.runs, decided[value]
+        search.passes = passes
+        value = search.least_passing(seed, exact=exact)
+        self.found_slope = search.found_slope
+        step = round(value / search.resolution)
+        below = decided.get(step - 1)
+        # where the long phase decided both sides of the boundary, the nodes there give the next point's guide
+        self.found_share = (decided[step][2] + below[2]) / 2 if decided[step][0] and below and below[0] else None
+        return value, search.runs, decided[step][0]
 
     def confirm(self, kind, value, slew_clock, slew_data, direction, references, load=CONSTRAINT_LOAD_PF * PF,
                 max_step=LONG_PHASE_STEP):
-        """The capture at a constraint's value still holds at the end of the long high phase."""
+        """The capture at a constraint's value still holds at the end of the long high phase. A value that the
+        search has already run through the phase is not run again, and the run is carried on where it is still
+        paused at the end of its short part; confirmed_by tells which ('search', 'resumed' or 'run')."""
         if not self.cell.long_phase_ns:
             raise MeasureError(f"{self.cell.name} states no long high phase to confirm at")
         test = self.setup_passes if kind == "setup" else self.hold_passes
@@ -450,6 +530,7 @@ class FlipFlop:
         when the rise that ends it captures new data as a setup point would.
         """
         ramp = ramp_time(slew)
+        self.margin = None
         if width < ramp:
             return False
         clock, first, fall, free = self._preset(1 - expected, load)
@@ -465,6 +546,7 @@ class FlipFlop:
         stop = max(deadline, second + width + ramp / 2) + settle(load)
         run = self._run(stop, clock, (1 - expected, data), load)
         self._done(run, second - ramp / 2, 1 - expected, "first capture")
+        self.margin = self._margin(run, second - ramp / 2, second, stop, expected, reference, nodes=False)
         direction = "rise" if expected else "fall"
         for pin in self.outputs:
             if measure.crossing(run.time, run[pin], 0.5 * self.vdd, direction, second - ramp / 2, deadline) is None:
@@ -473,33 +555,46 @@ class FlipFlop:
                 return False
         return True
 
-    def pulse_width(self, level, slew, references, seed, load=PULSE_LOAD_PF * PF):
-        """Least pulse width that captures both levels, and the runs it took."""
-        worst, runs = None, 0
-        seed = max(seed, ramp_time(slew))
+    def pulse_width(self, level, slew, references, seed, load=PULSE_LOAD_PF * PF, previous=None):
+        """Least pulse width that captures both levels, the runs it took, and the width of each level that a
+        search found ({1: width, 0: width or None}).
+
+        The search starts no lower than the clock ramp itself, the least width that can pass. Only the worse
+        of the two levels is stated, so the second level is searched only where it fails at the width that
+        the first one needs. Widths that an earlier characterisation found (previous) are checked first.
+        """
+        previous = previous or {}
+        least = math.ceil(ramp_time(slew) / RESOLUTION - 1e-6) * RESOLUTION
+        width, runs, found = max(seed, least), 0, {}
         for expected in (1, 0):
             reference = self._reference(references, expected)
             search = Search(lambda width: self.pulse_passes(width, level, slew, expected, reference, load),
-                            first_step=PULSE_FIRST_STEP, ceiling=PULSE_CEILING)
-            width = search.least_passing(seed)
+                            first_step=PULSE_FIRST_STEP, ceiling=PULSE_CEILING, margin=lambda: self.margin)
+            earlier = previous.get(expected)
+            if expected == 1:
+                width = found[1] = search.least_passing(earlier or width, exact=bool(earlier))
+            elif earlier and round(earlier / RESOLUTION) > round(width / RESOLUTION):
+                found[0] = search.least_passing(earlier, exact=True)
+                width = max(width, found[0])
+            elif not search.ask(width):
+                width = found[0] = search.least_passing(width, failing=width)
+            else:
+                found[0] = None
             runs += search.runs
-            worst = width if worst is None else max(worst, width)
-        return worst, runs
+        return width, runs, found
 
 
-def leakage_states(session, cell, netlist, corner, walk, timing=None):
+def leakage_states(session, cell, netlist, corner, walk):
     """Power drawn from every source in each walked state, at the operating point that starts from the
     walk's voltages, at a gmin of 1e-15 S, and whether that point kept the stored level.
 
-    The deck holds one copy of the cell for each state, so it must be the session's only deck.
+    The deck holds one copy of the cell for each state and takes the place of the session's deck.
     """
     vdd = corner.vdd
     outputs = [pin.lower() for pin in cell.outputs]
     levels = [{cell.clock: state["clock"]} | ({cell.data[0]: state["data"]} if cell.data else {}) for state in walk]
     session.load(stimulus.states(cell.name, netlist, corner, cell.inputs, cell.outputs, levels,
                                  [state["nodes"] for state in walk]))
-    if timing is not None:
-        timing["loaded"] = time.monotonic()
     session.command(f"option gmin={LEAKAGE_GMIN:g}")
     names = [f"i(v.x{index}.v{pin})" for index in range(len(walk))
              for pin in ("pwr", *[name.lower() for name in cell.inputs])]

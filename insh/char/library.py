@@ -43,21 +43,84 @@ def serpentine(rows, columns):
     return order
 
 
-def plan(cell, corner, netlist, definition):
-    """The jobs of one cell at one corner, each a list of tasks for one ngspice."""
+def plan(cell, corner, netlist, definition, seeds=None):
+    """The jobs of one cell at one corner, each a list of tasks for one ngspice. Each search task carries what
+    an earlier characterisation of the cell at the corner found there, where seeds hold it."""
     jobs = _pulse_jobs(cell) if cell.kind == "pulse" else _register_jobs(cell)
+    earlier = (seeds or {}).get(cell.name, {}).get(corner.name, {})
+    for tasks in jobs.values():
+        for task in tasks:
+            found = earlier.get(seed_key(task), {}).get(seed_point(task))
+            if found is not None:
+                task["previous"] = found
     planned = [{"name": name, "cell": cell.name, "corner": corner.name, "netlist": str(Path(netlist).resolve()),
-                "definition": definition, "tasks": tasks} | ({"after": "tables"} if name == "leakage" else {})
-               for name, tasks in jobs.items()]
+                "definition": definition, "tasks": tasks} for name, tasks in jobs.items()]
     return planned
+
+
+def seed_key(task):
+    """The table of a search task in a seeds file: setup_rise, hold_fall, pulse_high and so on."""
+    if task["kind"] in ("setup", "hold"):
+        return f"{task['kind']}_{task['direction']}"
+    if task["kind"] == "pulse":
+        return f"pulse_{task['level']}"
+    return None
+
+
+def seed_point(task):
+    if task["kind"] in ("setup", "hold"):
+        return f"{task['slew_clock']:g},{task['slew_data']:g}"
+    return f"{task['slew']:g}" if task["kind"] == "pulse" else None
+
+
+def seeds(results, command):
+    """What the searches found, by cell, corner, table and point, for a later characterisation to start from."""
+    found = {}
+    for result in results:
+        for item in result["results"]:
+            task, value = item["task"], item["result"]
+            key = seed_key(task)
+            if key is None:
+                continue
+            # values in ns, to the femtosecond, well below the searches' resolution
+            if task["kind"] == "pulse":
+                entry = {level: None if width is None else round(width, 6) for level, width in value["levels"].items()}
+            else:
+                entry = {"found": round(value["found"] / NS, 6), "long": value["long"]}
+            found.setdefault(result["cell"], {}).setdefault(result["corner"], {}).setdefault(key, {})[
+                seed_point(task)] = entry
+    return {"generated_by": command, "cells": _sorted(found)}
+
+
+def _sorted(table):
+    return {key: _sorted(value) if isinstance(value, dict) else value for key, value in sorted(table.items())}
+
+
+def read_seeds(path):
+    """The cells of a seeds file; none where the file is missing. A file that is there but unreadable fails."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        return {}
+    except json.JSONDecodeError as error:
+        raise CharacterisationError(f"{path} is not JSON: {error}") from None
+    cells = data.get("cells") if isinstance(data, dict) else None
+    if not isinstance(cells, dict):
+        raise CharacterisationError(f"{path} holds no cells")
+    for cell, corners in cells.items():
+        tables = corners.values() if isinstance(corners, dict) else [None]
+        if not all(isinstance(table, dict) and all(isinstance(points, dict) for points in table.values())
+                   for table in tables):
+            raise CharacterisationError(f"{path}: the seeds of {cell} are not tables of points by corner")
+    return cells
 
 
 def _pulse_jobs(cell):
     """A pulse generator: the pulse at every clock slew and load, the clock's capacitance and the leakage."""
     tables = [{"kind": "delay", "slew": slew, "load": load} for slew in cell.slews(cell.clock)
               for load in cell.loads()]
-    tables += [{"kind": "capacitance", "pin": cell.clock}, {"kind": "leakage_walk"}]
-    return {"tables": tables, "leakage": [{"kind": "leakage", "walk": None}]}
+    tables += [{"kind": "capacitance", "pin": cell.clock}, {"kind": "leakage_walk"}, {"kind": "leakage"}]
+    return {"tables": tables}
 
 
 def _register_jobs(cell):
@@ -65,23 +128,20 @@ def _register_jobs(cell):
     clock, data = cell.clock, cell.data[0]
     slews = cell.slews(clock)
     jobs = {
-        "tables": [{"kind": "delay", "slew": slew, "load": load} for slew in slews for load in LOADS_PF],
-        "setup_rise": [],
-        "setup_fall": [],
-        "hold_rise": [],
-        "hold_fall": [],
+        "tables": [{"kind": "delay", "slew": slew, "load": load} for slew in slews for load in cell.loads()],
+        "constraints": [],
         "pulse": [],
     }
     if cell.kind == "latch":
         jobs["tables"] += [{"kind": "transparent", "slew": slew, "load": load} for slew in cell.slews(data)
-                           for load in LOADS_PF]
+                           for load in cell.loads()]
     jobs["tables"] += [{"kind": "clock_energy", "slew": slew, "load": ENERGY_LOAD_PF} for slew in slews]
     jobs["tables"] += [{"kind": "data_energy", "slew": slew, "load": ENERGY_LOAD_PF} for slew in cell.slews(data)]
     jobs["tables"] += [{"kind": "capacitance", "pin": pin} for pin in cell.inputs]
     for kind, seed in (("setup", SETUP_SEED_NS), ("hold", HOLD_SEED_NS)):
         for direction in ("rise", "fall"):
-            # each table has a job of its own, because the long high phase makes them the longest jobs
-            job = jobs[f"{kind}_{direction}"]
+            # one job for the four tables, which finds the reference delays once for all
+            job = jobs["constraints"]
             points = serpentine(cell.constraint_slews(clock), cell.constraint_slews(data))
             for slew_clock, slew_data in points:
                 job.append({"kind": kind, "direction": direction, "slew_clock": slew_clock,
@@ -95,18 +155,9 @@ def _register_jobs(cell):
         for slew in cell.pulse_slews(clock):
             jobs["pulse"].append({"kind": "pulse", "level": level, "slew": slew, "load": PULSE_LOAD_PF,
                                    "seed": PULSE_SEED_NS})
-    jobs["tables"].append({"kind": "leakage_walk"})
-    # the operating points of the walked states run in a job of their own, after the walk
-    jobs["leakage"] = [{"kind": "leakage", "walk": None}]
+    # the operating points of the walked states load a deck of their own, so they come last
+    jobs["tables"] += [{"kind": "leakage_walk"}, {"kind": "leakage"}]
     return jobs
-
-
-def _walk(result):
-    """The leakage walk of a finished job's result."""
-    for item in result["results"]:
-        if item["task"]["kind"] == "leakage_walk":
-            return item["result"]
-    raise CharacterisationError("the job that a leakage job follows gave no leakage walk")
 
 
 def _start(job, folder):
@@ -141,18 +192,10 @@ def run(jobs, root, workers):
     waiting = list(enumerate(jobs))
     running = {}
     results = [None] * len(jobs)
-    finished = {}
     try:
         while waiting or running:
-            ready = [(index, job) for index, job in waiting
-                     if "after" not in job or (job["corner"], job["cell"], job["after"]) in finished]
-            if not ready and not running:
-                raise CharacterisationError("a job waits for another that is not planned")
-            for index, job in ready[:max(0, workers - len(running))]:
+            for index, job in waiting[:max(0, workers - len(running))]:
                 waiting.remove((index, job))
-                if "after" in job:
-                    job = dict(job, tasks=[dict(job["tasks"][0], walk=_walk(
-                        finished[(job["corner"], job["cell"], job["after"])]))])
                 folder = root / job["corner"] / job["cell"] / job["name"]
                 running[index] = (job, folder, _start(job, folder), time.monotonic())
             time.sleep(0.2)
@@ -163,7 +206,6 @@ def run(jobs, root, workers):
                     continue
                 del running[index]
                 results[index] = _finish(job, folder, process) | {"job_seconds": time.monotonic() - began}
-                finished[(job["corner"], job["cell"], job["name"])] = results[index]
     finally:
         for _, _, process, _ in running.values():
             process.kill()
@@ -391,7 +433,7 @@ def _output_lines(cell, pin, gathered, mean_power, vdd, sizes):
     items = gathered.get("delay", [])
     if not items:
         raise CharacterisationError("no delay points")
-    index = (cell.slews(cell.clock), LOADS_PF)
+    index = (cell.slews(cell.clock), cell.loads())
     tables = {name: _grid(items, "slew", "load", lambda item, name=name: item["result"][key][name] / NS, *index)
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     slews, loads, _ = tables["cell_rise"]
@@ -460,7 +502,7 @@ def _transparent_arc(cell, pin, gathered, mean_power, vdd, sizes):
     items = gathered.get("transparent", [])
     if not items:
         raise CharacterisationError("no data-to-output points")
-    index = (cell.slews(data), LOADS_PF)
+    index = (cell.slews(data), cell.loads())
     tables = {name: _grid(items, "slew", "load", lambda item, name=name: item["result"][key][name] / NS, *index)
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     own = {}

@@ -62,10 +62,11 @@ def rows(summaries):
     return found
 
 
-def table(found, order):
-    """A Markdown table of the rows, one line for each (cell, corner) in order, then the sum."""
-    lines = ["| Cell | Corner | Jobs | Transients | " + " | ".join(HEADS[part] for part in PARTS) + " | All |",
-             "|---|---|---|---|" + "---|" * (len(PARTS) + 1)]
+def table(found, order, start):
+    """A Markdown table of the rows, one line for each (cell, corner) in order, then the sum, each with how the
+    searches started (start)."""
+    lines = ["| Cell | Corner | Searches | Jobs | Transients | " + " | ".join(HEADS[part] for part in PARTS)
+             + " | All |", "|---|---|---|---|---|" + "---|" * (len(PARTS) + 1)]
     total = {"jobs": 0, "transients": 0, **dict.fromkeys(PARTS, 0.0)}
     for key in order:
         if key not in found:
@@ -73,10 +74,10 @@ def table(found, order):
         row = found[key]
         for name in total:
             total[name] += row[name]
-        lines.append(f"| {key[0]} | {key[1]} | {row['jobs']} | {row['transients']} | "
+        lines.append(f"| {key[0]} | {key[1]} | {start} | {row['jobs']} | {row['transients']} | "
                      + " | ".join(f"{row[part]:.0f}" for part in PARTS)
                      + f" | {sum(row[part] for part in PARTS):.0f} |")
-    lines.append(f"| all | | {total['jobs']} | {total['transients']} | "
+    lines.append(f"| all | | {start} | {total['jobs']} | {total['transients']} | "
                  + " | ".join(f"{total[part]:.0f}" for part in PARTS)
                  + f" | {sum(total[part] for part in PARTS):.0f} |")
     return lines

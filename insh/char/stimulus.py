@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from insh import ngspice
+from insh.char import models
 
 # 20% to 80% of a straight ramp, as in the kit's "ramp" driver waveform
 SLEW_SHARE = 0.6
@@ -66,11 +67,13 @@ def subckt_ports(netlist, cell):
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 
-def header(netlist, corner):
-    """Models, temperature and the cell's netlist. KLU solves the RC netlist about twice as fast as the
+def header(netlist, corner, whole=False):
+    """Models, temperature and the cell's netlist. The models are the corner's section with only the FET models
+    that the netlist uses, or the whole section where asked. KLU solves the RC netlist about twice as fast as the
     default sparse solver, to the same printed digits (doc/characterisation.md)."""
+    library = [f'.lib "{ngspice.model_library()}" {corner.section}'] if whole else models.section(corner, [netlist])
     return [
-        f'.lib "{ngspice.model_library()}" {corner.section}',
+        *library,
         f".temp {corner.temp}",
         ".options klu",
         f'.include "{Path(netlist).resolve()}"',
@@ -103,13 +106,13 @@ def states(cell, netlist, corner, inputs, outputs, levels, nodesets):
     return "\n".join(lines)
 
 
-def fixture(cell, netlist, corner, inputs, outputs):
+def fixture(cell, netlist, corner, inputs, outputs, whole=False):
     """Deck with the kit's models, the cell, one PWL source per input and a capacitor on each output.
 
     Sources are named v<pin> and capacitors c<pin>, in lower case, so that runs can alter them.
     """
     nodes = _nodes(cell, netlist, inputs, outputs)
-    lines = [f"* {cell} characterisation fixture at {corner.name}", *header(netlist, corner),
+    lines = [f"* {cell} characterisation fixture at {corner.name}", *header(netlist, corner, whole),
              f"vpwr vpwr 0 {corner.vdd}"]
     lines += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in inputs]
     lines += [f"c{pin.lower()} {pin.lower()} 0 1f" for pin in outputs]

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from insh import ngspice
 from insh.char import cell as cells
-from insh.char.flipflop import LONG_PHASE_GUARD, NS, PF, FlipFlop, leakage_states
+from insh.char.flipflop import LONG_PHASE_GUARD, LONG_SHARE, NS, PF, FlipFlop, leakage_states
 from insh.char.latch import Latch
 from insh.char.pulse import PulseGenerator
 from insh.char.search import SearchError
@@ -42,7 +42,17 @@ def _capacitance(flop, task, memory):
 
 
 def _leakage_walk(flop, task, memory):
-    return flop.leakage_walk()
+    memory["walk"] = flop.leakage_walk()
+    return memory["walk"]
+
+
+def _leakage(flop, task, memory):
+    """Operating points of the walked states, in a deck of their own that takes the cell's place."""
+    if "walk" not in memory:
+        raise ngspice.NgspiceError("the leakage states come before their walk")
+    cell = flop.cell
+    memory["left"] = True
+    return leakage_states(flop.session, cell, memory["netlist"], memory["corner"], memory["walk"])
 
 
 def _references(flop, slew, load, memory):
@@ -85,24 +95,25 @@ def predict(table, row, column, default):
 
 
 def _constraint(flop, task, memory):
-    """A setup or hold point, seeded from the previous point of the same table in this job."""
+    """A setup or hold point, seeded from the points of the same table found before it in this job."""
     references = _references(flop, task["slew_clock"], task["load"], memory)
     point = (task["slew_clock"], task["slew_data"])
     table = memory.setdefault((task["kind"], task["direction"]), {})
-    quick = memory.setdefault((task["kind"], task["direction"], "quick"), {})
-    offsets = {key: table[key] - quick[key] for key in table}
-    seed, step = predict(quick, *point, task["seed"] * NS)
-    offset, offset_step = predict(offsets, *point, 0.0)
-    offset_step = min(offset_step, NEIGHBOUR_STEP)
-    value, fast, runs, long = flop.search(task["kind"], task["direction"], task["slew_clock"] * NS,
-                                          task["slew_data"] * NS, references, seed, task["load"] * PF, step,
-                                          offset, offset_step)
+    seed, step = predict(table, *point, task["seed"] * NS)
+    previous = task.get("previous")
+    guides = memory.setdefault((task["kind"], task["direction"], "guides"), {})
+    flop.long_share = guides.get("share", LONG_SHARE)
+    value, runs, long = flop.search(task["kind"], task["direction"], task["slew_clock"] * NS,
+                                    task["slew_data"] * NS, references,
+                                    previous["found"] * NS if previous else seed, task["load"] * PF, step,
+                                    guides.get("slope"), exact=bool(previous))
+    guides.update({name: found for name, found in (("slope", flop.found_slope), ("share", flop.found_share))
+                   if found is not None})
     table[point] = value
-    quick[point] = fast
-    # the stated value: the guard covers the coarse step of the long high phase where that phase decided
+    # the stated value, with the guard where the long high phase decided
     stated = value + (LONG_PHASE_GUARD if long else 0.0)
     memory.setdefault((task["kind"], task["direction"], "stated"), {})[point] = stated
-    return {"value": stated, "found": value, "long": long, "quick": fast, "runs": runs}
+    return {"value": stated, "found": value, "long": long, "runs": runs}
 
 
 def _confirm(flop, task, memory):
@@ -114,7 +125,7 @@ def _confirm(flop, task, memory):
         raise ngspice.NgspiceError(
             f"{task['of']} {task['direction']} of {value / NS:.4f} ns passes the search but loses the "
             f"capture in the long high phase of {flop.cell.long_phase_ns} ns")
-    return {"value": value, "long_phase_ns": flop.cell.long_phase_ns}
+    return {"value": value, "long_phase_ns": flop.cell.long_phase_ns, "by": flop.confirmed_by}
 
 
 def _capture(flop, task, memory):
@@ -139,9 +150,12 @@ def _pulse(flop, task, memory):
     references = _references(flop, task["slew"], task["load"], memory)
     key = ("pulse", task["level"])
     seed = memory.get(key, task["seed"] * NS)
-    width, runs = flop.pulse_width(task["level"], task["slew"] * NS, references, seed, task["load"] * PF)
+    previous = {int(level): width * NS for level, width in task.get("previous", {}).items() if width is not None}
+    width, runs, found = flop.pulse_width(task["level"], task["slew"] * NS, references, seed, task["load"] * PF,
+                                          previous)
     memory[key] = width
-    return {"value": width, "runs": runs}
+    return {"value": width, "runs": runs,
+            "levels": {str(level): None if value is None else value / NS for level, value in found.items()}}
 
 
 TASKS = {
@@ -151,6 +165,7 @@ TASKS = {
     "data_energy": _data_energy,
     "capacitance": _capacitance,
     "leakage_walk": _leakage_walk,
+    "leakage": _leakage,
     "setup": _constraint,
     "hold": _constraint,
     "pulse": _pulse,
@@ -171,27 +186,17 @@ def run(job_path):
 
     started = time.monotonic()
     session = Session(folder)
-    if [task["kind"] for task in job["tasks"]] == ["leakage"]:
-        # the leakage deck holds its own copies of the cell, and loads fastest as the only deck
-        task = job["tasks"][0]
-        timing = {}
-        result = leakage_states(session, cell, job["netlist"], corner, task["walk"], timing)
-        session.close()
-        summary = {"cell": cell.name, "corner": corner.name, "transients": 0,
-                   "results": [{"task": {"kind": "leakage"}, "result": result, "transients": 0,
-                                "seconds": round(time.monotonic() - timing["loaded"], 3)}],
-                   "load_seconds": timing["loaded"] - started, "run_seconds": time.monotonic() - timing["loaded"]}
-        (folder / "result.json").write_text(json.dumps(summary, indent=1))
-        return summary
     session.load(fixture(cell.name, job["netlist"], corner, cell.inputs, cell.outputs))
     loaded = time.monotonic()
     flop = FIXTURES[cell.kind](session, cell, corner.vdd)
 
-    memory = {}
+    memory = {"netlist": job["netlist"], "corner": corner}
     results = []
     for task in job["tasks"]:
         if task["kind"] not in TASKS:
             raise ngspice.NgspiceError(f"unknown task kind {task['kind']!r}")
+        if memory.get("left"):
+            raise ngspice.NgspiceError(f"task {task['kind']} comes after the leakage states, which replace the cell")
         began, transients, spent = time.monotonic(), session.runs, dict(flop.spent)
         try:
             result = TASKS[task["kind"]](flop, task, memory)

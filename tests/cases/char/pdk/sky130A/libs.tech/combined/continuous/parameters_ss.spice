@@ -1,0 +1,2 @@
+* made-up parameters of the slow corner
+.param insh_rsheet=2

@@ -1,0 +1,2 @@
+* made-up parameters of the typical corner
+.param insh_rsheet=1

@@ -32,18 +32,19 @@ make test
 | make lef | writes build/lef/CELL.lef from the GDS with Magic and scripts/lef_write.tcl |
 | make extract | runs `signoff extract signoff/insh.toml`, which writes build/extracted/CELL.spice |
 | make lib | characterises every cell at both corners and writes build/lib/insh__CORNER.lib |
-| make kit | extracts sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dlxtp_1 the same way (signoff/kit.toml) and characterises them, into build/kit/kit__CORNER.lib |
+| make kit | extracts sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dlxtp_1 the same way (signoff/kit.toml) and characterises them at the points that the comparison and the datasheets read, into build/kit/kit__CORNER.lib |
 | make verilog | writes build/verilog/CELL.v, the model with a specify block from the Liberty files |
 | make datasheets | writes build/datasheets/CELL.md and build/doc/characterisation.md, the comparison with the kit |
 | make block | counts the pin access points of every cell, runs the multiply-accumulate block and its dfxtp_1 copy through OpenROAD-flow-scripts (block/flow.sh) with the layouts as built and the committed LEF and Liberty, and writes build/block/report.md |
-| make update | copies the built LEF, Liberty, Verilog, datasheets, comparison and block report over the committed ones after a change |
+| make update | copies the built LEF, Liberty, search seeds, Verilog, datasheets, comparison and block report over the committed ones after a change |
 | make test | pytest, then `signoff run signoff/insh.toml`, then prints signoff/pending |
+| make bench | characterises each cell alone on 8 workers, as a new cell and then from its own seeds, and writes build/doc/budget.md with the time of the ngspice jobs by part of the method; a benchmark that CI does not run |
 
 Every target writes only under build/, except `make update`. The committed LEF, Liberty, Verilog models, datasheets and doc/characterisation.md must equal the built ones (Liberty figures within 1% or 0.5 ps), because signoff's rebuilt check compares them. After a change to a layout, a schematic, the characteriser or a generator, `make update` must be run and its outputs committed.
 
 ## Characterisation
 
-The characteriser is the package insh.char, run as `python -m insh.char`. It is the project's own code throughout, because lctime is not served here (see below). Each job is a process that holds one ngspice through libngspice, with one thread, loads the kit's models once and runs many grid points and searches by altering sources between runs. Jobs run in parallel, one for each core (INSH_JOBS sets the number), each in its own folder under build/char/. The method, the pass rules of the searches and the comparison of the same characteriser on dfxtp_1 with the kit's own Liberty are in doc/characterisation.md.
+The characteriser is the package insh.char, run as `python -m insh.char`. It is the project's own code throughout, because lctime is not served here (see below). Each job is a process that holds one ngspice through libngspice, with one thread, loads the kit's models once (only the FET models that the cell uses, read from the kit's own files) and runs many grid points and searches by altering sources between runs. Jobs run in parallel, one for each core (INSH_JOBS sets the number), each in its own folder under build/char/. Every search starts from the value that the last characterisation found, kept in seeds/, which saves most of its runs where a cell has not changed and never changes a value. The method, the pass rules of the searches and the comparison of the same characteriser on dfxtp_1 with the kit's own Liberty are in doc/characterisation.md, and the time it takes in doc/budget.md.
 
 ## Tools
 
@@ -70,8 +71,9 @@ The `signoff` command belongs to the machine and is not part of this repository.
 | cells/CELL/ | definition.json, the schematic CELL.spice, layout.py and the Verilog model CELL.v |
 | lef/ | the committed LEF of every cell, copied from build/lef |
 | lib/ | the committed Liberty files, copied from build/lib |
-| kit/ | the ports and state of the kit cells that are characterised for comparison |
-| scripts/ | the Magic LEF writer, the Verilog, datasheet and comparison generators, and studies |
+| seeds/ | what the searches of the last characterisation found, for the library (insh.json) and the kit cells (kit.json), copied from build/lib and build/kit |
+| kit/ | the ports and state of the kit cells that are characterised for comparison, and the points of their tables that the comparison and the datasheets read |
+| scripts/ | the Magic LEF writer, the Verilog, datasheet and comparison generators, the characterisation benchmark, and studies |
 | benches/ | the ngspice decks of signoff's specification rows (tspc_glitch and pgen_pulse so far) |
 | block/ | the multiply-accumulate block: RTL, SDC, the flow configuration of both variants, the flow script and the committed report |
 | signoff/ | insh.toml, the locked insh.limits.toml, kit.toml (extraction of the kit's dfxtp_1 and dlxtp_1 only) and the pending list |

@@ -8,22 +8,26 @@ lctime, the LibreCell characteriser, is not served by the package registry that 
 
 | Module | Does |
 |---|---|
-| insh/char/session.py | holds one ngspice in the process through libngspice, checks every printed line for errors, runs transients and operating points |
+| insh/char/session.py | holds one ngspice in the process through libngspice, checks every printed line for errors, runs transients that pause at their end and can be carried on, with a schedule of step limits, and operating points |
+| insh/char/models.py | the corner's section of the kit's combined models with only the FET models that a netlist uses |
 | insh/char/stimulus.py | straight input ramps as PWL sources, the fixture deck around a cell, the deck of leakage states |
 | insh/char/flipflop.py | the measurements of a flip-flop: delay and slew points, energies, capacitance, leakage walk, setup, hold and pulse-width searches |
 | insh/char/latch.py | the measurements of a latch that differ from a flip-flop's: the data-to-output arc, the constraints at the closing edge, six leakage states |
 | insh/char/pulse.py | the measurements of a pulse generator: the pulse at each clock slew and load, the clock's capacitance, two leakage states |
-| insh/char/search.py | the bracket-and-bisect search for the least passing value |
+| insh/char/search.py | the bracket-and-bisect search for the least passing value, guided by the runs' margins |
 | insh/char/worker.py | one job: a list of tasks in one ngspice, run as its own process |
 | insh/char/library.py | the jobs of a cell at a corner, the pool that runs them, and the Liberty cell group |
 | insh/char/liberty.py | the library header and templates, and the Liberty reader |
 | insh/char/high_phase.py | the high-phase bench: captures at a Liberty file's setup and hold times through the long high phase |
+| insh/char/profile.py | the time of each job by part of the method, for the benchmark of doc/budget.md |
 
 ## Method
 
-Each job is a separate process that loads libngspice once, with one thread (num_threads=1) and the settings that signoff gives ngspice on sky130, reads the kit's models once (about 12 s) and then runs all of its tasks by altering sources and loads between runs. Every job has its own folder, build/char/insh/CORNER/CELL/JOB, with its deck, the ngspice log and its result. Jobs run in parallel, as many at once as there are cores (INSH_JOBS overrides it). A cell has seven jobs at each corner: the tables, the pulse widths, one for each of the four setup and hold tables, and the leakage operating points, which start once the tables job has walked the states. The fixture selects ngspice's KLU solver, which runs the RC netlist of insh_tspc_dff_1 about twice as fast as the default sparse solver and gives the same delays to 0.01 ps (the extraction study below). A failed job stops the others and fails the run, and no Liberty file is written.
+Each job is a separate process that loads libngspice once, with one thread (num_threads=1) and the settings that signoff gives ngspice on sky130, reads the kit's models once and then runs all of its tasks by altering sources and loads between runs. Every job has its own folder, build/char/insh/CORNER/CELL/JOB, with its deck, the ngspice log and its result. Jobs run in parallel, as many at once as there are cores (INSH_JOBS overrides it). A flip-flop or latch has three jobs at each corner: the tables, which end with the leakage operating points, the four setup and hold tables, and the pulse widths. A pulse generator has one. The fixture selects ngspice's KLU solver, which runs the RC netlist of insh_tspc_dff_1 about twice as fast as the default sparse solver and gives the same delays to 0.01 ps (the extraction study below). A failed job stops the others and fails the run, and no Liberty file is written.
 
-Inputs are straight ramps from rail to rail in 5/3 of the 20-80% slew, which is the kit's "ramp" driver waveform. Delays are taken at 50% and slews from 20% to 80% of the supply. Every run of the tables and searches has a maximum time step of 10 ps, and after each run the characteriser checks that every input followed the waveform it was given.
+The deck holds the corner's section of the kit's combined models, libs.tech/combined/sky130.lib.spice, line for line, except that its include of continuous/models_fet.spice becomes the subcircuits of that file which the cell's netlist names (and any they call). That file is about 2 MB of binned FET models, and reading it whole took 7 to 10 s for every job, most of the old cost of a job. The session reads the chosen subcircuits from the kit's own file and sends the deck to ngspice from memory, so no part of the models is copied. A job now loads its models in 0.3 to 0.5 s, and the delays are those of the whole section (the model study below).
+
+Inputs are straight ramps from rail to rail in 5/3 of the 20-80% slew, which is the kit's "ramp" driver waveform. Delays are taken at 50% and slews from 20% to 80% of the supply. Every run of the tables and searches has a maximum time step of 10 ps up to the time at which it is judged, and after each run the characteriser checks that every input followed the waveform it was given. A run ends by pausing at an edge of a source of its own (insh_arm) rather than at the analysis's final time, because with the step-size callback that the long high phase needs, libngspice cuts the last step of an analysis to nothing and stops with "timestep too small".
 
 | Table | Index | Measured |
 |---|---|---|
@@ -43,25 +47,26 @@ The max_transition of CLK is 1.5 ns, the top of the kit's index, so the CLK inde
 
 A setup or hold point passes when Q crosses 50% toward the captured level within 10% more than its delay with relaxed timing, lies within 10% of that rail when judged, and every node that the cell's definition names lies within 10% of its rail then (X low after a captured 1, Y low after a captured 0). A point where a named node is left between its rails passes only if the captured value still holds at the end of a high phase of CLK of 0.8 us, which is the long_phase_ns of the definition. That is half the least retention found so far, 1.6 us for a stored 1 at ff, 100 C and 1.95 V in the simulation of design review finding S3; the retention study below found more on this netlist, and the retention bench that will state the longest high phase is not built yet. This is the rule of finding R12: with D falling just before the rising edge, X is left partly charged, Y discharges slowly, and Q loses the stored 1 long after the edge, while every short run looks clean.
 
-Each search first finds, in short runs alone, where the named nodes lie within 30% of their rails, which lies within a few ps of where the long phase starts to lose the value. The search proper starts there, bracketing by doubling steps and bisecting to 1 ps. Each point is seeded from the points of its table found before it, in a serpentine order so that each point has a neighbour, from a plane through three neighbours where they exist. Where the long phase decided the value found, the stated value is 10 ps later than it (LONG_PHASE_GUARD), because the long phase's coarse step can place that boundary up to 9 ps on the optimistic side (the step study below). Every stated value is then confirmed by one run through the long high phase, and a value that loses its capture there fails the characterisation.
+Each point is one search, bracketing by doubling steps and bisecting to 1 ps, and its value is the least that passes the whole rule. The long high phase is not a run of its own. A run of a point that may need it pauses at its judging time, having followed a 10 ps step exactly until then, and where a named node is left between its rails the same run is carried on through the 0.8 us with steps of up to 2 ns (LONG_PHASE_STEP). A carried-on run stops as lost once Q crosses 50% away from the level that it had reached at the pause. Where the long phase decided the value found, the stated value is 10 ps later than it (LONG_PHASE_GUARD). Every stated value is then confirmed through the long high phase, and a value that loses its capture there fails the characterisation. A value that the search has already run through the phase is not run again, and where the last run of the search is the stated value and still paused, that run is carried on.
 
-The long high phase runs at a maximum step of 100 ps, because 0.8 us at 10 ps takes about 18 s a run on the RC netlist, against about 2 s at 100 ps. The study below compares the steps at and near the holds with D falling that the search found at 100 ps before the guard (-225, -369 and -325 ps at these three points), where the long phase decides. The 100 ps step gave the outcome of the 10 ps step everywhere except at -369 ps with a CLK slew of 1.5 ns, where 10 ps loses the value that 100 ps holds and the 10 ps boundary lies between -369 and -360 ps: up to 9 ps later. The 10 ps guard covers that. The 200 ps step lost values that 10 ps holds.
+The search asks its values where they are most telling. Each short run gives a margin, the least of the logarithms of allowed over found excess of Q's delay, of Q's distance from its rail and of the named nodes' distances (for a cell with a long phase, as far from the rail as the long phase is expected to allow, 30% of the swing until a boundary found in the same table gives a closer share). The search steps to where the line through two margins crosses zero, and a first step can use the slope that the previous point of the table found. Only the outcome of a run decides, so the value found is the one that a plain bisection would find. Each point is seeded from the points of its table found before it, in a serpentine order so that each point has a neighbour, from a plane through three neighbours where they exist.
 
-Each cell gives whether the stored 1 holds through 0.8 us with CLK high, and Y at its end.
+Every search also starts from what the last characterisation found. `make lib` reads seeds/insh.json and `make kit` seeds/kit.json, which `make update` copies from the files that the same targets write beside their Liberty files. A point with a seed asks the value 1 ps below it and then the seed, and where the cell is unchanged that settles the point in two runs. A seed that is wrong or missing costs runs and never changes a value: the Liberty files of every cell came out identical, seeded and unseeded, in the runs of doc/budget.md.
 
-| Corner | CLK slew (ns) | Hold of D falling (ps) | 10 ps | 50 ps | 100 ps | 200 ps |
-|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0.5 | -215 | holds, 1.070 V | holds, 1.136 V | holds, 1.048 V | holds, 0.858 V |
-| tt_025C_1v80 | 0.5 | -225 | holds, 0.783 V | holds, 0.831 V | holds, 0.770 V | lost, 0.555 V |
-| tt_025C_1v80 | 0.5 | -235 | lost, 0.445 V | lost, 0.528 V | lost, 0.409 V | lost, 0.173 V |
-| tt_025C_1v80 | 1.5 | -360 | holds, 0.816 V | holds, 0.899 V | holds, 0.869 V | holds, 0.791 V |
-| tt_025C_1v80 | 1.5 | -369 | lost, 0.760 V | holds, 0.781 V | holds, 0.766 V | lost, 0.719 V |
-| tt_025C_1v80 | 1.5 | -380 | lost, 0.514 V | lost, 0.637 V | lost, 0.589 V | lost, 0.461 V |
-| ss_100C_1v60 | 0.5 | -315 | holds, 0.922 V | holds, 0.952 V | holds, 0.894 V | holds, 0.753 V |
-| ss_100C_1v60 | 0.5 | -325 | holds, 0.710 V | holds, 0.724 V | holds, 0.696 V | lost, 0.551 V |
-| ss_100C_1v60 | 0.5 | -335 | lost, 0.450 V | lost, 0.490 V | lost, 0.412 V | lost, 0.242 V |
+The least pulse width is searched from no less than the clock ramp rounded up to 1 ps, because no narrower pulse can pass. Only the worse of a captured 1 and a captured 0 is stated, so the second level is asked once at the width that the first needs and searched only where it fails there.
 
-Run by `python scripts/study_long_step.py insh_tspc_dff_1 CORNER CLOCK_SLEW_NS HOLD_NS ...` on the RC netlist, with the D slew of 10 ps. An earlier run of the same study on the capacitance-only netlist through 1 us agreed between 10 and 100 ps at all nine of its points.
+The long phase's steps were chosen by the step study below, which ran every point of both hold tables at both corners where the long phase decided the value, at the value found, 3 and 1 ps below and above it and 10 ps above it. Each value ran once with a 10 ps step through the whole phase and without the early stop, and once at each coarse step as the characteriser runs it. Of the 204 values, 168 held through the phase at the 10 ps step and 36 were lost: 34 of those ended it with Q within 5 mV of the other rail, and two part way (0.265 and 1.147 V). Steps of 0.1, 1 and 2 ns gave the 10 ps outcome at every value. Steps of 5 and 10 ns called one held value lost (tt_025C_1v80, CLK and D slews of 1.5 ns, -610 ps), where Q ends the phase at 1.627 V with a 10 ps step, just inside the 10% of its rail. Before this change the whole phase ran at 100 ps, across the capture as well, and that is what moved the boundary by up to 9 ps and called for the guard. With the capture at 10 ps, five stated holds of D falling moved by 2 to 6 ps at the grid points where the long phase decides: -56 to -54, -182 to -188 and -334 to -328 ps at tt_025C_1v80, and -102 to -100 and -275 to -279 ps at ss_100C_1v60. The guard stays.
+
+| Step after the judging time | Values with the outcome of the 10 ps step | Largest shift of Q's 50% crossing in a lost run (ns) | Mean time of a held run (s) |
+|---|---|---|---|
+| 10 ps, without the early stop (reference) | 204 of 204 | | 31.4 |
+| 0.1 ns | 204 of 204 | 0.1 | 3.4 |
+| 1 ns | 204 of 204 | 0.7 | 0.6 |
+| 2 ns (LONG_PHASE_STEP) | 204 of 204 | 1.4 | 0.5 |
+| 5 ns | 203 of 204 | 3.6 | 0.4 |
+| 10 ns | 203 of 204 | 6.2 | 0.4 |
+
+Run by `python scripts/study_long_step.py insh_tspc_dff_1 CORNER hold DIRECTION CLOCK_SLEW_NS DATA_SLEW_NS VALUE_NS ...` on the RC netlist, once for each of the 34 table points (17 at each corner), with the values taken from a characterisation of this method and the constraint load of the characteriser. The times are of runs that shared the machine with six others and a block run.
 
 ## Latches and pulse generators
 
@@ -97,7 +102,7 @@ The bench figures are those of `signoff sim signoff/insh.toml pgen_pulse` on the
 
 tests/test_high_phase.py runs `python -m insh.char.high_phase` on the committed Liberty files at both corners: for every point of the four setup and hold tables, D moves exactly at the stated time and CLK stays high for the long high phase, and Q must still hold the captured level at its end. The same bench must call two holds of D falling at ss_100C_1v60 (CLK and D slews of 0.06 ns, 100 ps ramps) lost: -241 ps, the delay-based hold of finding R12 on the capacitance-only netlist, and -201 ps, the hold that the delay rule alone gives on the RC netlist (`python scripts/study_delay_hold.py insh_tspc_dff_1 ss_100C_1v60 0.06 0.06 -0.2`, which also finds that the capture at -201 ps is lost in the long phase). At each corner it also runs cases around the sharpest point of the hold tables (CLK and D slews of 0.01 ns). D falling 2 ps before the hold that the search found (the stated value less the 10 ps guard, less 2 ps) must lose the stored 1 through the long phase. D rising 2 ps before the found hold keeps the stored 0 through the phase but brings Q late, so that case is judged by the search's whole rule, which must fail it, while the same rule must pass D rising at the stated hold. At ss_100C_1v60, D falling at the hold that static timing interpolates between the grid points at slews of 0.06 ns (-141 ps) must keep the stored 1. The bench is a second run of the characteriser's own confirmation, from the Liberty text rather than from the values in memory, so it also catches a table written at the wrong point or with the wrong sign.
 
-The bench and the confirming runs use the long phase's 100 ps step, so they cannot see that step's own error. `python scripts/study_fine_confirm.py 10` ran every one of the 72 stated setup and hold values of the committed Liberty once more through the 0.8 us high phase at a 10 ps step, at both corners. All 72 kept their capture (8 jobs, 540 s on 6 workers).
+The bench and the confirming runs use the long phase's 2 ns step after the capture, so they cannot see that step's own error. `python scripts/study_fine_confirm.py 10` ran every one of the 72 stated setup and hold values of the committed Liberty once more through the 0.8 us high phase at a 10 ps step throughout, at both corners. All 72 kept their capture (8 jobs, 286 s on 8 workers, on the Liberty files of this method).
 
 ## Extraction
 
@@ -116,20 +121,34 @@ The sparse solver gave the RC netlist's figures to the same 0.01 ps.
 
 Run by `python scripts/study_extraction.py insh_tspc_dff_1 tt_025C_1v80 NETLIST[@sparse]`, once on the capacitance-only netlist (from `signoff extract` with a copy of signoff/insh.toml without its parasitics line) and twice on the RC netlist, with the KLU and the sparse solver. The three runs took 0.78 s on the capacitance-only netlist, 1.28 s on the RC netlist with KLU and 2.49 s with the sparse solver, while three step-study runs shared the machine.
 
+## Models cut to the cell's devices
+
+`python scripts/study_models.py CORNER insh_tspc_dff_1 insh_plat_1 insh_pgen_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1` runs one delay point of each cell (CLK or enable transition 0.122474 ns, 9.0 fF on the output) on the extracted netlist twice, each in a process of its own: with the corner's whole section of the combined models, and with the FET models cut to the devices that the netlist names. Every delay and transition agreed to the printed 0.0001 ps at both corners, against a limit of 0.01 ps, and the study fails beyond that limit. One case of it runs in the unit tests.
+
+| Cell | Load at tt_025C_1v80, whole and cut (s) | Load at ss_100C_1v60, whole and cut (s) | Largest difference of a delay or transition (ps) |
+|---|---|---|---|
+| insh_tspc_dff_1 | 11.29 and 0.52 | 9.92 and 0.51 | 0.0000 |
+| insh_plat_1 | 12.94 and 0.56 | 9.20 and 0.40 | 0.0000 |
+| insh_pgen_1 | 11.19 and 0.57 | 9.43 and 0.48 | 0.0000 |
+| sky130_fd_sc_hd__dfxtp_1 | 11.81 and 0.65 | 10.41 and 0.50 | 0.0000 |
+| sky130_fd_sc_hd__dlxtp_1 | 10.68 and 0.53 | 9.97 and 0.35 | 0.0000 |
+
+The load times are those of the study's own run, one process at a time.
+
 ## Retention study
 
-With CLK held high and D moved 0.5 ns after the capturing edge, `python scripts/study_retention.py insh_tspc_dff_1 CORNER LEVEL 100 1000 0.5` on the RC netlist (0.1 ns CLK slew, 1 ns maximum step) found:
+With CLK held high and D moved 0.5 ns after the capturing edge, `python scripts/study_retention.py insh_tspc_dff_1 CORNER both 100 1000 0.5` on the RC netlist (0.1 ns CLK slew, 10 ps steps through the capture, then steps of up to 1 ns) found:
 
 | Corner | Stored 1 | Stored 0 |
 |---|---|---|
 | tt_025C_1v80 | holds through 100 us | holds through 100 us |
 | ss_100C_1v60 | holds through 100 us | holds through 100 us |
-| ff_100C_1v95 | lost after 16.83 us | holds through 100 us |
+| ff_100C_1v95 | lost after 16.86 us | holds through 100 us |
 
-At ff_100C_1v95 a second run with a 100 ps step through 20 us lost the stored 1 after 16.76 us, and the capacitance-only netlist after 16.75 us. Design review finding S3 records a stored 1 lost after 1.6 us at that point, ten times sooner. That run's D timing is not recorded, and with D moved inside the boundary band of finding R12 the retention falls without limit (4.9 us with D falling 50 ps before the edge, 0.2 us at 60 ps, at ff_100C_1v95), so the two figures need not disagree, and the longer one must not lengthen the long high phase. The characteriser takes the shorter. At the stated holds of the three studied points Y ends the 0.8 us phase between 0.82 and 1.07 V at the 10 ps step (the step study above), well inside its rails, so the margin of 2 on the retention time does not carry over to the Liberty's points; the retention bench must run with D at the stated hold.
+At ff_100C_1v95 a second run with steps of up to 100 ps through 20 us also lost the stored 1 after 16.86 us. Design review finding S3 records a stored 1 lost after 1.6 us at that point, ten times sooner. That run's D timing is not recorded, and with D moved inside the boundary band of finding R12 the retention falls without limit (5.81 us with D falling 50 ps before the edge, 0.94 us at 60 ps, at ff_100C_1v95, `python scripts/study_retention.py insh_tspc_dff_1 ff_100C_1v95 1 20 1000 -0.05 -0.06`), so the two figures need not disagree, and the longer one must not lengthen the long high phase. The characteriser takes the shorter. At the holds of the step study above, the named node ends the 0.8 us phase well inside its rails (X at 0.37 to 0.42 V after a captured 1, Y at 0.13 to 0.50 V after a captured 0, in the held runs at the 10 ps step), so the margin of 2 on the retention time does not carry over to the Liberty's points; the retention bench must run with D at the stated hold.
 
 ## Second simulation: sky130_fd_sc_hd__dfxtp_1
 
-The same characteriser, with the same grids and pass rules, is run on the kit's dfxtp_1, extracted by `signoff extract` from the kit's own layout (`make kit`). Its tables are compared below with the kit's Liberty at one grid point of each table. A difference of more than 10% is explained in the last column. The kit's tables were made by another simulator on another extraction, so they are a check on the characteriser's definitions (edges, thresholds, units and sense), not a reference for its accuracy.
+The same characteriser, with the same pass rules, is run on the kit's dfxtp_1, extracted by `signoff extract` from the kit's own layout (`make kit`). It runs only at the points that this comparison and the datasheets read, which kit/sky130_fd_sc_hd__dfxtp_1.json and kit/sky130_fd_sc_hd__dlxtp_1.json list, and each of them is a point of the full grid, where it gave the same figures as a run over the whole grid (commit abbda44 against this one, in the runs of doc/budget.md). The max_capacitance in those Liberty files is the largest of their loads, and nothing reads it. The tables are compared below with the kit's Liberty at one grid point of each table. A difference of more than 10% is explained in the last column. The kit's tables were made by another simulator on another extraction, so they are a check on the characteriser's definitions (edges, thresholds, units and sense), not a reference for its accuracy.
 
 <!-- kit comparison -->

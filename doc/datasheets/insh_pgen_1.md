@@ -35,7 +35,7 @@ The range was stated for 8 insh_plat_1 latches on 30 um of met1 and 30 um of met
 
 ## Timing
 
-The figures of insh_pgen_1 are read from build/lib/insh__tt_025C_1v80.lib and build/lib/insh__ss_100C_1v60.lib (`make lib`), whose first line names the command `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/lib/insh__{corner}.lib' --lef 'build/lef/{cell}.lef' --folder build/char/insh insh_pgen_1 insh_plat_1 insh_tspc_dff_1`.
+The figures of insh_pgen_1 are read from build/lib/insh__tt_025C_1v80.lib and build/lib/insh__ss_100C_1v60.lib (`make lib`), whose first line names the command `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/lib/insh__{corner}.lib' --lef 'build/lef/{cell}.lef' --folder build/char/insh --seeds seeds/insh.json --seeds-out build/lib/seeds.json insh_pgen_1 insh_plat_1 insh_tspc_dff_1`.
 
 | Quantity | Point | Unit | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|---|---|

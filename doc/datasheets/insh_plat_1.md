@@ -27,7 +27,7 @@ insh_plat_1 covers 13.763 um2 in build/lef/insh_plat_1.lef, which is 91.7% of th
 
 ## Timing
 
-The figures of insh_plat_1 are read from build/lib/insh__tt_025C_1v80.lib and build/lib/insh__ss_100C_1v60.lib (`make lib`), whose first line names the command `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/lib/insh__{corner}.lib' --lef 'build/lef/{cell}.lef' --folder build/char/insh insh_pgen_1 insh_plat_1 insh_tspc_dff_1`. The figures of sky130_fd_sc_hd__dlxtp_1 are read from build/kit/kit__tt_025C_1v80.lib and build/kit/kit__ss_100C_1v60.lib (`make kit`), whose first line names the command `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/kit/kit__{corner}.lib' --definition 'kit/{cell}.json' --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef --folder build/char/kit sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1`. Both are runs of the same characteriser with the same pass rules, and every figure of the kit's cell is read at the point of the figure beside it. The pin capacitances above come from the same files as the figures of insh_plat_1.
+The figures of insh_plat_1 are read from build/lib/insh__tt_025C_1v80.lib and build/lib/insh__ss_100C_1v60.lib (`make lib`), whose first line names the command `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/lib/insh__{corner}.lib' --lef 'build/lef/{cell}.lef' --folder build/char/insh --seeds seeds/insh.json --seeds-out build/lib/seeds.json insh_pgen_1 insh_plat_1 insh_tspc_dff_1`. The figures of sky130_fd_sc_hd__dlxtp_1 are read from build/kit/kit__tt_025C_1v80.lib and build/kit/kit__ss_100C_1v60.lib (`make kit`), whose first line names the command `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/kit/kit__{corner}.lib' --definition 'kit/{cell}.json' --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef --folder build/char/kit --seeds seeds/kit.json --seeds-out build/kit/seeds.json sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1`. Both are runs of the same characteriser with the same pass rules, and every figure of the kit's cell is read at the point of the figure beside it. The pin capacitances above come from the same files as the figures of insh_plat_1.
 
 | Quantity | Point | Unit | insh_plat_1, tt_025C_1v80 | dlxtp_1, tt_025C_1v80 | insh_plat_1, ss_100C_1v60 | dlxtp_1, ss_100C_1v60 |
 |---|---|---|---|---|---|---|

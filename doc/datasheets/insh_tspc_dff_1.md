@@ -25,7 +25,7 @@ insh_tspc_dff_1 covers 17.517 um2 in build/lef/insh_tspc_dff_1.lef, which is 87.
 
 ## Timing and power
 
-The figures of insh_tspc_dff_1 are read from build/lib/insh__tt_025C_1v80.lib and build/lib/insh__ss_100C_1v60.lib (`make lib`), whose first line names the command `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/lib/insh__{corner}.lib' --lef 'build/lef/{cell}.lef' --folder build/char/insh insh_pgen_1 insh_plat_1 insh_tspc_dff_1`. The figures of sky130_fd_sc_hd__dfxtp_1 are read from build/kit/kit__tt_025C_1v80.lib and build/kit/kit__ss_100C_1v60.lib (`make kit`), whose first line names the command `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/kit/kit__{corner}.lib' --definition 'kit/{cell}.json' --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef --folder build/char/kit sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1`. Both are runs of the same characteriser with the same grids and pass rules, on netlists extracted by `signoff extract`. The pin capacitances above come from the same files as the figures of insh_tspc_dff_1.
+The figures of insh_tspc_dff_1 are read from build/lib/insh__tt_025C_1v80.lib and build/lib/insh__ss_100C_1v60.lib (`make lib`), whose first line names the command `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/lib/insh__{corner}.lib' --lef 'build/lef/{cell}.lef' --folder build/char/insh --seeds seeds/insh.json --seeds-out build/lib/seeds.json insh_pgen_1 insh_plat_1 insh_tspc_dff_1`. The figures of sky130_fd_sc_hd__dfxtp_1 are read from build/kit/kit__tt_025C_1v80.lib and build/kit/kit__ss_100C_1v60.lib (`make kit`), whose first line names the command `python -m insh.char --corner tt_025C_1v80 --corner ss_100C_1v60 --out 'build/kit/kit__{corner}.lib' --definition 'kit/{cell}.json' --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef --folder build/char/kit --seeds seeds/kit.json --seeds-out build/kit/seeds.json sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1`. Both are runs of the same characteriser with the same pass rules, on netlists extracted by `signoff extract`, and every figure of the kit's cell is read at the point of the figure beside it. The pin capacitances above come from the same files as the figures of insh_tspc_dff_1.
 
 | Quantity | Point | Unit | insh_tspc_dff_1, tt_025C_1v80 | dfxtp_1, tt_025C_1v80 | insh_tspc_dff_1, ss_100C_1v60 | dfxtp_1, ss_100C_1v60 |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The figures of insh_tspc_dff_1 are read from build/lib/insh__tt_025C_1v80.lib an
 | Setup, D rising (rise_constraint) | CLK 0.5 ns, D 0.5 ns | ps | -6 | 104 | 8 | 186 |
 | Setup, D falling (fall_constraint) | CLK 0.5 ns, D 0.5 ns | ps | 482 | 228 | 659 | 282 |
 | Hold, D rising (rise_constraint) | CLK 0.5 ns, D 0.5 ns | ps | 187 | -69 | 252 | -128 |
-| Hold, D falling (fall_constraint) | CLK 0.5 ns, D 0.5 ns | ps | -334 | -141 | -474 | -135 |
+| Hold, D falling (fall_constraint) | CLK 0.5 ns, D 0.5 ns | ps | -328 | -141 | -471 | -135 |
 | Minimum CLK high pulse (min_pulse_width) | CLK 0.01 ns, Q 0.1620583 pF | ps | 198 | 162 | 362 | 282 |
 | Minimum CLK low pulse (min_pulse_width) | CLK 0.01 ns, Q 0.1620583 pF | ps | 110 | 242 | 207 | 405 |
 | Energy per clock cycle, Q still (CLK rise_power and fall_power) | CLK 0.122474 ns, Q 0.0005 pF | fJ | 7.78 | 40.96 | 6.354 | 32.77 |
@@ -49,4 +49,4 @@ The max_transition of CLK is the kit's table limit, 1.5 ns. The clock-transition
 
 The longest high phase of CLK is 800 ns, so the lowest clock frequency at a 50% duty cycle is 0.625 MHz. It is half the least retention time found so far (design review, finding S3: a stored 1 lost after 1.6 us at ff, 100 C and 1.95 V); the retention bench that will state it is not built yet.
 
-A setup or hold point passes where Q reaches its value within 10% more than its relaxed delay and the inner nodes settle at their rails soon after the edge, or else where the captured value still holds at the end of the longest high phase of CLK. Where that phase decided a value, 10 ps is added to it for the coarse time step of the phase, and every stated setup and hold value was confirmed through the phase.
+A setup or hold point passes where Q reaches its value within 10% more than its relaxed delay and the inner nodes settle at their rails soon after the edge, or else where the captured value still holds at the end of the longest high phase of CLK. Where that phase decided a value, 10 ps is added to it, and every stated setup and hold value was confirmed through the phase.

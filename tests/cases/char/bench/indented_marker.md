@@ -1,0 +1,3 @@
+# Characterisation budget
+
+  <!-- profile -->

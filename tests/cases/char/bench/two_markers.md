@@ -1,0 +1,5 @@
+# Characterisation budget
+
+<!-- profile -->
+
+<!-- profile -->
