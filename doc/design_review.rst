@@ -6,7 +6,10 @@ findings were raised (R1 to R11). Six more were found after the first cell
 was drawn (R12 and S1 to S5). Eight came from a review of the changes that
 brought RC extraction, the long-phase guard, the high-phase and glitch
 benches and the routed block (T1 to T8), and six from a review of the pulsed latch
-and its pulse generator (U1 to U6). Each finding is kept here with its failing
+and its pulse generator (U1 to U6). Six came from simulating the extracted
+cells with random stimuli that their Liberty accepts and from running the views
+in OpenROAD-flow-scripts (V1 to V6), and five from one fresh reading of the plan
+that V1 to V6 changed (W1 to W5). Each finding is kept here with its failing
 case, its severity, the fix that the design carries, and the test or run that
 covers it. A finding whose test belongs to a later part of the library names
 that part, and signoff/pending holds a row for it until the test exists.
@@ -213,9 +216,17 @@ that part, and signoff/pending holds a row for it until the test exists.
      - The method changes before the next TSPC cell is characterised: failing
        long runs stop once Q has flipped, the confirming run is not repeated
        where the search already ran the value, and the kit's comparison cell
-       is characterised only where it is compared.
-     - doc/budget.md (whole CI runs on 8 and on 2 cores); pending:
-       plan:budget:characterisation.
+       is characterised only where it is compared. The models are cut to the
+       cell's devices, the long phase carries on the search's own run at 2 ns
+       steps after the capture, and searches are guided and seeded.
+     - tests/test_char_flipflop.py (the early stop just before and after Q
+       leaves its value, a confirmation skipped only at the exact value),
+       tests/test_char_session.py, tests/test_char_models.py,
+       tests/test_char_cell.py (the kit's points cover what is read);
+       scripts/study_long_step.py and scripts/study_models.py in
+       doc/characterisation.md; doc/budget.md (the profile of `make bench`,
+       whole CI runs on 8 and on 2 cores); pending:
+       plan:budget:characterisation and plan:budget:ci while unmet.
    * - T2
      - The 10 ps guard on values that the long high phase decided rests on
        three hold points with D falling and a 10 ps D slew, while the long
@@ -353,3 +364,106 @@ that part, and signoff/pending holds a row for it until the test exists.
      - minor
      - Corrected with U1.
      - This table and block/constraint.sdc.
+   * - V1
+     - D falls exactly at the stated setup of an edge and rises again exactly
+       at the stated hold of the same edge. insh_tspc_dff_1 captures the 0,
+       but Q falls 1.62 to 1.88 times later than cell_fall at grid points of
+       both corners, because each constraint was searched with the other side
+       relaxed.
+     - serious
+     - Setup and hold are searched as a pair on the boundary of passing pairs,
+       both moved from their one-sided values by the same share.
+     - Pending: plan:case:V1.
+   * - V2
+     - Between grid points, a D edge legal under the bilinear interpolation of
+       a 3x3 constraint table gave Q 1.11 to 1.31 times the interpolated
+       delay, 20 to 71 ps past the Liberty's own rule at tt_025C_1v80.
+     - moderate
+     - Every constraint table is run at the centre of each grid cell with the
+       search's rule, and an index point is added wherever the interpolated
+       value fails.
+     - Pending: plan:case:V2.
+   * - V3
+     - The worst clock-to-Q plus the worst setup of insh_tspc_dff_1 is 822
+       against 630 ps for dfxtp_1 at tt_025C_1v80, and its hold with D rising
+       is +187 ps. A design through the flow needed 31 to 33 hold buffers
+       where the kit's copy needed none.
+     - serious for the product
+     - The first stage and the evaluation stack are sized, or the topology
+       changes with a review, to the figures of the sizing issue.
+     - Pending: plan:case:V3.
+   * - V4
+     - The borrow limit and the late closing edge of the pulse clock exist
+       only in block/constraint.sdc, so a user who instantiates insh_plat_1
+       elsewhere gets STA that lets a latch borrow until P falls.
+     - serious for users
+     - The library ships the pulse-clock constraints as a procedure generated
+       from its Liberty and definitions, which the block calls.
+     - Pending: plan:case:V4.
+   * - V5
+     - With SWAP_ARITH_OPERATORS = 1 the flow's synthesis stops, because P of
+       insh_pgen_1 has no function and the cell is an abc9 box.
+     - moderate
+     - A flow include that a block takes with one line, with
+       UNSET_ABC9_BOX_CELLS for insh_pgen_1, and a synthesis test through
+       abc_new.
+     - Pending: plan:case:V5.
+   * - V6
+     - The datasheet of insh_pgen_1 said that the Liberty times only the rise
+       of P, while the Liberty holds the arc of the pulse end as well.
+     - minor
+     - Datasheet text about arcs is generated from the arcs that the Liberty
+       holds, and a test compares the two.
+     - Pending: plan:case:V6.
+   * - W1
+     - The plan's steps added up to 15 minutes for nine cells at two corners,
+       while the fast corner and the rules of V1 and V2 add about half again
+       to characterisation, and a model load took 10 s, not 5.
+     - serious
+     - The steps add up to 15 minutes for nine cells at three corners, with 6
+       minutes of characterisation, which allows a TSPC flip-flop about 200 s
+       of ngspice jobs at two corners with every rule. The two-core run is
+       timed at every budget change.
+     - doc/budget.md (the profile of `make bench`, the whole runs on 8 and 2
+       cores, and the extrapolation to nine cells at three corners); pending:
+       plan:budget:characterisation and plan:budget:ci while a figure is not
+       met.
+   * - W2
+     - A joint search that moves one value first ends after one round with the
+       whole penalty on that value, and signoff's arcs check cannot see a
+       value more than about 43% above the one-sided one. Raising a neighbour
+       to mend a grid-cell centre moves it four times as far.
+     - serious
+     - The pair is taken with equal relative moves, centres are mended only by
+       index points, and an arcs item past the probe band stays on
+       signoff/pending as a 'tool:' row with both figures.
+     - Pending: plan:case:W2.
+   * - W3
+     - The joint rule also raises the setup of dfxtp_1, which eases a ratio
+       taken against it, while STA in a flow reads the kit's one-sided
+       Liberty; and in the block no path is short enough to need a hold
+       buffer.
+     - serious
+     - The ratio is taken against dfxtp_1 with one-sided constraints, and a
+       chain of insh_tspc_dff_1 with Q wired to the next D must pass STA hold
+       at both corners without buffers.
+     - Pending: plan:case:W3.
+   * - W4
+     - The flow include would let dfflibmap put a negative-edge register on
+       insh_tspc_dff_1 behind an inverter, whose CLK then rests high behind a
+       clock gate and loses the stored value past the longest high phase.
+     - serious
+     - The include maps only positive-edge registers without set or reset to
+       insh cells and stops synthesis when an inverter drives an insh CLK pin;
+       the constraint procedure fails on a clock whose high phase at a TSPC
+       CLK pin is longer than stated.
+     - Pending: plan:case:W4.
+   * - W5
+     - The constraint procedure left out the bound on the ERR paths of a Razor
+       cell, whose Liberty closes the shadow latch at the rising edge of CLK,
+       so STA times ERR about one window too early.
+     - serious
+     - The procedure bounds every ERR path by the window and the shadow's
+       delay at the corner of the Liberty in use, with a negative case in its
+       OpenSTA test.
+     - Pending: plan:case:W5.

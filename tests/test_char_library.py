@@ -385,11 +385,15 @@ def test_gather():
 TABLES = [("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall")]
 
 
+def pulses(jobs):
+    return [task for job in jobs for task in job["tasks"] if task["kind"] == "pulse"]
+
+
 def test_plan():
     jobs = library.plan(cell(), CORNER, NETLIST, DEFINITION)
     assert all(job["netlist"] == str(NETLIST.resolve()) and job["definition"] == DEFINITION for job in jobs)
     assert all((job["cell"], job["corner"]) == ("insh_test_dff", "tt_025C_1v80") for job in jobs)
-    assert [job["name"] for job in jobs] == ["tables", "constraints", "pulse"]
+    assert [job["name"] for job in jobs] == ["tables", "constraints"]
     assert all(set(job) == {"name", "cell", "corner", "netlist", "definition", "tasks"} for job in jobs)
 
     kinds = [task["kind"] for task in jobs[0]["tasks"]]
@@ -404,9 +408,10 @@ def test_plan():
     assert jobs[0]["tasks"][-2:] == [{"kind": "leakage_walk"}, {"kind": "leakage"}]
     assert kinds.count("leakage_walk") == kinds.count("leakage") == 1
 
-    assert [(task["level"], task["slew"]) for task in jobs[2]["tasks"]] == \
+    # the pulse widths follow every delay point, whose runs are their references where they share a point
+    assert [(task["level"], task["slew"]) for task in pulses(jobs)] == \
         [("high", 0.01), ("high", 0.5), ("high", 1.5), ("low", 0.01), ("low", 0.5), ("low", 1.5)]
-    assert {task["kind"] for task in jobs[2]["tasks"]} == {"pulse"}
+    assert kinds.index("pulse") > max(index for index, kind in enumerate(kinds) if kind == "delay")
 
     # every point of the four constraint tables is searched, then confirmed through the long high phase
     constraints = jobs[1]["tasks"]
@@ -440,7 +445,7 @@ def test_plan_of_the_points():
     searches = [task for task in jobs[1]["tasks"] if task["kind"] != "confirm"]
     assert [(task["kind"], task["direction"], task["slew_clock"], task["slew_data"]) for task in searches] == \
         [(kind, direction, slew, 0.5) for kind, direction in TABLES for slew in (0.01, 1.5)]
-    assert [(task["level"], task["slew"]) for task in jobs[2]["tasks"]] == [("high", 0.5), ("low", 0.5)]
+    assert [(task["level"], task["slew"]) for task in pulses(jobs)] == [("high", 0.5), ("low", 0.5)]
 
 
 def test_cell_lines_of_the_points_read_back(tmp_path):
@@ -564,7 +569,7 @@ def test_seeds_round_trip(tmp_path):
     path = tmp_path / "seeds.json"
     path.write_text(json.dumps(written))
     earlier = library.read_seeds(path)
-    for corner, result in (("tt_025C_1v80", results[:3]), ("ss_100C_1v60", results[3:])):
+    for corner, result in (("tt_025C_1v80", results[:2]), ("ss_100C_1v60", results[2:])):
         found = {(library.seed_key(item["task"]), library.seed_point(item["task"])): item["result"]
                  for job in result for item in job["results"] if library.seed_key(item["task"])}
         planned = searches(library.plan(cell(), ngspice.corner(corner), NETLIST, DEFINITION, earlier))
@@ -995,7 +1000,7 @@ def generator_results():
 
 def test_plan_latch():
     jobs = library.plan(LATCH, CORNER, NETLIST, LATCH_DEFINITION)
-    assert [job["name"] for job in jobs] == ["tables", "constraints", "pulse"]
+    assert [job["name"] for job in jobs] == ["tables", "constraints"]
     tables = jobs[0]["tasks"]
     assert [(task["slew"], task["load"]) for task in tables if task["kind"] == "transparent"] == \
         [(slew, load) for slew in LATCH.slews("D") for load in LOADS_PF]
@@ -1013,7 +1018,7 @@ def test_plan_latch():
         assert [(task["kind"], task["direction"]) for task in table] == [(kind, direction)] * 9
         assert [(task["slew_clock"], task["slew_data"]) for task in table] == \
             library.serpentine((0.01, 0.05, 0.15), (0.01, 0.1667, 0.5))
-    assert [(task["kind"], task["level"], task["slew"]) for task in jobs[2]["tasks"]] == \
+    assert [(task["kind"], task["level"], task["slew"]) for task in pulses(jobs)] == \
         [("pulse", "high", slew) for slew in (0.01, 0.05, 0.1, 0.15)]
 
 
@@ -1021,8 +1026,8 @@ def test_plan_latch_pulse_slews_without_their_own_points():
     data = copy.deepcopy(LATCH_DEFINITION)
     del data["characterisation"]["pulse_slews_ns"]
     jobs = library.plan(cells.parse(data), CORNER, NETLIST, data)
-    assert [(task["level"], task["slew"]) for task in jobs[2]["tasks"]] == [("high", 0.01), ("high", 0.05),
-                                                                            ("high", 0.15)]
+    assert [(task["level"], task["slew"]) for task in pulses(jobs)] == [("high", 0.01), ("high", 0.05),
+                                                                         ("high", 0.15)]
 
 
 def test_plan_generator():

@@ -23,6 +23,8 @@ class Flop:
     """Answers a search with a fixed value, or one for each point, and records the seeds and the values
     confirmed. A search finds the slope and the share given for its point (slews in ns), or none."""
 
+    KIND = "ff"
+
     class cell:
         long_phase_ns = 800.0
 
@@ -319,9 +321,11 @@ class Spender(Flop):
         self._spend("confirm")
         return super().confirm(*arguments, **options)
 
+    outputs = ["q"]
+
     def delay_point(self, slew, load):
         self._spend("delay")
-        return {}
+        return {"q": {"cell_rise": 300 * PS, "cell_fall": 250 * PS}}
 
 
 def test_task_parts(tmp_path, monkeypatch):
@@ -342,6 +346,25 @@ def test_task_parts(tmp_path, monkeypatch):
     assert json.loads((tmp_path / "result.json").read_text()) == summary
 
 
+def test_delay_point_is_the_reference_at_its_slew_and_load():
+    flop, memory = Flop(-225 * PS, False), {}
+    flop.outputs = ["q"]
+    flop.delay_point = lambda slew, load: {"q": {"cell_rise": 310 * PS, "cell_fall": 240 * PS}}
+    worker._delay(flop, {"kind": "delay", "slew": 0.01, "load": 0.1620583}, memory)
+    flop.reference_delay = lambda slew, load: pytest.fail("a reference that a delay point gave was run again")
+    assert worker._references(flop, 0.01, 0.1620583, memory) == {"q": {1: 310 * PS, 0: 240 * PS}}
+    flop.reference_delay = lambda slew, load: {"q": {1: 1 * PS, 0: 1 * PS}}
+    assert worker._references(flop, 0.5, 0.1620583, memory) == {"q": {1: 1 * PS, 0: 1 * PS}}
+
+
+def test_delay_point_of_a_pulse_generator_is_no_reference():
+    flop, memory = Flop(0.0, False), {}
+    flop.KIND, flop.outputs = "pulse", ["p"]
+    flop.delay_point = lambda slew, load: {"p": {"cell_rise": 140 * PS, "pulse_end": 530 * PS}}
+    worker._delay(flop, {"kind": "delay", "slew": 0.01, "load": 0.0005}, memory)
+    assert memory == {}
+
+
 # the leakage states
 
 class Walker(Flop):
@@ -354,12 +377,14 @@ class Walker(Flop):
         super().__init__(0.0, False)
         self.session, self.cell, self.spent = session, cell, {}
 
+    outputs = ["q"]
+
     def leakage_walk(self):
         self.session.runs += 1
         return copy.deepcopy(self.WALK)
 
     def delay_point(self, slew, load):
-        return {}
+        return {"q": {"cell_rise": 300 * PS, "cell_fall": 250 * PS}}
 
 
 def run_job(tmp_path, monkeypatch, tasks):

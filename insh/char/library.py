@@ -130,7 +130,6 @@ def _register_jobs(cell):
     jobs = {
         "tables": [{"kind": "delay", "slew": slew, "load": load} for slew in slews for load in cell.loads()],
         "constraints": [],
-        "pulse": [],
     }
     if cell.kind == "latch":
         jobs["tables"] += [{"kind": "transparent", "slew": slew, "load": load} for slew in cell.slews(data)
@@ -150,10 +149,10 @@ def _register_jobs(cell):
                 if cell.long_phase_ns and cell.kind == "ff":
                     job.append({"kind": "confirm", "of": kind, "direction": direction, "slew_clock": slew_clock,
                                 "slew_data": slew_data, "load": CONSTRAINT_LOAD_PF})
-    # the pulse-width searches run at the heaviest load, the slowest runs of the tables, so they have a job
+    # the pulse-width searches follow the delay points, whose runs at the heaviest load are their references
     for level in PULSE_LEVELS[cell.kind]:
         for slew in cell.pulse_slews(clock):
-            jobs["pulse"].append({"kind": "pulse", "level": level, "slew": slew, "load": PULSE_LOAD_PF,
+            jobs["tables"].append({"kind": "pulse", "level": level, "slew": slew, "load": PULSE_LOAD_PF,
                                    "seed": PULSE_SEED_NS})
     # the operating points of the walked states load a deck of their own, so they come last
     jobs["tables"] += [{"kind": "leakage_walk"}, {"kind": "leakage"}]

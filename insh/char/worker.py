@@ -22,6 +22,10 @@ from insh.char.stimulus import fixture, ramp_time
 
 def _delay(flop, task, memory):
     point = flop.delay_point(task["slew"] * NS, task["load"] * PF)
+    # a register's run is also the reference of its searches at this slew and load
+    if flop.KIND != "pulse":
+        memory[(task["slew"], task["load"])] = {pin: {1: point[pin]["cell_rise"], 0: point[pin]["cell_fall"]}
+                                                for pin in flop.outputs}
     return point
 
 
