@@ -24,7 +24,7 @@ lctime, the LibreCell characteriser, is not served by the package registry that 
 
 ## Method
 
-Each job is a separate process that loads libngspice once, with one thread (num_threads=1) and the settings that signoff gives ngspice on sky130, reads the kit's models once and then runs all of its tasks by altering sources and loads between runs. Every job has its own folder, build/char/insh/CORNER/CELL/JOB, with its deck, the ngspice log and its result. Jobs run in parallel, as many at once as there are cores (INSH_JOBS overrides it). A flip-flop or latch has three jobs at each corner: the tables, which end with the leakage operating points, the four setup and hold tables, and the pulse widths. A pulse generator has one. The fixture selects ngspice's KLU solver, which runs the RC netlist of insh_tspc_dff_1 about twice as fast as the default sparse solver and gives the same delays to 0.01 ps (the extraction study below). A failed job stops the others and fails the run, and no Liberty file is written.
+Each job is a separate process that loads libngspice once, with one thread (num_threads=1) and the settings that signoff gives ngspice on sky130, reads the kit's models once and then runs all of its tasks by altering sources and loads between runs. Every job has its own folder, build/char/insh/CORNER/CELL/JOB, with its deck, the ngspice log and its result. Jobs run in parallel, as many at once as there are cores (INSH_JOBS overrides it). A flip-flop or latch has two jobs at each corner: the tables, followed by the pulse widths, whose references are delay points of the tables where they share a slew and load, and last the leakage operating points; and the four setup and hold tables. A pulse generator has one. The fixture selects ngspice's KLU solver, which runs the RC netlist of insh_tspc_dff_1 about twice as fast as the default sparse solver and gives the same delays to 0.01 ps (the extraction study below). A failed job stops the others and fails the run, and no Liberty file is written.
 
 The deck holds the corner's section of the kit's combined models, libs.tech/combined/sky130.lib.spice, line for line, except that its include of continuous/models_fet.spice becomes the subcircuits of that file which the cell's netlist names (and any they call). That file is about 2 MB of binned FET models, and reading it whole took 7 to 10 s for every job, most of the old cost of a job. The session reads the chosen subcircuits from the kit's own file and sends the deck to ngspice from memory, so no part of the models is copied. A job now loads its models in 0.3 to 0.5 s, and the delays are those of the whole section (the model study below).
 
