@@ -4,7 +4,8 @@
         --cells insh_tspc_dff_1 --kit-cells sky130_fd_sc_hd__dfxtp_1
 
 The page is the template with the line <!-- profile --> replaced by the table; without a template the table
-alone is written.
+alone is written. With --reuse the page is written from the summaries that an earlier run of the same command
+left in the folder, without characterising again.
 """
 
 import argparse
@@ -23,6 +24,14 @@ STARTS = ("new", "seeded")
 KIT_LEF = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 
+def summary(folder, cell):
+    path = folder / f"{cell}__corners.summary.json"
+    try:
+        return json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise profile.ProfileError(f"no readable summary at {path}: {error}") from None
+
+
 def characterise(cell, kit, folder, workers, corners, seeds=None):
     """One cell alone at every corner, in a folder of its own, from the seeds given or from none, writing what
     its searches found beside the Liberty; the summary that the characteriser writes."""
@@ -39,11 +48,7 @@ def characterise(cell, kit, folder, workers, corners, seeds=None):
     done = subprocess.run(command + [cell], capture_output=True, text=True)
     if done.returncode != 0:
         raise profile.ProfileError(f"the characterisation of {cell} failed: {done.stderr.strip()}")
-    path = folder / f"{cell}__corners.summary.json"
-    try:
-        return json.loads(path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise profile.ProfileError(f"no readable summary at {path}: {error}") from None
+    return summary(folder, cell)
 
 
 def arguments(argv):
@@ -55,6 +60,8 @@ def arguments(argv):
     parser.add_argument("--folder", default="build/bench")
     parser.add_argument("--workers", type=int, default=8)
     parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--reuse", action="store_true",
+                        help="write the page from the summaries that an earlier run left in the folder")
     return parser.parse_args(argv)
 
 
@@ -84,10 +91,11 @@ def main(argv=None):
             folder = Path(options.folder, cell)
             for start in STARTS:
                 seeds = Path(options.folder, cell, STARTS[0], "seeds.json") if start == STARTS[1] else None
-                summary = characterise(cell, kit, folder / start, options.workers, corners, seeds)
-                summaries[start].append(summary)
-                walls.setdefault(cell, []).append(summary["wall_seconds"])
-                print(f"{cell}, {start}: {summary['wall_seconds']:.0f} s on {options.workers} workers", flush=True)
+                found = summary(folder / start, cell) if options.reuse else \
+                    characterise(cell, kit, folder / start, options.workers, corners, seeds)
+                summaries[start].append(found)
+                walls.setdefault(cell, []).append(found["wall_seconds"])
+                print(f"{cell}, {start}: {found['wall_seconds']:.0f} s on {options.workers} workers", flush=True)
         lines = []
         for start in STARTS:
             found = profile.rows(summaries[start])

@@ -204,3 +204,20 @@ def test_template_without_one_marker(monkeypatch, tmp_path, capsys, name):
     assert capsys.readouterr().err.endswith(
         f"bench_char: {CASES / name} must hold the line <!-- profile --> exactly once\n")
     assert not (tmp_path / "profile.md").exists()
+
+
+def test_reuse_writes_the_page_from_an_earlier_run(monkeypatch, tmp_path):
+    assert main(monkeypatch, tmp_path, Characteriser(PASSES), "--cells", "insh_test_dff") == 0
+    first = (tmp_path / "profile.md").read_text()
+    again = Characteriser(PASSES)
+    assert main(monkeypatch, tmp_path, again, "--cells", "insh_test_dff", "--reuse") == 0
+    assert again.commands == []
+    # the tables are the earlier run's; only the command in the first line names the reuse
+    assert (tmp_path / "profile.md").read_text().splitlines()[1:] == first.splitlines()[1:]
+    assert "--reuse" in (tmp_path / "profile.md").read_text().splitlines()[0]
+
+
+def test_reuse_without_an_earlier_run(monkeypatch, tmp_path, capsys):
+    assert main(monkeypatch, tmp_path, Characteriser(PASSES), "--cells", "insh_test_dff", "--reuse") == 1
+    assert "bench_char: no readable summary at" in capsys.readouterr().err
+    assert not (tmp_path / "profile.md").exists()

@@ -77,7 +77,7 @@ The `signoff` command belongs to the machine and is not part of this repository.
 | benches/ | the ngspice decks of signoff's specification rows (tspc_glitch and pgen_pulse so far) |
 | block/ | the multiply-accumulate block: RTL, SDC, the flow configuration of both variants, the flow script and the committed report |
 | signoff/ | insh.toml, the locked insh.limits.toml, kit.toml (extraction of the kit's dfxtp_1 and dlxtp_1 only) and the pending list |
-| doc/ | the design review table (design_review.rst), the CI time budget (budget.md), the characterisation report and the datasheets |
+| doc/ | the design review table (design_review.rst), the CI time budget (budget.md, which `make bench` writes from budget.in.md), the characterisation report and the datasheets |
 | tests/ | pytest tests, with project-written inputs in tests/cases and outside files in tests/fixtures |
 | build/ | everything built, never committed |
 
