@@ -600,7 +600,8 @@ def test_seeds_of_nothing_found():
 
 
 def test_read_seeds_of_a_missing_file(tmp_path):
-    assert library.read_seeds(tmp_path / "seeds.json") == {}
+    with pytest.raises(CharacterisationError, match="no seeds at"):
+        library.read_seeds(tmp_path / "seeds.json")
 
 
 def test_read_seeds_without_a_cell():
@@ -668,14 +669,16 @@ def test_command_line_with_seeds(tmp_path, monkeypatch):
 def test_command_line_without_seeds(tmp_path, monkeypatch):
     code, planned = main(tmp_path, monkeypatch)
     assert code == 0
-    assert all("previous" not in task for job in planned for task in job["tasks"])
+    assert planned and all("previous" not in task for job in planned for task in job["tasks"])
     assert not list(tmp_path.glob("**/seeds.json"))
 
 
-def test_command_line_with_a_missing_seeds_file(tmp_path, monkeypatch):
+def test_command_line_with_a_missing_seeds_file(tmp_path, monkeypatch, capsys):
     code, planned = main(tmp_path, monkeypatch, "--seeds", str(tmp_path / "seeds.json"))
-    assert code == 0
-    assert planned and all("previous" not in task for job in planned for task in job["tasks"])
+    assert code == 1
+    assert planned == []
+    assert capsys.readouterr().err.startswith(f"insh.char: no seeds at {tmp_path / 'seeds.json'}: ")
+    assert not (tmp_path / "insh_test.lib").exists()
 
 
 def test_command_line_with_garbled_seeds(tmp_path, monkeypatch, capsys):

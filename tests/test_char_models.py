@@ -227,5 +227,5 @@ def test_expand_device_missing():
 
 
 def test_expand_file_missing():
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(ModelError, match="unreadable model directive"):
         models.expand(f"{DIRECTIVE} insh_fet_n {NETLISTS / 'nosuch.spice'}\n.end")

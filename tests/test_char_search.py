@@ -314,6 +314,22 @@ def test_no_found_slope(shape):
     assert search.found_slope is None
 
 
+def test_no_found_slope_before_a_search():
+    assert Search(lambda value: value >= 0).found_slope is None
+
+
+def test_no_found_slope_after_a_search_that_found_none():
+    # a second search starts afresh: the slope of the first does not stand for it
+    test = Margined(37.3 * PS, lambda distance: distance / (10 * PS) if abs(distance) < 30 * PS else None)
+    search = Search(test, margin=test.margin)
+    search.least_passing(0)
+    assert search.found_slope == pytest.approx(1 / (10 * PS))
+    search.margin = None
+    search.margins.clear()
+    search.least_passing(0)
+    assert search.found_slope is None
+
+
 def test_no_found_slope_from_one_margin():
     test = Margined(37.3 * PS, lambda distance: 1.0 if 0 <= distance < 1 * PS else None)
     search = Search(test, margin=test.margin)

@@ -444,8 +444,7 @@ class FlipFlop:
 
     def reference_delay(self, slew_clock, load):
         """Clock-to-output delay of both edges with the data settled long before the edge."""
-        point = self.delay_point(slew_clock, load)
-        return {pin: {1: point[pin]["cell_rise"], 0: point[pin]["cell_fall"]} for pin in self.outputs}
+        return reference_delays(self.delay_point(slew_clock, load), self.outputs)
 
     def _reference(self, references, expected):
         return max(references[pin][expected] for pin in self.outputs)
@@ -582,6 +581,11 @@ class FlipFlop:
                 found[0] = None
             runs += search.runs
         return width, runs, found
+
+
+def reference_delays(point, outputs):
+    """The reference delays of a delay point: each output's delay to a rise (1) and to a fall (0)."""
+    return {pin: {1: point[pin]["cell_rise"], 0: point[pin]["cell_fall"]} for pin in outputs}
 
 
 def leakage_states(session, cell, netlist, corner, walk):

@@ -97,11 +97,12 @@ def _sorted(table):
 
 
 def read_seeds(path):
-    """The cells of a seeds file; none where the file is missing. A file that is there but unreadable fails."""
+    """The cells of a seeds file. A file that is named but missing or unreadable fails; a characterisation
+    without seeds names none."""
     try:
         data = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        return {}
+    except OSError as error:
+        raise CharacterisationError(f"no seeds at {path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise CharacterisationError(f"{path} is not JSON: {error}") from None
     cells = data.get("cells") if isinstance(data, dict) else None

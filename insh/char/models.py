@@ -114,7 +114,7 @@ def expand(text):
     for line in text.splitlines():
         words = line.strip().split(maxsplit=2)
         if words[:1] == [DIRECTIVE]:
-            if len(words) != 3 or len(words[2].split()) != 1 and not Path(words[2]).is_file():
+            if len(words) != 3 or not Path(words[2]).is_file():
                 raise ModelError(f"unreadable model directive {line!r}")
             lines += block(words[2], words[1])
         else:

@@ -35,6 +35,8 @@ class Search:
     slope: float = None
     tried: list = field(default_factory=list)
     margins: dict = field(default_factory=dict)
+    # margin per second between the two margins nearest the value that the last search found, where they differ
+    found_slope: float = field(default=None, init=False)
 
     def ask(self, value):
         if len(self.tried) >= self.limit:
@@ -68,11 +70,6 @@ class Search:
             return None
         return first - low * (second - first) / (high - low)
 
-    @property
-    def found_slope(self):
-        """Margin per second between the ends of the last bracket, where both have a margin."""
-        return self._slope
-
     def _grid(self, value):
         return round(value / self.resolution) * self.resolution
 
@@ -87,7 +84,7 @@ class Search:
             raise ValueError("the first step must be at least the resolution, which must be positive")
         seed = self._grid(seed)
         step = self.first_step
-        self._slope = None
+        self.found_slope = None
         passing = None
         if failing is not None:
             if (failing, False) not in self.tried:
@@ -112,7 +109,7 @@ class Search:
             ahead = -1 if failing is None else 1
             zero = self._zero(near, previous)
             if zero is not None and (zero - near) * ahead > 0:
-                distance = min(max(reach * abs(zero - near) + self.resolution, self.resolution), REACH * step)
+                distance = min(reach * abs(zero - near) + self.resolution, REACH * step)
                 reach *= 2
             else:
                 distance = 2 * step if previous is not None else step
@@ -147,7 +144,7 @@ class Search:
         """The value found, keeping the slope of the margins nearest to it."""
         near = sorted(self.margins, key=lambda value: abs(value - passing))[:2]
         if len(near) == 2 and self.margins[near[0]] != self.margins[near[1]]:
-            self._slope = (self.margins[near[1]] - self.margins[near[0]]) / (near[1] - near[0])
+            self.found_slope = (self.margins[near[1]] - self.margins[near[0]]) / (near[1] - near[0])
         return passing
 
     @property

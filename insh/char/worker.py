@@ -12,7 +12,7 @@ from pathlib import Path
 
 from insh import ngspice
 from insh.char import cell as cells
-from insh.char.flipflop import LONG_PHASE_GUARD, LONG_SHARE, NS, PF, FlipFlop, leakage_states
+from insh.char.flipflop import LONG_PHASE_GUARD, LONG_SHARE, NS, PF, FlipFlop, leakage_states, reference_delays
 from insh.char.latch import Latch
 from insh.char.pulse import PulseGenerator
 from insh.char.search import SearchError
@@ -24,8 +24,7 @@ def _delay(flop, task, memory):
     point = flop.delay_point(task["slew"] * NS, task["load"] * PF)
     # a register's run is also the reference of its searches at this slew and load
     if flop.KIND != "pulse":
-        memory[(task["slew"], task["load"])] = {pin: {1: point[pin]["cell_rise"], 0: point[pin]["cell_fall"]}
-                                                for pin in flop.outputs}
+        memory[(task["slew"], task["load"])] = reference_delays(point, flop.outputs)
     return point
 
 
