@@ -78,8 +78,9 @@ The timings of a run of jobs in parallel vary by about a quarter from one run to
 | 8 cores | b8b71d2 | 334 s | 246 s | 589 s |
 | 2 cores (`taskset -c 0,1`) | 47da7dd | 821 s | 356 s | 1,184 s |
 | 8 cores | 74d5f2b | 291 s | 266 s | 566 s |
+| 8 cores | 8c9c793 | 321 s | 290 s | 617 s |
 
-The run of 74d5f2b, the last commit of the change, passed every test (1,450) and ended SIGNOFF OPEN: 12 checks passed, spec and goals open with the items of signoff/pending, and the lock check not applicable. The run of b8b71d2 ended with one failure of signoff's rebuilt check, because doc/characterisation.md had not been rebuilt after a sentence of its template changed; commit 47da7dd rebuilt it, and every other check and figure of that run stands. In that run the characterisation of the library took 84 s on the clock and 518 s of ngspice jobs, and that of the two kit cells 54 s and 247 s, side by side with the two flows of the block (201 and 226 s), which are now the longest step of `make`. The jobs cost more than in `make bench` because they share the cores with the flows. `make test` spent 99 s in the unit tests (1,448) and the rest in `signoff run`. On two cores the whole run took 19.7 minutes, against 35 before (8956410), and ended SIGNOFF OPEN: 12 checks passed, spec and goals open with items that are all on signoff/pending, and the lock check not applicable. There the library took 444 s on the clock and 871 s of jobs, the kit cells 234 and 433 s, and the flows 574 and 671 s, all on the same two cores; the ratio of two cores to eight is 2.0 for the whole run.
+The runs of 74d5f2b and 8c9c793 passed every test (1,450 and 1,452) and ended SIGNOFF OPEN alike; 8c9c793 changed no characterised value, and its run took 51 s longer, 17 s above the 10 minutes that the issue on characterisation at library scale asks for, which puts the whole run on 8 cores at the limit and not within it. Both ended with 12 checks passed, spec and goals open with the items of signoff/pending, and the lock check not applicable. The run of b8b71d2 ended with one failure of signoff's rebuilt check, because doc/characterisation.md had not been rebuilt after a sentence of its template changed; commit 47da7dd rebuilt it, and every other check and figure of that run stands. In that run the characterisation of the library took 84 s on the clock and 518 s of ngspice jobs, and that of the two kit cells 54 s and 247 s, side by side with the two flows of the block (201 and 226 s), which are now the longest step of `make`. The jobs cost more than in `make bench` because they share the cores with the flows. `make test` spent 99 s in the unit tests (1,448) and the rest in `signoff run`. On two cores the whole run took 19.7 minutes, against 35 before (8956410), and ended SIGNOFF OPEN: 12 checks passed, spec and goals open with items that are all on signoff/pending, and the lock check not applicable. There the library took 444 s on the clock and 871 s of jobs, the kit cells 234 and 433 s, and the flows 574 and 671 s, all on the same two cores; the ratio of two cores to eight is 2.0 for the whole run.
 
 | Step, in the run of b8b71d2 on 8 cores | Measured | Planned for nine cells at three corners |
 |---|---|---|
