@@ -199,7 +199,8 @@ def rows(clock, data, output):
          lambda library: 1e3 * library.timing(clock, "min_pulse_width", "rise_constraint", PULSE_POINT)),
         (f"Minimum {clock} low pulse (min_pulse_width)", pulse, "ps",
          lambda library: 1e3 * library.timing(clock, "min_pulse_width", "fall_constraint", PULSE_POINT)),
-        (f"Energy per clock cycle, {output} still ({clock} rise_power and fall_power)", still, "fJ",
+        (f"Energy per clock cycle, {output} still, mean of 0 and 1 stored ({clock} rise_power and fall_power)",
+         still, "fJ",
          lambda library: 1e3 * library.power(clock, ("rise_power", "fall_power"), DELAY_POINT[:1])),
         (f"Energy per {output} rise ({output} rise_power)", delay, "fJ",
          lambda library: 1e3 * library.power(output, ("rise_power",), DELAY_POINT)),
@@ -325,6 +326,9 @@ def flip_flop_page(name, definition, cell, corners, patterns, command):
     longest = cell.long_phase_ns
     lines += [
         "",
+        f"With 1 stored, a clock cycle of {name} draws almost none of it (0.04 fJ at tt_025C_1v80 in "
+        "Characterisation, section Method), so with 0 stored it draws about twice the mean.",
+        "",
         "Energies are the internal energies of the Liberty tables, so the charge drawn by the load itself is not "
         f"included. The leakage of {name} is the mean of its {states(ours)} states"
         f"{held}, and that of {short} the mean of its {states(kits)} states.",
@@ -339,7 +343,10 @@ def flip_flop_page(name, definition, cell, corners, patterns, command):
         f"A setup or hold point passes where Q reaches its value within 10% more than its relaxed delay and the "
         f"inner nodes settle at their rails soon after the edge, or else where the captured value still holds at "
         f"the end of the longest high phase of {clock}. Where that phase decided a value, 10 ps is added to it, "
-        "and every stated setup and hold value was confirmed through the phase.",
+        "and every stated setup and hold value was confirmed through the phase. Each setup and hold value holds "
+        f"with the other side relaxed. Met together on one edge ({data} falling at the setup and rising again at "
+        f"the hold), the 0 is captured but {output} falls 1.62 to 1.88 times later than cell_fall (design review, "
+        "finding V1), and with device mismatch the wrong value can be captured.",
     ]
     return lines
 
@@ -635,10 +642,10 @@ def pulse_page(name, definition, cell, corners, patterns, command):
         "",
         f"The leakage is the mean of the states {listed([f'`{when}`' for when in whens])} of the Liberty.",
         "",
-        f"The Liberty times only the rising edge of {output}, as a combinational_rise arc from {source}, and "
-        f"{output} has no function. The table below gives that edge at the least and the greatest load of the "
-        f"index, at a {source} transition of {DELAY_POINT[0]:g} ns. The falling edge is not tabulated, so the "
-        "tables do not give the width itself at any load.",
+        f"The Liberty times the rise of {output} as a combinational_rise arc from {source}, and the end of the "
+        f"pulse as a negative_unate combinational_fall arc from {source}. {output} has no function. The table "
+        f"below gives the rise at the least and the greatest load of the index, at a {source} transition of "
+        f"{DELAY_POINT[0]:g} ns.",
         "",
         f"| Quantity | Corner | {output} {first:.7g} pF (ps) | {output} {last:.7g} pF (ps) |",
         "|---|---|---|---|",

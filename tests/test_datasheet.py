@@ -66,7 +66,8 @@ def test_figure_equals_the_liberty_at_the_stated_point(tmp_path):
     assert row(page, "Hold, D falling (fall_constraint)")[1:4] == ["CLK 0.5 ns, D 0.5 ns", "ps", "-333"]
 
     # CLK energy at 0.1224740 ns: rise_power -0.0013998 and fall_power 0.0089001 pJ
-    assert row(page, "Energy per clock cycle, Q still (CLK rise_power and fall_power)")[3] == "7.5"
+    still = "Energy per clock cycle, Q still, mean of 0 and 1 stored (CLK rise_power and fall_power)"
+    assert row(page, still)[3] == "7.5"
 
 
 def test_pin_capacitance_is_read_at_the_corner(tmp_path):
@@ -267,7 +268,7 @@ def test_pulse_figures_equal_the_liberty(tmp_path):
     assert "| Quantity | Corner | P 0.0005 pF (ps) | P 0.03 pF (ps) |" in page
     edges = rows(page, "CLK to P, P rising (cell_rise)")[1:]
     assert [cells[1:] for cells in edges] == [["tt_025C_1v80", "80", "135"], ["ss_100C_1v60", "120", "202.5"]]
-    assert "so the tables do not give the width itself at any load" in page
+    assert "the end of the pulse as a negative_unate combinational_fall arc from CLK" in page
 
 
 def schematics(folder, pgen=None, plat=None):

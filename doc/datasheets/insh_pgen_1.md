@@ -48,7 +48,7 @@ The figures of insh_pgen_1 are read from build/lib/insh__tt_025C_1v80.lib and bu
 
 The leakage is the mean of the states `!CLK` and `CLK` of the Liberty.
 
-The Liberty times only the rising edge of P, as a combinational_rise arc from CLK, and P has no function. The table below gives that edge at the least and the greatest load of the index, at a CLK transition of 0.122474 ns. The falling edge is not tabulated, so the tables do not give the width itself at any load.
+The Liberty times the rise of P as a combinational_rise arc from CLK, and the end of the pulse as a negative_unate combinational_fall arc from CLK. P has no function. The table below gives the rise at the least and the greatest load of the index, at a CLK transition of 0.122474 ns.
 
 | Quantity | Corner | P 0.0005 pF (ps) | P 0.045 pF (ps) |
 |---|---|---|---|

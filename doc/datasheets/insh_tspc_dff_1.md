@@ -37,11 +37,13 @@ The figures of insh_tspc_dff_1 are read from build/lib/insh__tt_025C_1v80.lib an
 | Hold, D falling (fall_constraint) | CLK 0.5 ns, D 0.5 ns | ps | -328 | -141 | -471 | -135 |
 | Minimum CLK high pulse (min_pulse_width) | CLK 0.01 ns, Q 0.1620583 pF | ps | 198 | 162 | 362 | 282 |
 | Minimum CLK low pulse (min_pulse_width) | CLK 0.01 ns, Q 0.1620583 pF | ps | 110 | 242 | 207 | 405 |
-| Energy per clock cycle, Q still (CLK rise_power and fall_power) | CLK 0.122474 ns, Q 0.0005 pF | fJ | 7.78 | 40.96 | 6.354 | 32.77 |
+| Energy per clock cycle, Q still, mean of 0 and 1 stored (CLK rise_power and fall_power) | CLK 0.122474 ns, Q 0.0005 pF | fJ | 7.78 | 40.96 | 6.354 | 32.77 |
 | Energy per Q rise (Q rise_power) | CLK 0.122474 ns, Q 0.0090016 pF | fJ | 15.63 | 24.36 | 12.6 | 19.67 |
 | Energy per Q fall (Q fall_power) | CLK 0.122474 ns, Q 0.0090016 pF | fJ | 18.33 | 22.62 | 14.83 | 18 |
 | Leakage (cell_leakage_power) | states below | pW | 5.808 | 15.27 | 17.91 | 28.07 |
 | CLK max_transition |  | ns | 1.5 | 1.5 | 1.5 | 1.5 |
+
+With 1 stored, a clock cycle of insh_tspc_dff_1 draws almost none of it (0.04 fJ at tt_025C_1v80 in Characterisation, section Method), so with 0 stored it draws about twice the mean.
 
 Energies are the internal energies of the Liberty tables, so the charge drawn by the load itself is not included. The leakage of insh_tspc_dff_1 is the mean of its 4 states with CLK low, and that of dfxtp_1 the mean of its 8 states.
 
@@ -49,4 +51,4 @@ The max_transition of CLK is the kit's table limit, 1.5 ns. The clock-transition
 
 The longest high phase of CLK is 800 ns, so the lowest clock frequency at a 50% duty cycle is 0.625 MHz. It is half the least retention time found so far (design review, finding S3: a stored 1 lost after 1.6 us at ff, 100 C and 1.95 V); the retention bench that will state it is not built yet.
 
-A setup or hold point passes where Q reaches its value within 10% more than its relaxed delay and the inner nodes settle at their rails soon after the edge, or else where the captured value still holds at the end of the longest high phase of CLK. Where that phase decided a value, 10 ps is added to it, and every stated setup and hold value was confirmed through the phase.
+A setup or hold point passes where Q reaches its value within 10% more than its relaxed delay and the inner nodes settle at their rails soon after the edge, or else where the captured value still holds at the end of the longest high phase of CLK. Where that phase decided a value, 10 ps is added to it, and every stated setup and hold value was confirmed through the phase. Each setup and hold value holds with the other side relaxed. Met together on one edge (D falling at the setup and rising again at the hold), the 0 is captured but Q falls 1.62 to 1.88 times later than cell_fall (design review, finding V1), and with device mismatch the wrong value can be captured.
